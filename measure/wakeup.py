@@ -1,0 +1,88 @@
+"""The wakeup bench: a steady run of the short tone for the settled level, then the run from power-down.
+
+Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set.
+Both runs use the deck benches/wakeup.sp; the steady one sets pd_start = 0 and starts in reset instead.
+
+    python3 -m measure.wakeup
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import conditions, envelope, spectrum, stimulus, waveform
+
+DECK = Path("benches/wakeup.sp")
+COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
+
+
+def deck(body, folder, steady):
+    """The run deck: the corner's header, the cells and the bench, with the controller linked into the folder."""
+
+    def link(match):
+        place = folder / Path(match[2]).name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(Path.cwd() / match[2])
+        return f"{match[1]}./{place.name}"
+
+    lines = body.split("\n")[1:]  # the title
+    text = COSIM.sub(link, "\n".join(lines)).replace("$ROOT", str(Path.cwd()))
+    return (f"* wakeup, {'steady' if steady else 'release'} run\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{text}\n.param pd_start={0 if steady else 1}\n.end\n")
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).split("\n")
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
+    if done.returncode or bad:
+        raise RuntimeError(f"ngspice failed in the {name} run: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+
+
+def figures(folder):
+    short = conditions.SHORT_TONE
+    steady = waveform.read(folder / "steady.txt", ["outd"])
+    start, stop = stimulus.record_window(short)
+    if steady["time"][-1] < stop * (1 - 1e-9):
+        raise waveform.WaveformError("the steady run ends before its record: truncated")
+    settled = envelope.window_amplitude(steady["time"], steady["outd"], start, short)
+    wake = waveform.read(folder / "release.txt", ["outd", "pd", *(f"qd{index}" for index in range(20))])
+    time = wake["time"]
+    falls = waveform.crossings(time, wake["pd"], (np.max(wake["pd"]) + np.min(wake["pd"])) / 2, rising=False)
+    if len(falls) != 1:
+        raise waveform.WaveformError(f"pd falls {len(falls)} times in the release run, not once")
+    release = falls[0]
+    ends, amplitudes = envelope.windows(time, wake["outd"], release, short)
+    after = time >= release
+    return {
+        "wake_ns": envelope.wake_time(ends, amplitudes, settled, release) * 1e9,
+        "settled_dbm": spectrum.dbm(settled),
+        "last_window_db": spectrum.db(amplitudes[-1] / settled),
+        "release_ns": release * 1e9,
+        "quad_drain_max_v": max(float(np.max(wake[f"qd{index}"][after])) for index in range(20)),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    body = DECK.read_text()
+    simulate(folder, "steady", deck(body, folder, steady=True))
+    simulate(folder, "release", deck(body, folder, steady=False))
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, waveform.WaveformError) as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,227 @@
+import numpy as np
+import pytest
+
+from measure import conditions, envelope, feedthrough, ideal, spectrum, stimulus, timing, tone, waveform
+
+TONE = conditions.TONE
+SHORT = conditions.SHORT_TONE
+F_IN = TONE.input_bin / (TONE.length * conditions.SAMPLE_PERIOD)
+
+
+def amplitude_of(dbm):
+    return np.sqrt(2 * conditions.DIFFERENTIAL_LOAD_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def time_axis(stop, step=2e-12):
+    return np.arange(0, stop + step, step)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def sine(time, frequency, amplitude, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * frequency * time + phase)
+
+
+# spectrum
+
+def test_known_tone_reads_its_level():
+    time = time_axis(stimulus.record_window(TONE)[1])
+    wave = sine(time, conditions.LO_FREQUENCY + F_IN, amplitude_of(-8.43), 0.3)
+    wave += sine(time, conditions.LO_FREQUENCY + 3 * F_IN, amplitude_of(-8.43) * 10 ** (-45 / 20))
+    wave += sine(time, conditions.LO_FREQUENCY, amplitude_of(-8.43) * 10 ** (-30 / 20), 1.0)
+    found = spectrum.sidebands(spectrum.record(time, wave, stimulus.record_window(TONE)[0], TONE), TONE)
+    assert found["sb1_dbm"] == pytest.approx(-8.43, abs=0.02)
+    assert found["sb3_dbc"] == pytest.approx(-45.0, abs=0.05)
+    assert found["loft_dbc"] == pytest.approx(-30.0, abs=0.05)
+
+
+def test_twice_the_amplitude_is_six_db_more():
+    time = time_axis(stimulus.record_window(TONE)[1])
+    start = stimulus.record_window(TONE)[0]
+    one = spectrum.sidebands(spectrum.record(time, sine(time, conditions.LO_FREQUENCY + F_IN, 0.1), start, TONE), TONE)
+    two = spectrum.sidebands(spectrum.record(time, sine(time, conditions.LO_FREQUENCY + F_IN, 0.2), start, TONE), TONE)
+    assert two["sb1_dbm"] - one["sb1_dbm"] == pytest.approx(6.02, abs=0.01)
+    assert one["sb1_dbm"] == pytest.approx(10 * np.log10(0.1 ** 2 / 100 / 1e-3), abs=0.02)
+
+
+def test_lower_sideband_is_not_the_wanted_one():
+    time = time_axis(stimulus.record_window(TONE)[1])
+    start = stimulus.record_window(TONE)[0]
+    wave = sine(time, conditions.LO_FREQUENCY - F_IN, 0.1) + sine(time, conditions.LO_FREQUENCY + F_IN, 0.001)
+    found = spectrum.sidebands(spectrum.record(time, wave, start, TONE), TONE)
+    assert found["sb1_dbm"] == pytest.approx(10 * np.log10(0.001 ** 2 / 100 / 1e-3), abs=0.05)
+    assert found["image_dbc"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_truncated_record_fails():
+    start, stop = stimulus.record_window(TONE)
+    time = time_axis(stop - 1e-9)
+    with pytest.raises(waveform.WaveformError, match="truncated"):
+        spectrum.record(time, sine(time, conditions.LO_FREQUENCY, 0.1), start, TONE)
+
+
+def test_ideal_levels_are_the_stated_ones():
+    assert ideal.levels(TONE)["sb1_dbm"] == pytest.approx(-8.43, abs=0.01)
+    assert ideal.levels(TONE)["sb3_dbc"] == pytest.approx(-53.9, abs=0.05)
+    assert ideal.levels(SHORT)["loft_dbc"] < -200
+    assert ideal.two_tone_imd3_dbc() == pytest.approx(-65.9, abs=0.05)
+
+
+def test_short_tone_codes_cancel_at_the_lo():
+    assert np.sum(2 * SHORT.codes() - conditions.FULL_SCALE) == 0
+    assert list(SHORT.codes()) == [33, 54, 63, 53, 30, 9, 0, 10]
+
+
+# waveform files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="no such"):
+        waveform.read(tmp_path / "tone.txt", ["outd"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    path.write_text("time outd\n0 1\n1e-12 x\n")
+    with pytest.raises(waveform.WaveformError, match="not a row of numbers"):
+        waveform.read(path, ["outd"])
+    path.write_text("time outd\n0 1\n1e-12 2 3\n")
+    with pytest.raises(waveform.WaveformError, match="3 values"):
+        waveform.read(path, ["outd"])
+    path.write_text("0 1\n1e-12 2\n")
+    with pytest.raises(waveform.WaveformError, match="header"):
+        waveform.read(path, ["outd"])
+    path.write_text("time lod\n0 1\n1e-12 2\n")
+    with pytest.raises(waveform.WaveformError, match="no column outd"):
+        waveform.read(path, ["outd"])
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    path.write_text("time outd\n0 1\n2e-12 2\n1e-12 3\n")
+    with pytest.raises(waveform.WaveformError, match="backwards"):
+        waveform.read(path, ["outd"])
+
+
+# switch timing
+
+def square(time, period, delay, edge=20e-12):
+    """A differential square wave crossing zero at delay + k period / 2."""
+    return np.sin(2 * np.pi * (time - delay) / period) / np.maximum(np.abs(np.sin(2 * np.pi * (time - delay) / period)), edge / period)
+
+
+def test_switch_margin_takes_the_worst_crossing_in_both_orders():
+    time = np.arange(0, 20e-9, 1e-12)
+    lo = square(time, 1 / conditions.LO_FREQUENCY, 0.0)  # crossings every 204.9 ps from 0
+    half = 0.5 / conditions.LO_FREQUENCY
+    for first, second in ((40e-12, 20e-12), (20e-12, 40e-12)):
+        crossing_one = 24 * half + first  # near 4.92 ns
+        crossing_two = 60 * half + second  # near 12.3 ns
+        switch = np.where(time < crossing_one, 1.0, np.where(time < crossing_two, -1.0, 1.0))
+        assert timing.switch_margin(time, lo, switch) * 1e12 == pytest.approx(20.0, abs=1.5)
+
+
+def test_switch_margin_fails_without_crossings():
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(waveform.WaveformError):
+        timing.switch_margin(time, np.sin(2 * np.pi * 2.44e9 * time), np.ones_like(time))
+
+
+def test_switch_delay_is_measured_from_the_rising_lo8_edge():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
+    switch = np.where(np.mod(time - 110e-12, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
+    assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(110.0, abs=2)
+
+
+# the tone bench's figures
+
+def tone_file(path, drains):
+    start, stop = stimulus.record_window(TONE)
+    time = time_axis(stop + 1e-9, 5e-12)
+    half = 0.5 / conditions.LO_FREQUENCY
+    columns = {"time": time, "outd": sine(time, conditions.LO_FREQUENCY + F_IN, amplitude_of(-8.43)),
+               "lod": np.sin(2 * np.pi * conditions.LO_FREQUENCY * time),
+               "lo8": np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)}
+    for name in tone.SWITCH_PAIRS:
+        columns[name] = np.where(np.mod(time - half / 2 - 4 * half, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
+    for index, name in enumerate(tone.QUAD_DRAINS):
+        columns[name] = np.full_like(time, drains[index])
+    write(path, columns)
+
+
+def test_tone_figures(tmp_path):
+    drains = [1.1] * 20
+    drains[3] = 1.25
+    tone_file(tmp_path / "tone.txt", drains)
+    found = tone.figures(tmp_path / "tone.txt")
+    assert found["sb1_dbm"] == pytest.approx(-8.43, abs=0.05)
+    assert found["switch_margin_ps"] == pytest.approx(0.25 / conditions.LO_FREQUENCY * 1e12, abs=6)
+    assert found["quad_drain_max_v"] == pytest.approx(1.25)
+    drains.reverse()
+    tone_file(tmp_path / "tone.txt", drains)
+    assert tone.figures(tmp_path / "tone.txt")["quad_drain_max_v"] == pytest.approx(1.25)
+
+
+def test_tone_run_cut_short_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    time = time_axis(100e-9, 10e-12)
+    write(path, {"time": time, **{name: np.zeros_like(time) for name in ["outd", "lod", "lo8", *tone.SWITCH_PAIRS, *tone.QUAD_DRAINS]}})
+    with pytest.raises(waveform.WaveformError, match="truncated"):
+        tone.figures(path)
+
+
+def test_feedthrough_reads_the_lo_line(tmp_path):
+    start, stop = stimulus.record_window(SHORT)
+    time = time_axis(stop + 1e-9, 5e-12)
+    f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
+    wave = sine(time, conditions.LO_FREQUENCY + f_in, 0.12) + sine(time, conditions.LO_FREQUENCY, 0.12 * 10 ** (-37 / 20))
+    write(tmp_path / "feedthrough.txt", {"time": time, "outd": wave})
+    assert feedthrough.figures(tmp_path / "feedthrough.txt")["loft_dbc"] == pytest.approx(-37.0, abs=0.05)
+
+
+# wake-up envelope
+
+def test_wake_time_uses_the_settled_level_not_the_record_end():
+    """A sideband growing as 1 - 0.5 exp(-t / 150 ns) reaches -0.5 dB of 1.0 at 2.19 tau, not earlier."""
+    tau, release = 150e-9, 20e-9
+    time = np.arange(0, release + 320e-9, 4e-12)
+    f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
+    grow = np.where(time > release, 1 - 0.5 * np.exp(-(time - release) / tau), 0.0)
+    wave = grow * sine(time, conditions.LO_FREQUENCY + f_in, 0.1)
+    ends, amplitudes = envelope.windows(time, wave, release, SHORT)
+    with pytest.raises(waveform.WaveformError, match="unsettled"):
+        envelope.wake_time(ends, amplitudes, 0.1, release)
+    longer = np.arange(0, release + 600e-9, 4e-12)
+    grow = np.where(longer > release, 1 - 0.5 * np.exp(-(longer - release) / tau), 0.0)
+    ends, amplitudes = envelope.windows(longer, grow * sine(longer, conditions.LO_FREQUENCY + f_in, 0.1), release, SHORT)
+    wake = envelope.wake_time(ends, amplitudes, 0.1, release)
+    # each window averages the envelope over 26.2 ns, so it crosses about 13 ns after the point value does
+    assert wake * 1e9 == pytest.approx(2.19 * 150 + 13, abs=5)
+
+
+def test_wake_time_is_the_last_excursion_in_both_orders():
+    ends = np.arange(10) * 1e-9
+    settled = 1.0
+    early = np.array([0.5, 1, 1, 1, 0.9, 1, 1, 1, 1, 1])
+    late = np.array([0.5, 1, 1, 1, 1, 1, 0.9, 1, 1, 1])
+    assert envelope.wake_time(ends, early, settled, 0) == pytest.approx(5e-9)
+    assert envelope.wake_time(ends, late, settled, 0) == pytest.approx(7e-9)
+
+
+# stimulus files
+
+def test_committed_code_records_are_the_generated_ones():
+    from pathlib import Path
+    folder = Path(__file__).parent / "cases"
+    for case in (TONE, SHORT):
+        assert (folder / f"{case.name}_codes.sp").read_text() == stimulus.deck_text(case)
+
+
+def test_bit_source_holds_each_code_for_one_sample():
+    text = stimulus.bit_source(5, [63, 0, 32])
+    levels = text.split("pwl(")[1].rstrip(") r=0").split()
+    assert levels[1::2] == ["{vdd}", "{vdd}", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}"]
