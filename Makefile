@@ -6,9 +6,21 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists rtl cases test clean
 
-all: netlists
+all: netlists rtl
+
+rtl: build/rtl/burst_controller.vvp
+
+build/rtl/burst_controller.vvp: rtl/burst_controller.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+cases:
+	python3 -m measure.stimulus tests/cases
+
+test: all
+	python3 -m pytest -q tests
 
 netlists: $(NETLISTS)
 

@@ -29,3 +29,15 @@ def switch_delay(time, clock, switch):
     if not np.any(taken):
         raise waveform.WaveformError("no switch crossing follows an lo8 edge")
     return float(np.max(switch_times[place[taken]] - edges[taken]))
+
+
+def capture_phase(time, clock, lo8):
+    """Time from the last whole clk rise in the record to the next rising lo8 edge."""
+    edges = waveform.crossings(time, clock, (np.max(clock) + np.min(clock)) / 2, rising=True)
+    captures = waveform.crossings(time, lo8, (np.max(lo8) + np.min(lo8)) / 2, rising=True)
+    if len(edges) < 2 or len(captures) == 0:
+        raise waveform.WaveformError("clk or lo8 has no rising edge in the record")
+    later = captures[captures > edges[-2]]
+    if len(later) == 0 or later[0] > edges[-1]:
+        raise waveform.WaveformError("no lo8 edge in the last whole clk period")
+    return float(later[0] - edges[-2])

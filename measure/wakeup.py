@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conditions, envelope, spectrum, stimulus, waveform
+from . import conditions, envelope, spectrum, stimulus, timing, waveform
 
 DECK = Path("benches/wakeup.sp")
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
@@ -31,9 +31,8 @@ def deck(body, folder, steady):
 
     lines = body.split("\n")[1:]  # the title
     text = COSIM.sub(link, "\n".join(lines)).replace("$ROOT", str(Path.cwd()))
-    return (f"* wakeup, {'steady' if steady else 'release'} run\n"
-            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{text}\n.param pd_start={0 if steady else 1}\n.end\n")
+    return (f"* wakeup, {'steady' if steady else 'release'} run\n.param pd_start={0 if steady else 1}\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{text}\n.end\n")
 
 
 def simulate(folder, name, text):
@@ -45,16 +44,17 @@ def simulate(folder, name, text):
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
     if done.returncode or bad:
         raise RuntimeError(f"ngspice failed in the {name} run: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    (folder / "wake.txt").replace(folder / f"{name}.txt")
 
 
 def figures(folder):
     short = conditions.SHORT_TONE
-    steady = waveform.read(folder / "steady.txt", ["outd"])
+    steady = waveform.read(folder / "steady.txt", ["outd", "clk", "lo8"])
     start, stop = stimulus.record_window(short)
     if steady["time"][-1] < stop * (1 - 1e-9):
         raise waveform.WaveformError("the steady run ends before its record: truncated")
     settled = envelope.window_amplitude(steady["time"], steady["outd"], start, short)
-    wake = waveform.read(folder / "release.txt", ["outd", "pd", *(f"qd{index}" for index in range(20))])
+    wake = waveform.read(folder / "release.txt", ["outd", "pd", "clk", "lo8", *(f"qd{index}" for index in range(20))])
     time = wake["time"]
     falls = waveform.crossings(time, wake["pd"], (np.max(wake["pd"]) + np.min(wake["pd"])) / 2, rising=False)
     if len(falls) != 1:
@@ -67,6 +67,8 @@ def figures(folder):
         "settled_dbm": spectrum.dbm(settled),
         "last_window_db": spectrum.db(amplitudes[-1] / settled),
         "release_ns": release * 1e9,
+        "capture_ns": timing.capture_phase(time, wake["clk"], wake["lo8"]) * 1e9,
+        "steady_capture_ns": timing.capture_phase(steady["time"], steady["clk"], steady["lo8"]) * 1e9,
         "quad_drain_max_v": max(float(np.max(wake[f"qd{index}"][after])) for index in range(20)),
     }
 

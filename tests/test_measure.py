@@ -225,3 +225,11 @@ def test_bit_source_holds_each_code_for_one_sample():
     text = stimulus.bit_source(5, [63, 0, 32])
     levels = text.split("pwl(")[1].rstrip(") r=0").split()
     assert levels[1::2] == ["{vdd}", "{vdd}", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}"]
+
+
+def test_capture_phase_is_from_the_clk_rise_to_the_next_lo8_rise():
+    time = np.arange(0, 30e-9, 2e-12)
+    clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
+    for delay in (0.4e-9, 1.6e-9, 3.0e-9):
+        lo8 = np.where(np.mod(time - delay, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
+        assert timing.capture_phase(time, clock, lo8) * 1e9 == pytest.approx(delay * 1e9, abs=0.01)

@@ -1,0 +1,17 @@
+voutmixdac lo_feedthrough: LO line of the short tone, one mismatch sample
+
+.include $ROOT/tests/cases/short_tone_codes.sp
+.param trst={2*tsample} pd_start=0 trelease=1u
+.include $ROOT/benches/frame.sp
+
+.save v(outp) v(outn)
+.param tstop={trecord_stop+0.2n}
+.csparam tstop={tstop}
+
+.control
+tran 5p $&tstop 0 5p
+let outd = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata feedthrough.txt outd
+.endc

@@ -1,0 +1,16 @@
+voutmixdac power_down: both rails with pd high, clk and the LO running at the pins
+
+.include $ROOT/tests/cases/short_tone_codes.sp
+.param trst=0.1n pd_start=1 trelease=1u
+.include $ROOT/benches/frame.sp
+
+.save i(vvdd) i(vvddo)
+
+* magnitudes, so that a current flowing from one rail into the other cannot cancel
+.meas tran idd avg i(vvdd) from=20n to=60n
+.meas tran iddo avg i(vvddo) from=20n to=60n
+.meas tran ipd_ua param='(abs(idd)+abs(iddo))*1e6'
+
+.control
+tran 10p 60n 0 10p
+.endc

@@ -1,0 +1,47 @@
+voutmixdac wakeup: the short tone from a power-down release at 20 ns (run by measure/wakeup.py)
+
+.include $ROOT/tests/cases/short_tone_codes.sp
+* pd_start is set by the command: 1 for the release run, 0 for the steady run that gives the settled level
+.param trst={pd_start > 0.5 ? 0.1n : 2*tsample}
+.param trelease={pd_start > 0.5 ? 20n : 1u}
+.param tstop={pd_start > 0.5 ? 330n : trecord_stop+0.2n}
+.include $ROOT/benches/frame.sp
+
+.save v(outp) v(outn) v(pd) v(clk) v(xdut.lo8)
+.save v(xdut.xarr.xc0.xp) v(xdut.xarr.xc0.xn) v(xdut.xarr.xc1.xp) v(xdut.xarr.xc1.xn)
+.save v(xdut.xarr.xc2.xp) v(xdut.xarr.xc2.xn) v(xdut.xarr.xc3.xp) v(xdut.xarr.xc3.xn)
+.save v(xdut.xarr.xc4.xp) v(xdut.xarr.xc4.xn) v(xdut.xarr.xc5.xp) v(xdut.xarr.xc5.xn)
+.save v(xdut.xarr.xc6.xp) v(xdut.xarr.xc6.xn) v(xdut.xarr.xc7.xp) v(xdut.xarr.xc7.xn)
+.save v(xdut.xarr.xc8.xp) v(xdut.xarr.xc8.xn) v(xdut.xarr.xc9.xp) v(xdut.xarr.xc9.xn)
+.csparam tstop={tstop}
+
+.control
+tran 10p $&tstop 0 10p
+let outd = v(outp) - v(outn)
+let pd = v(pd)
+let clk = v(clk)
+let lo8 = v(xdut.lo8)
+let qd0 = v(xdut.xarr.xc0.xp)
+let qd1 = v(xdut.xarr.xc0.xn)
+let qd2 = v(xdut.xarr.xc1.xp)
+let qd3 = v(xdut.xarr.xc1.xn)
+let qd4 = v(xdut.xarr.xc2.xp)
+let qd5 = v(xdut.xarr.xc2.xn)
+let qd6 = v(xdut.xarr.xc3.xp)
+let qd7 = v(xdut.xarr.xc3.xn)
+let qd8 = v(xdut.xarr.xc4.xp)
+let qd9 = v(xdut.xarr.xc4.xn)
+let qd10 = v(xdut.xarr.xc5.xp)
+let qd11 = v(xdut.xarr.xc5.xn)
+let qd12 = v(xdut.xarr.xc6.xp)
+let qd13 = v(xdut.xarr.xc6.xn)
+let qd14 = v(xdut.xarr.xc7.xp)
+let qd15 = v(xdut.xarr.xc7.xn)
+let qd16 = v(xdut.xarr.xc8.xp)
+let qd17 = v(xdut.xarr.xc8.xn)
+let qd18 = v(xdut.xarr.xc9.xp)
+let qd19 = v(xdut.xarr.xc9.xn)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt outd pd clk lo8 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
+.endc

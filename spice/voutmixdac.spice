@@ -1,0 +1,61 @@
+* voutmixdac: the whole IP, with the estimated wire loads between its blocks
+
+.include mixing_array.spice
+
+.subckt voutmixdac vdd vddo vss clk code5 code4 code3 code2 code1 code0 rst_n pd lo_p lo_n iref outp outn
+
+* bias and clock gate
+xbias iref pd vbsrc vbbleed vblo vlo_cm vcas vdd vddo vss master_bias
+xclkgate clk pd clk_g vdd vss clock_gate
+
+* burst controller
+* The RTL runs in Icarus until its routed netlist exists. Each output leaves through a kit buffer, as a routed
+* controller's output cell would, so the latches and the divider see real edges and real drive.
+actlin [clk_g rst_n pd code5 code4 code3 code2 code1 code0]
++ [dclk drst_n dpd dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] ctl_in
+.model ctl_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p
+actl [dclk drst_n dpd dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++ [dth6 dth5 dth4 dth3 dth2 dth1 dth0 dbin2 dbin1 dbin0 drun] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/burst_controller.vvp"]
+actlout [dth6 dth5 dth4 dth3 dth2 dth1 dth0 dbin2 dbin1 dbin0 drun]
++ [rth6 rth5 rth4 rth3 rth2 rth1 rth0 rbin2 rbin1 rbin0 rrun] ctl_out
+.model ctl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p
+xbth0 th0 rth0 vdd vss sg13g2_buf_2
+xbth1 th1 rth1 vdd vss sg13g2_buf_2
+xbth2 th2 rth2 vdd vss sg13g2_buf_2
+xbth3 th3 rth3 vdd vss sg13g2_buf_2
+xbth4 th4 rth4 vdd vss sg13g2_buf_2
+xbth5 th5 rth5 vdd vss sg13g2_buf_2
+xbth6 th6 rth6 vdd vss sg13g2_buf_2
+xbbin2 bin2 rbin2 vdd vss sg13g2_buf_2
+xbbin1 bin1 rbin1 vdd vss sg13g2_buf_2
+xbbin0 bin0 rbin0 vdd vss sg13g2_buf_2
+xbrun run rrun vdd vss sg13g2_buf_2
+
+* LO path
+xlobuf lo_p lo_n gp gn cp cn vblo vlo_cm vdd vss lo_buffer
+xdiv cp cn run lo8 vblo vdd vss lo_divider
+
+* retiming latches, one per cell
+xlat0 th0 lo8 sp0 sn0 vdd vss retiming_latch
+xlat1 th1 lo8 sp1 sn1 vdd vss retiming_latch
+xlat2 th2 lo8 sp2 sn2 vdd vss retiming_latch
+xlat3 th3 lo8 sp3 sn3 vdd vss retiming_latch
+xlat4 th4 lo8 sp4 sn4 vdd vss retiming_latch
+xlat5 th5 lo8 sp5 sn5 vdd vss retiming_latch
+xlat6 th6 lo8 sp6 sn6 vdd vss retiming_latch
+xlat7 bin2 lo8 sp7 sn7 vdd vss retiming_latch
+xlat8 bin1 lo8 sp8 sn8 vdd vss retiming_latch
+xlat9 bin0 lo8 sp9 sn9 vdd vss retiming_latch
+
+* the drawn core
+xarr sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 sp4 sn4 sp5 sn5 sp6 sn6 sp7 sn7 sp8 sn8 sp9 sn9
++ gp gn vbsrc vbbleed vcas outp outn vss mixing_array
+
+* estimated wire loads
+xwire_gp gp vss cparasitic c=100f
+xwire_gn gn vss cparasitic c=100f
+xwire_lo8 lo8 vss cparasitic c=60f
+xwire_outp outp vss cparasitic c=150f
+xwire_outn outn vss cparasitic c=150f
+.ends voutmixdac
