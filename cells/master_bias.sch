@@ -1,0 +1,352 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=iref}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=pd}
+C {opin.sym} -300 80 0 0 {name=p3 lab=vbsrc}
+C {opin.sym} -300 120 0 0 {name=p4 lab=vbbleed}
+C {opin.sym} -300 160 0 0 {name=p5 lab=vblo}
+C {opin.sym} -300 200 0 0 {name=p6 lab=vlo_cm}
+C {opin.sym} -300 240 0 0 {name=p7 lab=vcas}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=vddo}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=vss}
+T {pd buffer, minimum logic} -40 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pdb}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=pd}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 240 30 0 1 {name=l6 lab=pdb}
+C {lab_pin.sym} 200 0 0 0 {name=l7 lab=pd}
+C {lab_pin.sym} 240 0 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -30 0 1 {name=l9 lab=pdi}
+C {lab_pin.sym} 460 30 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=l11 lab=pdb}
+C {lab_pin.sym} 460 0 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 680 30 0 1 {name=l14 lab=pdi}
+C {lab_pin.sym} 640 0 0 0 {name=l15 lab=pdb}
+C {lab_pin.sym} 680 0 0 1 {name=l16 lab=vdd}
+T {delay chain, long l for about 1 ns} -40 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l17 lab=d1}
+C {lab_pin.sym} 20 290 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} -20 260 0 0 {name=l19 lab=pdi}
+C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 260 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 230 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 240 290 0 1 {name=l22 lab=d1}
+C {lab_pin.sym} 200 260 0 0 {name=l23 lab=pdi}
+C {lab_pin.sym} 240 260 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 260 0 0 {name=M7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 230 0 1 {name=l25 lab=d2}
+C {lab_pin.sym} 460 290 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 420 260 0 0 {name=l27 lab=d1}
+C {lab_pin.sym} 460 260 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 260 0 0 {name=M8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 230 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 680 290 0 1 {name=l30 lab=d2}
+C {lab_pin.sym} 640 260 0 0 {name=l31 lab=d1}
+C {lab_pin.sym} 680 260 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 260 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 230 0 1 {name=l33 lab=d3}
+C {lab_pin.sym} 900 290 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 860 260 0 0 {name=l35 lab=d2}
+C {lab_pin.sym} 900 260 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1120 290 0 1 {name=l38 lab=d3}
+C {lab_pin.sym} 1080 260 0 0 {name=l39 lab=d2}
+C {lab_pin.sym} 1120 260 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 260 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 230 0 1 {name=l41 lab=pdd}
+C {lab_pin.sym} 1340 290 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1300 260 0 0 {name=l43 lab=d3}
+C {lab_pin.sym} 1340 260 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 260 0 0 {name=M12 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 230 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1560 290 0 1 {name=l46 lab=pdd}
+C {lab_pin.sym} 1520 260 0 0 {name=l47 lab=d3}
+C {lab_pin.sym} 1560 260 0 1 {name=l48 lab=vdd}
+T {run = nor(pdi, pdd): generator off at once, on after the delay} -40 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l49 lab=run}
+C {lab_pin.sym} 20 550 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} -20 520 0 0 {name=l51 lab=pdi}
+C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 520 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 490 0 1 {name=l53 lab=run}
+C {lab_pin.sym} 240 550 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 200 520 0 0 {name=l55 lab=pdd}
+C {lab_pin.sym} 240 520 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 520 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 490 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 460 550 0 1 {name=l58 lab=runm}
+C {lab_pin.sym} 420 520 0 0 {name=l59 lab=pdi}
+C {lab_pin.sym} 460 520 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 520 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 490 0 1 {name=l61 lab=runm}
+C {lab_pin.sym} 680 550 0 1 {name=l62 lab=run}
+C {lab_pin.sym} 640 520 0 0 {name=l63 lab=pdd}
+C {lab_pin.sym} 680 520 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 520 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 490 0 1 {name=l65 lab=runb}
+C {lab_pin.sym} 900 550 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 860 520 0 0 {name=l67 lab=run}
+C {lab_pin.sym} 900 520 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 490 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1120 550 0 1 {name=l70 lab=runb}
+C {lab_pin.sym} 1080 520 0 0 {name=l71 lab=run}
+C {lab_pin.sym} 1120 520 0 1 {name=l72 lab=vdd}
+T {clamp = and(pdi, pdd): vcas clamp on after the delay, off at once} -40 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l73 lab=clampb}
+C {lab_pin.sym} 20 810 0 1 {name=l74 lab=clampm}
+C {lab_pin.sym} -20 780 0 0 {name=l75 lab=pdi}
+C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 780 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 750 0 1 {name=l77 lab=clampm}
+C {lab_pin.sym} 240 810 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 200 780 0 0 {name=l79 lab=pdd}
+C {lab_pin.sym} 240 780 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 780 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 750 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 460 810 0 1 {name=l82 lab=clampb}
+C {lab_pin.sym} 420 780 0 0 {name=l83 lab=pdi}
+C {lab_pin.sym} 460 780 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 780 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 750 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 680 810 0 1 {name=l86 lab=clampb}
+C {lab_pin.sym} 640 780 0 0 {name=l87 lab=pdd}
+C {lab_pin.sym} 680 780 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 780 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 750 0 1 {name=l89 lab=clamp}
+C {lab_pin.sym} 900 810 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 860 780 0 0 {name=l91 lab=clampb}
+C {lab_pin.sym} 900 780 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 780 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 750 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1120 810 0 1 {name=l94 lab=clamp}
+C {lab_pin.sym} 1080 780 0 0 {name=l95 lab=clampb}
+C {lab_pin.sym} 1120 780 0 1 {name=l96 lab=vdd}
+T {level shifters to vddo, wide pull-downs win at vdd 1.08 V} -40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=runhb}
+C {lab_pin.sym} 20 1070 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} -20 1040 0 0 {name=l99 lab=run}
+C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 1040 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1010 0 1 {name=l101 lab=runh}
+C {lab_pin.sym} 240 1070 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 200 1040 0 0 {name=l103 lab=runb}
+C {lab_pin.sym} 240 1040 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 1040 0 0 {name=M27 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1010 0 1 {name=l105 lab=vddo}
+C {lab_pin.sym} 460 1070 0 1 {name=l106 lab=runhb}
+C {lab_pin.sym} 420 1040 0 0 {name=l107 lab=runh}
+C {lab_pin.sym} 460 1040 0 1 {name=l108 lab=vddo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 1040 0 0 {name=M28 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1010 0 1 {name=l109 lab=vddo}
+C {lab_pin.sym} 680 1070 0 1 {name=l110 lab=runh}
+C {lab_pin.sym} 640 1040 0 0 {name=l111 lab=runhb}
+C {lab_pin.sym} 680 1040 0 1 {name=l112 lab=vddo}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1040 0 0 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1010 0 1 {name=l113 lab=clamphb}
+C {lab_pin.sym} 900 1070 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 860 1040 0 0 {name=l115 lab=clamp}
+C {lab_pin.sym} 900 1040 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1040 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1010 0 1 {name=l117 lab=clamph}
+C {lab_pin.sym} 1120 1070 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 1080 1040 0 0 {name=l119 lab=clampb}
+C {lab_pin.sym} 1120 1040 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1040 0 0 {name=M31 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 1010 0 1 {name=l121 lab=vddo}
+C {lab_pin.sym} 1340 1070 0 1 {name=l122 lab=clamphb}
+C {lab_pin.sym} 1300 1040 0 0 {name=l123 lab=clamph}
+C {lab_pin.sym} 1340 1040 0 1 {name=l124 lab=vddo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 1040 0 0 {name=M32 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 1010 0 1 {name=l125 lab=vddo}
+C {lab_pin.sym} 1560 1070 0 1 {name=l126 lab=clamph}
+C {lab_pin.sym} 1520 1040 0 0 {name=l127 lab=clamphb}
+C {lab_pin.sym} 1560 1040 0 1 {name=l128 lab=vddo}
+T {reference: iref diode, 8/7 into the pmos diode, its vds near the diode's at tt} -40 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M33 l=2u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l129 lab=iref}
+C {lab_pin.sym} 20 1330 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} -20 1300 0 0 {name=l131 lab=iref}
+C {lab_pin.sym} 20 1300 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1300 0 0 {name=M34 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1270 0 1 {name=l133 lab=pm}
+C {lab_pin.sym} 240 1330 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 200 1300 0 0 {name=l135 lab=iref}
+C {lab_pin.sym} 240 1300 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1300 0 0 {name=M35 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1270 0 1 {name=l137 lab=pbias}
+C {lab_pin.sym} 460 1330 0 1 {name=l138 lab=pm}
+C {lab_pin.sym} 420 1300 0 0 {name=l139 lab=pdb}
+C {lab_pin.sym} 460 1300 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1300 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1270 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 680 1330 0 1 {name=l142 lab=pbias}
+C {lab_pin.sym} 640 1300 0 0 {name=l143 lab=pdb}
+C {lab_pin.sym} 680 1300 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1300 0 0 {name=M37 l=0.5u w=2u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 1270 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 900 1330 0 1 {name=l146 lab=pbias}
+C {lab_pin.sym} 860 1300 0 0 {name=l147 lab=pbias}
+C {lab_pin.sym} 900 1300 0 1 {name=l148 lab=vdd}
+T {vbsrc: 3 source units at 127.0 uA each, current sets settling on the bus} -40 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M38 l=0.5u w=2u ng=1 m=30 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 20 1590 0 1 {name=l150 lab=vbsrc}
+C {lab_pin.sym} -20 1560 0 0 {name=l151 lab=pbias}
+C {lab_pin.sym} 20 1560 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1560 0 0 {name=M39 l=2u w=20u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1530 0 1 {name=l153 lab=vbsrc}
+C {lab_pin.sym} 240 1590 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 200 1560 0 0 {name=l155 lab=vbsrc}
+C {lab_pin.sym} 240 1560 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1560 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1530 0 1 {name=l157 lab=vbsrc}
+C {lab_pin.sym} 460 1590 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 420 1560 0 0 {name=l159 lab=pdi}
+C {lab_pin.sym} 460 1560 0 1 {name=l160 lab=vss}
+T {vbbleed: 8 bleed units at 15.9 uA, own branch} -40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=M41 l=0.5u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 20 1850 0 1 {name=l162 lab=vbbleed}
+C {lab_pin.sym} -20 1820 0 0 {name=l163 lab=pbias}
+C {lab_pin.sym} 20 1820 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1820 0 0 {name=M42 l=2u w=2.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1790 0 1 {name=l165 lab=vbbleed}
+C {lab_pin.sym} 240 1850 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 200 1820 0 0 {name=l167 lab=vbbleed}
+C {lab_pin.sym} 240 1820 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1820 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1790 0 1 {name=l169 lab=vbbleed}
+C {lab_pin.sym} 460 1850 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 420 1820 0 0 {name=l171 lab=pdi}
+C {lab_pin.sym} 460 1820 0 1 {name=l172 lab=vss}
+T {vblo: one tail unit at 203 uA} -40 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M44 l=0.5u w=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 20 2110 0 1 {name=l174 lab=vblo}
+C {lab_pin.sym} -20 2080 0 0 {name=l175 lab=pbias}
+C {lab_pin.sym} 20 2080 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2080 0 0 {name=M45 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2050 0 1 {name=l177 lab=vblo}
+C {lab_pin.sym} 240 2110 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 200 2080 0 0 {name=l179 lab=vblo}
+C {lab_pin.sym} 240 2080 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2080 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 2050 0 1 {name=l181 lab=vblo}
+C {lab_pin.sym} 460 2110 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 420 2080 0 0 {name=l183 lab=pdi}
+C {lab_pin.sym} 460 2080 0 1 {name=l184 lab=vss}
+T {vddo reference, 28.6 uA, hv cascode keeps the lv mirror below vdd} -40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=M47 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l185 lab=hm}
+C {lab_pin.sym} 20 2370 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} -20 2340 0 0 {name=l187 lab=iref}
+C {lab_pin.sym} 20 2340 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 2340 0 0 {name=M48 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2310 0 1 {name=l189 lab=hbias}
+C {lab_pin.sym} 240 2370 0 1 {name=l190 lab=hm}
+C {lab_pin.sym} 200 2340 0 0 {name=l191 lab=pdb}
+C {lab_pin.sym} 240 2340 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 2340 0 0 {name=M49 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2310 0 1 {name=l193 lab=vddo}
+C {lab_pin.sym} 460 2370 0 1 {name=l194 lab=hbias}
+C {lab_pin.sym} 420 2340 0 0 {name=l195 lab=hbias}
+C {lab_pin.sym} 460 2340 0 1 {name=l196 lab=vddo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 2340 0 0 {name=M50 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 2310 0 1 {name=l197 lab=vddo}
+C {lab_pin.sym} 680 2370 0 1 {name=l198 lab=hbias}
+C {lab_pin.sym} 640 2340 0 0 {name=l199 lab=runh}
+C {lab_pin.sym} 680 2340 0 1 {name=l200 lab=vddo}
+T {vcas: 71 uA into two hv diodes, m of M52 sets the level} -40 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M51 l=1u w=10u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l201 lab=vddo}
+C {lab_pin.sym} 20 2630 0 1 {name=l202 lab=vcas}
+C {lab_pin.sym} -20 2600 0 0 {name=l203 lab=hbias}
+C {lab_pin.sym} 20 2600 0 1 {name=l204 lab=vddo}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 2600 0 0 {name=M52 l=1u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2570 0 1 {name=l205 lab=vcas}
+C {lab_pin.sym} 240 2630 0 1 {name=l206 lab=cas1}
+C {lab_pin.sym} 200 2600 0 0 {name=l207 lab=vcas}
+C {lab_pin.sym} 240 2600 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 2600 0 0 {name=M53 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 2570 0 1 {name=l209 lab=cas1}
+C {lab_pin.sym} 460 2630 0 1 {name=l210 lab=cas0}
+C {lab_pin.sym} 420 2600 0 0 {name=l211 lab=cas1}
+C {lab_pin.sym} 460 2600 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2600 0 0 {name=M54 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2570 0 1 {name=l213 lab=cas0}
+C {lab_pin.sym} 680 2630 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 640 2600 0 0 {name=l215 lab=run}
+C {lab_pin.sym} 680 2600 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2600 0 0 {name=M55 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2570 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 900 2630 0 1 {name=l218 lab=vcas}
+C {lab_pin.sym} 860 2600 0 0 {name=l219 lab=clamph}
+C {lab_pin.sym} 900 2600 0 1 {name=l220 lab=vss}
+T {vlo_cm replica: 28.6 uA, lv diodes track the quad} -40 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=M56 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 1 {name=l221 lab=vddo}
+C {lab_pin.sym} 20 2890 0 1 {name=l222 lab=follow}
+C {lab_pin.sym} -20 2860 0 0 {name=l223 lab=hbias}
+C {lab_pin.sym} 20 2860 0 1 {name=l224 lab=vddo}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 2860 0 0 {name=M57 l=0.5u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2830 0 1 {name=l225 lab=follow}
+C {lab_pin.sym} 240 2890 0 1 {name=l226 lab=rep2}
+C {lab_pin.sym} 200 2860 0 0 {name=l227 lab=follow}
+C {lab_pin.sym} 240 2860 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2860 0 0 {name=M58 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 2830 0 1 {name=l229 lab=rep2}
+C {lab_pin.sym} 460 2890 0 1 {name=l230 lab=rep1}
+C {lab_pin.sym} 420 2860 0 0 {name=l231 lab=rep2}
+C {lab_pin.sym} 460 2860 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2860 0 0 {name=M59 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2830 0 1 {name=l233 lab=rep1}
+C {lab_pin.sym} 680 2890 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 640 2860 0 0 {name=l235 lab=rep1}
+C {lab_pin.sym} 680 2860 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2860 0 0 {name=M60 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2830 0 1 {name=l237 lab=follow}
+C {lab_pin.sym} 900 2890 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 860 2860 0 0 {name=l239 lab=pdi}
+C {lab_pin.sym} 900 2860 0 1 {name=l240 lab=vss}
+T {vlo_cm follower: 2x replica, sources the charge of the quad gate bias} -40 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=M61 l=0.5u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 1 {name=l241 lab=vddo}
+C {lab_pin.sym} 20 3150 0 1 {name=l242 lab=vlo_cm}
+C {lab_pin.sym} -20 3120 0 0 {name=l243 lab=follow}
+C {lab_pin.sym} 20 3120 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3120 0 0 {name=M62 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 3090 0 1 {name=l245 lab=vlo_cm}
+C {lab_pin.sym} 240 3150 0 1 {name=l246 lab=lo1}
+C {lab_pin.sym} 200 3120 0 0 {name=l247 lab=vlo_cm}
+C {lab_pin.sym} 240 3120 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 3120 0 0 {name=M63 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 3090 0 1 {name=l249 lab=lo1}
+C {lab_pin.sym} 460 3150 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 420 3120 0 0 {name=l251 lab=lo1}
+C {lab_pin.sym} 460 3120 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 3120 0 0 {name=M64 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3090 0 1 {name=l253 lab=vlo_cm}
+C {lab_pin.sym} 680 3150 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=pdi}
+C {lab_pin.sym} 680 3120 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 880 3120 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 880 3090 0 1 {name=l257 lab=vlo_cm}
+C {lab_pin.sym} 880 3150 0 1 {name=l258 lab=vss}
