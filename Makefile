@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test clean
+.PHONY: all netlists rtl cases test tone signoff clean
 
 all: netlists rtl
 
@@ -23,6 +23,14 @@ test: all
 	python3 -m pytest -q tests
 
 netlists: $(NETLISTS)
+
+# the main job: the full-scale tone at the typical corner, with its spectrum
+tone: all
+	signoff sim signoff/voutmixdac.toml tone --corner tt
+	python3 -m measure.plot build/signoff/voutmixdac.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png "tone at tt, schematic"
+
+signoff: all
+	signoff run signoff/voutmixdac.toml
 
 # undo in memory: xschem runs started in the same second can otherwise exit without a netlist
 build/netlists/%.spice: cells/%.sch xschemrc
