@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 20 -170 0 1 {name=l12 lab=xp}
 C {lab_pin.sym} 20 -200 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=vcas}
-T {wide, near weak inversion for headroom} 90 -220 0 0 0.2 0.2 {}
+T {wide, small vgs spread on quad drains} 90 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 -200 0 0 {name=Mcasn l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 400 -170 0 1 {name=l16 lab=xn}
