@@ -280,7 +280,7 @@ C {lab_pin.sym} 20 2570 0 1 {name=l201 lab=vddo}
 C {lab_pin.sym} 20 2630 0 1 {name=l202 lab=vcas}
 C {lab_pin.sym} -20 2600 0 0 {name=l203 lab=hbias}
 C {lab_pin.sym} 20 2600 0 1 {name=l204 lab=vddo}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 2600 0 0 {name=M52 l=1u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 2600 0 0 {name=M52 l=1u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 2570 0 1 {name=l205 lab=vcas}
 C {lab_pin.sym} 240 2630 0 1 {name=l206 lab=cas1}
 C {lab_pin.sym} 200 2600 0 0 {name=l207 lab=vcas}
