@@ -10,12 +10,13 @@ vvref vref 0 {vddo}
 iiref vref iref 100u
 vvdrv vdrv 0 {vdd}
 
-* sample clock and LO, phase-locked: lo_p rises with every clk rise, 0.3 V per side at the pins
+* sample clock and LO, phase-locked: lo_p rises 25 ps after every clk rise, 0.3 V per side at the pins.
+* Edges of two sources at one instant would give breakpoints a rounding error apart, which ngspice can't step.
 .param tlo={tsample/8}
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {tsample/2-50p} {tsample})
 xbclk clk clk_src vdrv 0 sg13g2_buf_4
-vlop lo_p_src 0 pulse(-0.6 0.6 0 40p 40p {tlo/2-40p} {tlo})
-vlon lo_n_src 0 pulse(0.6 -0.6 0 40p 40p {tlo/2-40p} {tlo})
+vlop lo_p_src 0 pulse(-0.6 0.6 25p 40p 40p {tlo/2-40p} {tlo})
+vlon lo_n_src 0 pulse(0.6 -0.6 25p 40p 40p {tlo/2-40p} {tlo})
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

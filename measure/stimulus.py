@@ -9,6 +9,9 @@ from pathlib import Path
 from . import conditions
 
 EDGE = 50e-12
+# Code edges sit a quarter LO period after the clk fall. A code edge on an LO edge puts two source
+# breakpoints a rounding error apart, and ngspice then stops with a time step too small.
+CODE_DELAY = 0.25 / conditions.LO_FREQUENCY
 LEAD_IN_SAMPLES = 18  # two in reset, then 16 in run
 RUN_SAMPLES = {"tone": LEAD_IN_SAMPLES + conditions.TONE.length,
                "short_tone": LEAD_IN_SAMPLES + conditions.SHORT_TONE.length}
@@ -21,7 +24,7 @@ def record_window(stimulus):
 
 
 def bit_source(bit, codes):
-    """One code bit, changing half a sample after each clk rise and repeating every record.
+    """One code bit, changing half a sample and CODE_DELAY after each clk rise, repeating every record.
 
     The value at the rise of sample n is bit of codes[n - 1]: a whole-sample shift, which no spectrum sees.
     """
@@ -29,7 +32,7 @@ def bit_source(bit, codes):
     levels = [(code >> bit) & 1 for code in codes]
     points = [(0.0, levels[-1])]
     for n in range(count):
-        middle = n * period + period / 2
+        middle = n * period + period / 2 + CODE_DELAY
         points += [(middle, levels[n - 1]), (middle + EDGE, levels[n])]
     points.append((count * period, levels[-1]))
     text = " ".join(f"{time * 1e9:.6f}n {'{vdd}' if level else '0'}" for time, level in points)

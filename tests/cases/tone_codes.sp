@@ -2,9 +2,9 @@
 .param tsample=3.27868852459e-09
 .param trecord_start=5.90163934426e-08
 .param trecord_stop=1.6393442623e-07
-vcode0 code_src0 0 pwl(0.000000n 0 1.639344n 0 1.689344n {vdd} 4.918033n {vdd} 4.968033n 0 8.196721n 0 8.246721n 0 11.475410n 0 11.525410n {vdd} 14.754098n {vdd} 14.804098n {vdd} 18.032787n {vdd} 18.082787n {vdd} 21.311475n {vdd} 21.361475n 0 24.590164n 0 24.640164n 0 27.868852n 0 27.918852n {vdd} 31.147541n {vdd} 31.197541n 0 34.426230n 0 34.476230n 0 37.704918n 0 37.754918n 0 40.983607n 0 41.033607n 0 44.262295n 0 44.312295n {vdd} 47.540984n {vdd} 47.590984n {vdd} 50.819672n {vdd} 50.869672n {vdd} 54.098361n {vdd} 54.148361n 0 57.377049n 0 57.427049n {vdd} 60.655738n {vdd} 60.705738n {vdd} 63.934426n {vdd} 63.984426n 0 67.213115n 0 67.263115n 0 70.491803n 0 70.541803n 0 73.770492n 0 73.820492n {vdd} 77.049180n {vdd} 77.099180n {vdd} 80.327869n {vdd} 80.377869n 0 83.606557n 0 83.656557n {vdd} 86.885246n {vdd} 86.935246n {vdd} 90.163934n {vdd} 90.213934n {vdd} 93.442623n {vdd} 93.492623n {vdd} 96.721311n {vdd} 96.771311n 0 100.000000n 0 100.050000n 0 103.278689n 0 103.328689n 0 104.918033n 0) r=0
-vcode1 code_src1 0 pwl(0.000000n {vdd} 1.639344n {vdd} 1.689344n 0 4.918033n 0 4.968033n {vdd} 8.196721n {vdd} 8.246721n 0 11.475410n 0 11.525410n 0 14.754098n 0 14.804098n 0 18.032787n 0 18.082787n 0 21.311475n 0 21.361475n 0 24.590164n 0 24.640164n {vdd} 27.868852n {vdd} 27.918852n {vdd} 31.147541n {vdd} 31.197541n 0 34.426230n 0 34.476230n {vdd} 37.704918n {vdd} 37.754918n 0 40.983607n 0 41.033607n {vdd} 44.262295n {vdd} 44.312295n {vdd} 47.540984n {vdd} 47.590984n 0 50.819672n 0 50.869672n 0 54.098361n 0 54.148361n {vdd} 57.377049n {vdd} 57.427049n 0 60.655738n 0 60.705738n {vdd} 63.934426n {vdd} 63.984426n {vdd} 67.213115n {vdd} 67.263115n {vdd} 70.491803n {vdd} 70.541803n {vdd} 73.770492n {vdd} 73.820492n {vdd} 77.049180n {vdd} 77.099180n 0 80.327869n 0 80.377869n 0 83.606557n 0 83.656557n {vdd} 86.885246n {vdd} 86.935246n 0 90.163934n 0 90.213934n {vdd} 93.442623n {vdd} 93.492623n 0 96.721311n 0 96.771311n 0 100.000000n 0 100.050000n {vdd} 103.278689n {vdd} 103.328689n {vdd} 104.918033n {vdd}) r=0
-vcode2 code_src2 0 pwl(0.000000n {vdd} 1.639344n {vdd} 1.689344n 0 4.918033n 0 4.968033n 0 8.196721n 0 8.246721n {vdd} 11.475410n {vdd} 11.525410n {vdd} 14.754098n {vdd} 14.804098n 0 18.032787n 0 18.082787n 0 21.311475n 0 21.361475n {vdd} 24.590164n {vdd} 24.640164n 0 27.868852n 0 27.918852n {vdd} 31.147541n {vdd} 31.197541n 0 34.426230n 0 34.476230n 0 37.704918n 0 37.754918n 0 40.983607n 0 41.033607n 0 44.262295n 0 44.312295n {vdd} 47.540984n {vdd} 47.590984n {vdd} 50.819672n {vdd} 50.869672n 0 54.098361n 0 54.148361n {vdd} 57.377049n {vdd} 57.427049n {vdd} 60.655738n {vdd} 60.705738n 0 63.934426n 0 63.984426n 0 67.213115n 0 67.263115n {vdd} 70.491803n {vdd} 70.541803n {vdd} 73.770492n {vdd} 73.820492n 0 77.049180n 0 77.099180n {vdd} 80.327869n {vdd} 80.377869n 0 83.606557n 0 83.656557n {vdd} 86.885246n {vdd} 86.935246n {vdd} 90.163934n {vdd} 90.213934n {vdd} 93.442623n {vdd} 93.492623n {vdd} 96.721311n {vdd} 96.771311n 0 100.000000n 0 100.050000n 0 103.278689n 0 103.328689n {vdd} 104.918033n {vdd}) r=0
-vcode3 code_src3 0 pwl(0.000000n 0 1.639344n 0 1.689344n 0 4.918033n 0 4.968033n {vdd} 8.196721n {vdd} 8.246721n {vdd} 11.475410n {vdd} 11.525410n 0 14.754098n 0 14.804098n {vdd} 18.032787n {vdd} 18.082787n 0 21.311475n 0 21.361475n 0 24.590164n 0 24.640164n 0 27.868852n 0 27.918852n {vdd} 31.147541n {vdd} 31.197541n 0 34.426230n 0 34.476230n 0 37.704918n 0 37.754918n 0 40.983607n 0 41.033607n {vdd} 44.262295n {vdd} 44.312295n 0 47.540984n 0 47.590984n {vdd} 50.819672n {vdd} 50.869672n {vdd} 54.098361n {vdd} 54.148361n {vdd} 57.377049n {vdd} 57.427049n 0 60.655738n 0 60.705738n 0 63.934426n 0 63.984426n {vdd} 67.213115n {vdd} 67.263115n 0 70.491803n 0 70.541803n {vdd} 73.770492n {vdd} 73.820492n {vdd} 77.049180n {vdd} 77.099180n {vdd} 80.327869n {vdd} 80.377869n 0 83.606557n 0 83.656557n {vdd} 86.885246n {vdd} 86.935246n {vdd} 90.163934n {vdd} 90.213934n {vdd} 93.442623n {vdd} 93.492623n 0 96.721311n 0 96.771311n {vdd} 100.000000n {vdd} 100.050000n 0 103.278689n 0 103.328689n 0 104.918033n 0) r=0
-vcode4 code_src4 0 pwl(0.000000n 0 1.639344n 0 1.689344n 0 4.918033n 0 4.968033n {vdd} 8.196721n {vdd} 8.246721n {vdd} 11.475410n {vdd} 11.525410n 0 14.754098n 0 14.804098n 0 18.032787n 0 18.082787n 0 21.311475n 0 21.361475n {vdd} 24.590164n {vdd} 24.640164n {vdd} 27.868852n {vdd} 27.918852n {vdd} 31.147541n {vdd} 31.197541n {vdd} 34.426230n {vdd} 34.476230n {vdd} 37.704918n {vdd} 37.754918n 0 40.983607n 0 41.033607n 0 44.262295n 0 44.312295n 0 47.540984n 0 47.590984n {vdd} 50.819672n {vdd} 50.869672n {vdd} 54.098361n {vdd} 54.148361n {vdd} 57.377049n {vdd} 57.427049n 0 60.655738n 0 60.705738n 0 63.934426n 0 63.984426n {vdd} 67.213115n {vdd} 67.263115n {vdd} 70.491803n {vdd} 70.541803n {vdd} 73.770492n {vdd} 73.820492n 0 77.049180n 0 77.099180n 0 80.327869n 0 80.377869n 0 83.606557n 0 83.656557n 0 86.885246n 0 86.935246n 0 90.163934n 0 90.213934n {vdd} 93.442623n {vdd} 93.492623n {vdd} 96.721311n {vdd} 96.771311n {vdd} 100.000000n {vdd} 100.050000n 0 103.278689n 0 103.328689n 0 104.918033n 0) r=0
-vcode5 code_src5 0 pwl(0.000000n 0 1.639344n 0 1.689344n {vdd} 4.918033n {vdd} 4.968033n {vdd} 8.196721n {vdd} 8.246721n {vdd} 11.475410n {vdd} 11.525410n {vdd} 14.754098n {vdd} 14.804098n 0 18.032787n 0 18.082787n 0 21.311475n 0 21.361475n 0 24.590164n 0 24.640164n {vdd} 27.868852n {vdd} 27.918852n {vdd} 31.147541n {vdd} 31.197541n {vdd} 34.426230n {vdd} 34.476230n 0 37.704918n 0 37.754918n 0 40.983607n 0 41.033607n 0 44.262295n 0 44.312295n {vdd} 47.540984n {vdd} 47.590984n {vdd} 50.819672n {vdd} 50.869672n {vdd} 54.098361n {vdd} 54.148361n 0 57.377049n 0 57.427049n 0 60.655738n 0 60.705738n 0 63.934426n 0 63.984426n 0 67.213115n 0 67.263115n {vdd} 70.491803n {vdd} 70.541803n {vdd} 73.770492n {vdd} 73.820492n {vdd} 77.049180n {vdd} 77.099180n 0 80.327869n 0 80.377869n 0 83.606557n 0 83.656557n 0 86.885246n 0 86.935246n {vdd} 90.163934n {vdd} 90.213934n {vdd} 93.442623n {vdd} 93.492623n {vdd} 96.721311n {vdd} 96.771311n 0 100.000000n 0 100.050000n 0 103.278689n 0 103.328689n 0 104.918033n 0) r=0
+vcode0 code_src0 0 pwl(0.000000n 0 1.741803n 0 1.791803n {vdd} 5.020492n {vdd} 5.070492n 0 8.299180n 0 8.349180n 0 11.577869n 0 11.627869n {vdd} 14.856557n {vdd} 14.906557n {vdd} 18.135246n {vdd} 18.185246n {vdd} 21.413934n {vdd} 21.463934n 0 24.692623n 0 24.742623n 0 27.971311n 0 28.021311n {vdd} 31.250000n {vdd} 31.300000n 0 34.528689n 0 34.578689n 0 37.807377n 0 37.857377n 0 41.086066n 0 41.136066n 0 44.364754n 0 44.414754n {vdd} 47.643443n {vdd} 47.693443n {vdd} 50.922131n {vdd} 50.972131n {vdd} 54.200820n {vdd} 54.250820n 0 57.479508n 0 57.529508n {vdd} 60.758197n {vdd} 60.808197n {vdd} 64.036885n {vdd} 64.086885n 0 67.315574n 0 67.365574n 0 70.594262n 0 70.644262n 0 73.872951n 0 73.922951n {vdd} 77.151639n {vdd} 77.201639n {vdd} 80.430328n {vdd} 80.480328n 0 83.709016n 0 83.759016n {vdd} 86.987705n {vdd} 87.037705n {vdd} 90.266393n {vdd} 90.316393n {vdd} 93.545082n {vdd} 93.595082n {vdd} 96.823770n {vdd} 96.873770n 0 100.102459n 0 100.152459n 0 103.381148n 0 103.431148n 0 104.918033n 0) r=0
+vcode1 code_src1 0 pwl(0.000000n {vdd} 1.741803n {vdd} 1.791803n 0 5.020492n 0 5.070492n {vdd} 8.299180n {vdd} 8.349180n 0 11.577869n 0 11.627869n 0 14.856557n 0 14.906557n 0 18.135246n 0 18.185246n 0 21.413934n 0 21.463934n 0 24.692623n 0 24.742623n {vdd} 27.971311n {vdd} 28.021311n {vdd} 31.250000n {vdd} 31.300000n 0 34.528689n 0 34.578689n {vdd} 37.807377n {vdd} 37.857377n 0 41.086066n 0 41.136066n {vdd} 44.364754n {vdd} 44.414754n {vdd} 47.643443n {vdd} 47.693443n 0 50.922131n 0 50.972131n 0 54.200820n 0 54.250820n {vdd} 57.479508n {vdd} 57.529508n 0 60.758197n 0 60.808197n {vdd} 64.036885n {vdd} 64.086885n {vdd} 67.315574n {vdd} 67.365574n {vdd} 70.594262n {vdd} 70.644262n {vdd} 73.872951n {vdd} 73.922951n {vdd} 77.151639n {vdd} 77.201639n 0 80.430328n 0 80.480328n 0 83.709016n 0 83.759016n {vdd} 86.987705n {vdd} 87.037705n 0 90.266393n 0 90.316393n {vdd} 93.545082n {vdd} 93.595082n 0 96.823770n 0 96.873770n 0 100.102459n 0 100.152459n {vdd} 103.381148n {vdd} 103.431148n {vdd} 104.918033n {vdd}) r=0
+vcode2 code_src2 0 pwl(0.000000n {vdd} 1.741803n {vdd} 1.791803n 0 5.020492n 0 5.070492n 0 8.299180n 0 8.349180n {vdd} 11.577869n {vdd} 11.627869n {vdd} 14.856557n {vdd} 14.906557n 0 18.135246n 0 18.185246n 0 21.413934n 0 21.463934n {vdd} 24.692623n {vdd} 24.742623n 0 27.971311n 0 28.021311n {vdd} 31.250000n {vdd} 31.300000n 0 34.528689n 0 34.578689n 0 37.807377n 0 37.857377n 0 41.086066n 0 41.136066n 0 44.364754n 0 44.414754n {vdd} 47.643443n {vdd} 47.693443n {vdd} 50.922131n {vdd} 50.972131n 0 54.200820n 0 54.250820n {vdd} 57.479508n {vdd} 57.529508n {vdd} 60.758197n {vdd} 60.808197n 0 64.036885n 0 64.086885n 0 67.315574n 0 67.365574n {vdd} 70.594262n {vdd} 70.644262n {vdd} 73.872951n {vdd} 73.922951n 0 77.151639n 0 77.201639n {vdd} 80.430328n {vdd} 80.480328n 0 83.709016n 0 83.759016n {vdd} 86.987705n {vdd} 87.037705n {vdd} 90.266393n {vdd} 90.316393n {vdd} 93.545082n {vdd} 93.595082n {vdd} 96.823770n {vdd} 96.873770n 0 100.102459n 0 100.152459n 0 103.381148n 0 103.431148n {vdd} 104.918033n {vdd}) r=0
+vcode3 code_src3 0 pwl(0.000000n 0 1.741803n 0 1.791803n 0 5.020492n 0 5.070492n {vdd} 8.299180n {vdd} 8.349180n {vdd} 11.577869n {vdd} 11.627869n 0 14.856557n 0 14.906557n {vdd} 18.135246n {vdd} 18.185246n 0 21.413934n 0 21.463934n 0 24.692623n 0 24.742623n 0 27.971311n 0 28.021311n {vdd} 31.250000n {vdd} 31.300000n 0 34.528689n 0 34.578689n 0 37.807377n 0 37.857377n 0 41.086066n 0 41.136066n {vdd} 44.364754n {vdd} 44.414754n 0 47.643443n 0 47.693443n {vdd} 50.922131n {vdd} 50.972131n {vdd} 54.200820n {vdd} 54.250820n {vdd} 57.479508n {vdd} 57.529508n 0 60.758197n 0 60.808197n 0 64.036885n 0 64.086885n {vdd} 67.315574n {vdd} 67.365574n 0 70.594262n 0 70.644262n {vdd} 73.872951n {vdd} 73.922951n {vdd} 77.151639n {vdd} 77.201639n {vdd} 80.430328n {vdd} 80.480328n 0 83.709016n 0 83.759016n {vdd} 86.987705n {vdd} 87.037705n {vdd} 90.266393n {vdd} 90.316393n {vdd} 93.545082n {vdd} 93.595082n 0 96.823770n 0 96.873770n {vdd} 100.102459n {vdd} 100.152459n 0 103.381148n 0 103.431148n 0 104.918033n 0) r=0
+vcode4 code_src4 0 pwl(0.000000n 0 1.741803n 0 1.791803n 0 5.020492n 0 5.070492n {vdd} 8.299180n {vdd} 8.349180n {vdd} 11.577869n {vdd} 11.627869n 0 14.856557n 0 14.906557n 0 18.135246n 0 18.185246n 0 21.413934n 0 21.463934n {vdd} 24.692623n {vdd} 24.742623n {vdd} 27.971311n {vdd} 28.021311n {vdd} 31.250000n {vdd} 31.300000n {vdd} 34.528689n {vdd} 34.578689n {vdd} 37.807377n {vdd} 37.857377n 0 41.086066n 0 41.136066n 0 44.364754n 0 44.414754n 0 47.643443n 0 47.693443n {vdd} 50.922131n {vdd} 50.972131n {vdd} 54.200820n {vdd} 54.250820n {vdd} 57.479508n {vdd} 57.529508n 0 60.758197n 0 60.808197n 0 64.036885n 0 64.086885n {vdd} 67.315574n {vdd} 67.365574n {vdd} 70.594262n {vdd} 70.644262n {vdd} 73.872951n {vdd} 73.922951n 0 77.151639n 0 77.201639n 0 80.430328n 0 80.480328n 0 83.709016n 0 83.759016n 0 86.987705n 0 87.037705n 0 90.266393n 0 90.316393n {vdd} 93.545082n {vdd} 93.595082n {vdd} 96.823770n {vdd} 96.873770n {vdd} 100.102459n {vdd} 100.152459n 0 103.381148n 0 103.431148n 0 104.918033n 0) r=0
+vcode5 code_src5 0 pwl(0.000000n 0 1.741803n 0 1.791803n {vdd} 5.020492n {vdd} 5.070492n {vdd} 8.299180n {vdd} 8.349180n {vdd} 11.577869n {vdd} 11.627869n {vdd} 14.856557n {vdd} 14.906557n 0 18.135246n 0 18.185246n 0 21.413934n 0 21.463934n 0 24.692623n 0 24.742623n {vdd} 27.971311n {vdd} 28.021311n {vdd} 31.250000n {vdd} 31.300000n {vdd} 34.528689n {vdd} 34.578689n 0 37.807377n 0 37.857377n 0 41.086066n 0 41.136066n 0 44.364754n 0 44.414754n {vdd} 47.643443n {vdd} 47.693443n {vdd} 50.922131n {vdd} 50.972131n {vdd} 54.200820n {vdd} 54.250820n 0 57.479508n 0 57.529508n 0 60.758197n 0 60.808197n 0 64.036885n 0 64.086885n 0 67.315574n 0 67.365574n {vdd} 70.594262n {vdd} 70.644262n {vdd} 73.872951n {vdd} 73.922951n {vdd} 77.151639n {vdd} 77.201639n 0 80.430328n 0 80.480328n 0 83.709016n 0 83.759016n 0 86.987705n 0 87.037705n {vdd} 90.266393n {vdd} 90.316393n {vdd} 93.545082n {vdd} 93.595082n {vdd} 96.823770n {vdd} 96.873770n 0 100.102459n 0 100.152459n 0 103.381148n 0 103.431148n 0 104.918033n 0) r=0
