@@ -8,7 +8,12 @@ voutmixdac lo_feedthrough: LO line of the short tone, one mismatch sample
 .param tstop={trecord_stop+0.2n}
 .csparam tstop={tstop}
 
+* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
+.option reltol=1e-3 klu
+
 .control
+* The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
+set xtrtol=7
 tran 5p $&tstop 0 5p
 let outd = v(outp) - v(outn)
 set wr_singlescale

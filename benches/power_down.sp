@@ -11,6 +11,11 @@ voutmixdac power_down: both rails with pd high, clk and the LO running at the pi
 .meas tran iddo avg i(vvddo) from=20n to=60n
 .meas tran ipd_ua param='(abs(idd)+abs(iddo))*1e6'
 
+* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
+.option reltol=1e-3 klu
+
 .control
+* The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
+set xtrtol=7
 tran 10p 60n 0 10p
 .endc

@@ -20,7 +20,12 @@ voutmixdac tone: full-scale tone at fLO + 47.66 MHz
 .meas tran iddo avg i(vvddo) from={trecord_start} to={trecord_stop}
 .meas tran power_mw param='-(idd*vdd+iddo*vddo)*1e3'
 
+* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
+.option reltol=1e-3 klu
+
 .control
+* The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
+set xtrtol=7
 tran 5p $&tstop 0 5p
 let outd = v(outp) - v(outn)
 let lod = v(xdut.gp) - v(xdut.gn)

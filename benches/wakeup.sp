@@ -15,7 +15,12 @@ voutmixdac wakeup: the short tone from a power-down release at 20 ns (run by mea
 .save v(xdut.xarr.xc8.xp) v(xdut.xarr.xc8.xn) v(xdut.xarr.xc9.xp) v(xdut.xarr.xc9.xn)
 .csparam tstop={tstop}
 
+* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
+.option reltol=1e-3 klu
+
 .control
+* The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
+set xtrtol=7
 tran 10p $&tstop 0 10p
 let outd = v(outp) - v(outn)
 let pd = v(pd)
