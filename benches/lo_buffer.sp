@@ -26,9 +26,9 @@ vqs qs 0 0.65
 xwirep gp vss cparasitic c=100f
 xwiren gn vss cparasitic c=100f
 
-* divider input, cml pair of the divide-by-2 clock stage
-xdivp divd cp divt vss sg13_lv_nmos w=4u l=0.13u ng=2 m=2
-xdivn divd cn divt vss sg13_lv_nmos w=4u l=0.13u ng=2 m=2
+* lo_divider clock inputs, about 14 um of gate per phase
+xdivp divd cp divt vss sg13_lv_nmos w=4u l=0.13u ng=2 m=4
+xdivn divd cn divt vss sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 vdivd divd 0 {vdd}
 vdivt divt 0 0.3
 
@@ -54,9 +54,9 @@ let lo_swing_v = (gpmax - gpmin) / 2
 let lvl20 = gpmin + 0.2 * (gpmax - gpmin)
 let lvl80 = gpmin + 0.8 * (gpmax - gpmin)
 meas tran tr20 when v(gp)=$&lvl20 rise=1 from=$&t0
-meas tran tr80 when v(gp)=$&lvl80 rise=1 from=$&t0
+meas tran tr80 when v(gp)=$&lvl80 rise=1 from=$&tr20
 meas tran tf80 when v(gp)=$&lvl80 fall=1 from=$&t0
-meas tran tf20 when v(gp)=$&lvl20 fall=1 from=$&t0
+meas tran tf20 when v(gp)=$&lvl20 fall=1 from=$&tf80
 let rise_ps = (tr80 - tr20) * 1e12
 let fall_ps = (tf20 - tf80) * 1e12
 let lo_edge_ps = rise_ps
@@ -84,7 +84,5 @@ echo "idd_ma = $&idd_ma"
 echo "ipd_ua = $&ipd_ua"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
-echo "vds1 = $&vds1"
-echo "vds2 = $&vds2"
 .endc
 .end
