@@ -1,6 +1,5 @@
 lo_divider: lo8 start, lo8 delay and data switch margin against the lo at the quad gates
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=409.8p amp=0.6 edge=40p sample=3.2784n
 .param trun=3.1n tdata=1.0n
