@@ -4,7 +4,7 @@ voutmixdac wakeup: the short tone from a power-down release at 20 ns (run by mea
 * pd_start is set by the command: 1 for the release run, 0 for the steady run that gives the settled level
 .param trst={pd_start > 0.5 ? 0.1n : 2*tsample}
 .param trelease={pd_start > 0.5 ? 20n : 1u}
-.param tstop={pd_start > 0.5 ? 330n : trecord_stop+0.2n}
+.param tstop={pd_start > 0.5 ? 321n : trecord_stop+0.2n}
 .include $ROOT/benches/frame.sp
 
 .save v(outp) v(outn) v(pd) v(clk) v(xdut.lo8)

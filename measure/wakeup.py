@@ -27,7 +27,7 @@ def deck(body, folder, steady):
         place = folder / Path(match[2]).name.lower()
         place.unlink(missing_ok=True)
         place.symlink_to(Path.cwd() / match[2])
-        return f"{match[1]}./{place.name}"
+        return f"{match[1]}../{place.name}"
 
     lines = body.split("\n")[1:]  # the title
     text = COSIM.sub(link, "\n".join(lines)).replace("$ROOT", str(Path.cwd()))
@@ -35,16 +35,22 @@ def deck(body, folder, steady):
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{text}\n.end\n")
 
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).split("\n")
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
-    if done.returncode or bad:
-        raise RuntimeError(f"ngspice failed in the {name} run: {bad[0] if bad else 'exit ' + str(done.returncode)}")
-    (folder / "wake.txt").replace(folder / f"{name}.txt")
+def start(folder, name, text):
+    """One ngspice run in a folder of its own, so that the two runs' waveform files do not collide."""
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    (place / "run.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return name, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process):
+    code = process.wait()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.split("\n") if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
+    if code or bad:
+        raise RuntimeError(f"ngspice failed in the {name} run: {bad[0] if bad else 'exit ' + str(code)}")
+    (folder / name / "wake.txt").replace(folder / f"{name}.txt")
 
 
 def figures(folder):
@@ -76,8 +82,9 @@ def figures(folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     body = DECK.read_text()
-    simulate(folder, "steady", deck(body, folder, steady=True))
-    simulate(folder, "release", deck(body, folder, steady=False))
+    runs = [start(folder, "steady", deck(body, folder, steady=True)), start(folder, "release", deck(body, folder, steady=False))]
+    for name, process in runs:
+        finish(folder, name, process)
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 

@@ -233,3 +233,42 @@ def test_capture_phase_is_from_the_clk_rise_to_the_next_lo8_rise():
     for delay in (0.4e-9, 1.6e-9, 3.0e-9):
         lo8 = np.where(np.mod(time - delay, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
         assert timing.capture_phase(time, clock, lo8) * 1e9 == pytest.approx(delay * 1e9, abs=0.01)
+
+
+def wake_files(folder, tau):
+    from measure import wakeup  # noqa: F401
+    f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
+    clock = lambda t: np.where(np.mod(t, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
+    lo8 = lambda t: np.where(np.mod(t - 1.6e-9, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
+    steady = time_axis(stimulus.record_window(SHORT)[1] + 0.2e-9, 5e-12)
+    write(folder / "steady.txt", {"time": steady, "outd": sine(steady, conditions.LO_FREQUENCY + f_in, 0.1),
+                                  "clk": clock(steady), "lo8": lo8(steady)})
+    release = 20.05e-9
+    time = time_axis(321e-9, 5e-12)
+    grow = np.where(time > release, 1 - np.exp(-(time - release) / tau), 0.0)
+    columns = {"time": time, "outd": grow * sine(time, conditions.LO_FREQUENCY + f_in, 0.1),
+               "pd": np.where(time < release, 1.2, 0.0), "clk": clock(time), "lo8": lo8(time)}
+    columns |= {f"qd{index}": np.full_like(time, 1.0 + 0.01 * index) for index in range(20)}
+    write(folder / "release.txt", columns)
+
+
+def test_wakeup_figures(tmp_path):
+    from measure import wakeup
+    wake_files(tmp_path, 20e-9)
+    found = wakeup.figures(tmp_path)
+    # a window from a to a + L averages 1 - (tau / L) exp(-a / tau) (1 - exp(-L / tau)); it is within 0.5 dB
+    # of 1 from a = 46.0 ns, so the first such window ends at 72.2 ns, and the slide rounds up by one sample at most
+    tau, length = 20e-9, SHORT.length * conditions.SAMPLE_PERIOD
+    start = -tau * np.log((1 - 10 ** (-0.5 / 20)) * length / tau / (1 - np.exp(-length / tau)))
+    assert start + length <= found["wake_ns"] * 1e-9 <= start + length + conditions.SAMPLE_PERIOD
+    assert found["release_ns"] == pytest.approx(20.05, abs=0.01)
+    assert found["capture_ns"] == pytest.approx(1.6, abs=0.02)
+    assert found["quad_drain_max_v"] == pytest.approx(1.19)
+
+
+def test_wakeup_without_steady_run_fails(tmp_path):
+    from measure import wakeup
+    wake_files(tmp_path, 20e-9)
+    (tmp_path / "steady.txt").unlink()
+    with pytest.raises(waveform.WaveformError, match="no such"):
+        wakeup.figures(tmp_path)
