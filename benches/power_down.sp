@@ -6,10 +6,6 @@ voutmixdac power_down: both rails with pd high, clk and the LO running at the pi
 
 .save i(vvdd) i(vvddo)
 
-* magnitudes, so that a current flowing from one rail into the other cannot cancel
-.meas tran idd avg i(vvdd) from=20n to=60n
-.meas tran iddo avg i(vvddo) from=20n to=60n
-.meas tran ipd_ua param='(abs(idd)+abs(iddo))*1e6'
 
 * The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
 .option reltol=1e-3 klu
@@ -18,4 +14,9 @@ voutmixdac power_down: both rails with pd high, clk and the LO running at the pi
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7
 tran 10p 60n 0 10p
+* magnitudes, so that a current flowing from one rail into the other cannot cancel
+meas tran idd avg i(vvdd) from=20n to=60n
+meas tran iddo avg i(vvddo) from=20n to=60n
+let ipd_ua = (abs(idd) + abs(iddo)) * 1e6
+print ipd_ua
 .endc

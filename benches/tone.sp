@@ -15,11 +15,6 @@ voutmixdac tone: full-scale tone at fLO + 47.66 MHz
 .param tstop={trecord_stop+0.2n}
 .csparam tstop={tstop}
 
-* power over the record, both rails, the reference excluded
-.meas tran idd avg i(vvdd) from={trecord_start} to={trecord_stop}
-.meas tran iddo avg i(vvddo) from={trecord_start} to={trecord_stop}
-.meas tran power_mw param='-(idd*vdd+iddo*vddo)*1e3'
-
 * The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
 .option reltol=1e-3 klu
 
@@ -52,7 +47,9 @@ let qd16 = v(xdut.xarr.xc8.xp)
 let qd17 = v(xdut.xarr.xc8.xn)
 let qd18 = v(xdut.xarr.xc9.xp)
 let qd19 = v(xdut.xarr.xc9.xn)
+let idd = i(vvdd)
+let iddo = i(vvddo)
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt outd lod lo8 sw0 sw9 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
+wrdata tone.txt outd lod lo8 sw0 sw9 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 idd iddo
 .endc

@@ -19,16 +19,17 @@ def switch_margin(time, lo, switch):
 
 
 def switch_delay(time, clock, switch):
-    """The longest time from a rising lo8 edge to the next crossing of the switch pair."""
+    """The longest time from a rising lo8 edge to a crossing of the switch pair that it causes.
+
+    A switch pair crosses only when its bit changes, so each crossing is matched with the lo8 edge before it.
+    """
     middle = (np.max(clock) + np.min(clock)) / 2
     edges, switch_times = waveform.crossings(time, clock, middle, rising=True), waveform.crossings(time, switch)
+    switch_times = switch_times[switch_times > edges[0]] if len(edges) else switch_times
     if len(edges) == 0 or len(switch_times) == 0:
         raise waveform.WaveformError("lo8 or the data switches never cross in the record")
-    place = np.searchsorted(switch_times, edges)
-    taken = place < len(switch_times)
-    if not np.any(taken):
-        raise waveform.WaveformError("no switch crossing follows an lo8 edge")
-    return float(np.max(switch_times[place[taken]] - edges[taken]))
+    before = edges[np.searchsorted(edges, switch_times) - 1]
+    return float(np.max(switch_times - before))
 
 
 def capture_phase(time, clock, lo8):

@@ -15,8 +15,14 @@ SWITCH_PAIRS = ("sw0", "sw9")
 QUAD_DRAINS = [f"qd{index}" for index in range(20)]
 
 
-def figures(path):
-    columns = ["outd", "lod", "lo8", *SWITCH_PAIRS, *QUAD_DRAINS]
+def average(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def figures(path, vdd, vddo):
+    """vdd and vddo are the corner's supplies, for the power drawn from each rail over the record."""
+    columns = ["outd", "lod", "lo8", *SWITCH_PAIRS, *QUAD_DRAINS, "idd", "iddo"]
     data = waveform.read(path, columns)
     start, stop = stimulus.record_window(conditions.TONE)
     time = data["time"]
@@ -27,11 +33,14 @@ def figures(path):
     found["switch_margin_ps"] = min(timing.switch_margin(time[inside], data["lod"][inside], data[pair][inside]) for pair in SWITCH_PAIRS) * 1e12
     found["switch_delay_ps"] = max(timing.switch_delay(time[inside], data["lo8"][inside], data[pair][inside]) for pair in SWITCH_PAIRS) * 1e12
     found["quad_drain_max_v"] = max(float(np.max(data[name][inside])) for name in QUAD_DRAINS)
+    # ngspice's branch currents run into the source's positive node, so a supply that delivers reads negative
+    found["power_mw"] = -(average(time, data["idd"], start, stop) * vdd + average(time, data["iddo"], start, stop) * vddo) * 1e3
     return found
 
 
 def main(folder):
-    for name, value in figures(Path(folder) / "tone.txt").items():
+    supplies = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDO"])
+    for name, value in figures(Path(folder) / "tone.txt", *supplies).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -131,10 +131,15 @@ def test_switch_margin_fails_without_crossings():
 
 
 def test_switch_delay_is_measured_from_the_rising_lo8_edge():
-    time = np.arange(0, 20e-9, 1e-12)
+    time = np.arange(0, 40e-9, 1e-12)
     clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
     switch = np.where(np.mod(time - 110e-12, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
     assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(110.0, abs=2)
+    # a bit that holds for three samples still counts its delay from the edge just before it changes
+    period = conditions.SAMPLE_PERIOD
+    for first, second in ((150e-12, 90e-12), (90e-12, 150e-12)):
+        switch = np.where(time < 3 * period + first, 1.0, np.where(time < 7 * period + second, -1.0, 1.0))
+        assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(150.0, abs=2)
 
 
 # the tone bench's figures
@@ -150,6 +155,8 @@ def tone_file(path, drains):
         columns[name] = np.where(np.mod(time - half / 2 - 4 * half, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
     for index, name in enumerate(tone.QUAD_DRAINS):
         columns[name] = np.full_like(time, drains[index])
+    columns["idd"] = np.full_like(time, -10e-3)
+    columns["iddo"] = np.where(time < start, 0.0, -12e-3)
     write(path, columns)
 
 
@@ -157,21 +164,22 @@ def test_tone_figures(tmp_path):
     drains = [1.1] * 20
     drains[3] = 1.25
     tone_file(tmp_path / "tone.txt", drains)
-    found = tone.figures(tmp_path / "tone.txt")
+    found = tone.figures(tmp_path / "tone.txt", 1.2, 2.5)
     assert found["sb1_dbm"] == pytest.approx(-8.43, abs=0.05)
+    assert found["power_mw"] == pytest.approx(10 * 1.2 + 12 * 2.5, rel=1e-3)
     assert found["switch_margin_ps"] == pytest.approx(0.25 / conditions.LO_FREQUENCY * 1e12, abs=6)
     assert found["quad_drain_max_v"] == pytest.approx(1.25)
     drains.reverse()
     tone_file(tmp_path / "tone.txt", drains)
-    assert tone.figures(tmp_path / "tone.txt")["quad_drain_max_v"] == pytest.approx(1.25)
+    assert tone.figures(tmp_path / "tone.txt", 1.2, 2.5)["quad_drain_max_v"] == pytest.approx(1.25)
 
 
 def test_tone_run_cut_short_fails(tmp_path):
     path = tmp_path / "tone.txt"
     time = time_axis(100e-9, 10e-12)
-    write(path, {"time": time, **{name: np.zeros_like(time) for name in ["outd", "lod", "lo8", *tone.SWITCH_PAIRS, *tone.QUAD_DRAINS]}})
+    write(path, {"time": time, **{name: np.zeros_like(time) for name in ["outd", "lod", "lo8", *tone.SWITCH_PAIRS, *tone.QUAD_DRAINS, "idd", "iddo"]}})
     with pytest.raises(waveform.WaveformError, match="truncated"):
-        tone.figures(path)
+        tone.figures(path, 1.2, 2.5)
 
 
 def test_feedthrough_reads_the_lo_line(tmp_path):

@@ -1,0 +1,47 @@
+# Design notes
+
+Each note records a design failure met while building voutmixdac, its cause and its fix or present state.
+
+## vcas of 2.0 V starves the quads
+
+The plan put vcas at about 2.0 V, from a cascode Vgs of about 0.8 V. The kit's sg13_hv_nmos with its body at
+ground and its source near 1 V needs 1.15 to 1.2 V of Vgs at the cascode's current density, so 2.0 V left the
+quad drain near 0.85 V at ss_cold and the on quad device in triode. The mixing cell bench, with a bias that tracks
+the hv threshold, asks for 2.11 V (tt), 2.20 V (ss_cold), 2.17 V (ss_hot) and 2.02 V (ff_hot). master_bias now
+runs its upper hv diode (M52) at a higher current density, which gives 2.15 V, 2.14 V, 2.08 V and 2.03 V from its
+block bench. The ss corners stay 60 to 90 mV short, because the pMOS source on vddo runs out of headroom at 2.25 V.
+
+## Ccs over budget
+
+Ccs of a weight-8 cell is 49 fF against the 45 fF budget (mixing_cell bench, all four corners). The data switch
+drain (13 fF), the bleed drain (13 fF) and the two quad sources make it up. The quad was sized for Ccs near 0.65 V
+and the off device 0.2 V below threshold at ss_cold, and the bleed unit is fixed at 2.5/2 um. A smaller bleed unit
+or a shorter switch would bring it inside, at a cost in bleed matching or switch overdrive. It stays open.
+
+## Source current set by the drain voltage
+
+The master bias diode of the sources sits at about 0.47 V and the sources at 0.25 to 0.57 V, depending on the
+corner. At L = 2 um the lv device's output conductance is about 10 % per volt, so the unit current moves with the
+switch's source voltage: 6 % low at ss_cold (cell bench). The unit source also runs above its planned 0.18 V
+overdrive (0.24 to 0.34 V as 2 Id / gm). A wider unit would meet the overdrive and the headroom together.
+
+## Retiming lo8 against the LO
+
+The switch transition must fall at least 30 ps from an LO crossing at the quad gates. With the kit's CMOS speed
+(an inverter with a fan-out of four takes 70 ps at tt, 97 to 125 ps at ss_hot and 42 to 60 ps at ff_hot), the delay
+from the re-timing LO edge to the switch transition is about 400 ps at tt and moves by well over the 144 ps that
+the window allows. A first divider re-timed lo8 with CMOS stages running at the LO rate, which gave no lo8 at all at
+ss_hot. The divider now keeps every CMOS stage at 1.22 GHz or below. The margin is printed by the tone bench at
+every corner and held by the project's row switch_margin.
+
+## Two source edges at one instant
+
+The first whole-circuit tone stopped at 100 ns with a time step too small. The code edges sat exactly on LO edges
+(half a sample is four LO periods), and the two sources' breakpoints, computed apart, differed by a rounding error.
+The code edges now come a quarter LO period after the clk fall, and the LO starts 25 ps after clk.
+
+## Simulation speed beside the cosimulated controller
+
+ngspice cuts trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which shortens every
+analog step. The whole-circuit decks set the control variable xtrtol to 7, run at the default reltol of 1e-3 and
+use KLU, which together took a 15 ns slice of the tone from 1.0 s to 7 s per simulated ns down to about 5 s.
