@@ -18,6 +18,17 @@ from . import conditions, envelope, spectrum, stimulus, timing, waveform
 
 DECK = Path("benches/wakeup.sp")
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
+INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
+
+
+def inline(path):
+    """The deck's text with the project's own .include files read in, as signoff reads a deck."""
+    def read(match):
+        name = match[1].replace("$ROOT", str(Path.cwd()))
+        other = path.parent / name if (path.parent / name).exists() else Path(name)
+        return inline(other) if other.exists() else match[0]
+
+    return INCLUDE.sub(read, path.read_text())
 
 
 def deck(body, folder, steady):
@@ -81,7 +92,7 @@ def figures(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    body = DECK.read_text()
+    body = inline(DECK)
     runs = [start(folder, "steady", deck(body, folder, steady=True)), start(folder, "release", deck(body, folder, steady=False))]
     for name, process in runs:
         finish(folder, name, process)
