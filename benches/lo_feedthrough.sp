@@ -19,4 +19,5 @@ let outd = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata feedthrough.txt outd
+rusage time
 .endc

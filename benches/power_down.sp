@@ -19,4 +19,5 @@ meas tran idd avg i(vvdd) from=20n to=60n
 meas tran iddo avg i(vvddo) from=20n to=60n
 let ipd_ua = (abs(idd) + abs(iddo)) * 1e6
 print ipd_ua
+rusage time
 .endc

@@ -52,4 +52,5 @@ let iddo = i(vvddo)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt outd lod lo8 sw0 sw9 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 idd iddo
+rusage time
 .endc

@@ -49,4 +49,5 @@ let qd19 = v(xdut.xarr.xc9.xn)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt outd pd clk lo8 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
+rusage time
 .endc

@@ -1,6 +1,6 @@
 """The run time of every ngspice run in a signoff output folder, as a Markdown table.
 
-    python3 -m measure.runtimes build/signoff
+    python3 -m measure.runtimes build/signoff [CI_SECONDS]
 """
 
 import re
@@ -8,25 +8,34 @@ import sys
 from pathlib import Path
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([\d.eE+-]+)")
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([\d.eE+-]+)")
 
 
 def runs(folder):
-    """(configuration, bench, point, analysis seconds, elapsed seconds) of every ngspice log below folder."""
+    """(configuration, bench, point, analysis seconds, wall seconds) of every bench run below folder.
+
+    Analysis time is ngspice's own count, summed over the runs of a command bench. Wall time runs from the
+    command line that signoff writes when it starts a run to the last change of the run's log.
+    """
     found = []
-    for log in sorted(Path(folder).glob("*/spec/*/*/*.log")):
-        text = log.read_text(errors="replace")
-        elapsed = ELAPSED.findall(text)
-        if not elapsed:
+    for place in sorted(Path(folder).glob("*/spec/*/*/")):
+        started = next((place / name for name in ("run.log.cmd", "command.log.cmd") if (place / name).exists()), None)
+        log = started.with_suffix("") if started else None
+        if log is None or not log.exists():
             continue
-        configuration, _, bench, point = log.parts[-5:-1]
-        name = bench if log.stem in ("run", "command") else f"{bench} ({log.stem})"
-        found.append((configuration, name, point, sum(map(float, ANALYSIS.findall(text))), sum(map(float, elapsed))))
+        analysis = [float(value) for other in place.rglob("*.log") for value in ANALYSIS.findall(other.read_text(errors="replace"))]
+        if not analysis:
+            continue
+        configuration, _, bench, point = place.parts[-4:]
+        found.append((configuration, bench, point, sum(analysis), log.stat().st_mtime - started.stat().st_mtime))
     return found
 
 
-def table(rows):
-    lines = ["| configuration | bench | corner or sample | analysis s | elapsed s |", "|---|---|---|---:|---:|"]
+def table(rows, total=None):
+    lines = ["Written by `python3 -m measure.runtimes` from the ngspice logs of one `signoff run`. Every run is one",
+             "ngspice thread; signoff runs them side by side on the machine's cores.", ""]
+    if total is not None:
+        lines += [f"The whole of `.ci/run` took {total / 60:.0f} minutes of wall time.", ""]
+    lines += ["| configuration | bench | corner or sample | analysis s | wall s |", "|---|---|---|---:|---:|"]
     lines += [f"| {c} | {b} | {p} | {a:.0f} | {e:.0f} |" for c, b, p, a, e in rows]
     lines.append(f"| all | | {len(rows)} runs | {sum(r[3] for r in rows):.0f} | {sum(r[4] for r in rows):.0f} |")
     return "\n".join(lines)
@@ -36,4 +45,4 @@ if __name__ == "__main__":
     rows = runs(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     if not rows:
         sys.exit("no ngspice run logs found")
-    print(table(rows))
+    print(table(rows, float(sys.argv[2]) if len(sys.argv) > 2 else None))

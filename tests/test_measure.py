@@ -280,3 +280,19 @@ def test_wakeup_without_steady_run_fails(tmp_path):
     (tmp_path / "steady.txt").unlink()
     with pytest.raises(waveform.WaveformError, match="no such"):
         wakeup.figures(tmp_path)
+
+
+def test_runtimes_reads_every_run_folder(tmp_path):
+    import os
+    from measure import runtimes
+    for bench, point, seconds in (("tone", "tt", 900.5), ("tone", "ff_hot", 700.25)):
+        folder = tmp_path / "voutmixdac" / "spec" / bench / point
+        folder.mkdir(parents=True)
+        (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+        (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds - 1}\n")
+        os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+        os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    (tmp_path / "voutmixdac" / "spec" / "tone" / "tt" / "post.log").write_text("sb1_dbm = -9\n")
+    rows = runtimes.runs(tmp_path)
+    assert [(row[2], row[3], row[4]) for row in rows] == [("ff_hot", 699.25, 700.25), ("tt", 899.5, 900.5)]
+    assert "| all | | 2 runs | 1599 | 1601 |" in runtimes.table(rows)
