@@ -23,10 +23,8 @@ def runs(folder):
         if log is None or not log.exists():
             continue
         analysis = [float(value) for other in place.rglob("*.log") for value in ANALYSIS.findall(other.read_text(errors="replace"))]
-        if not analysis:
-            continue
         configuration, _, bench, point = place.parts[-4:]
-        found.append((configuration, bench, point, sum(analysis), log.stat().st_mtime - started.stat().st_mtime))
+        found.append((configuration, bench, point, sum(analysis) if analysis else None, log.stat().st_mtime - started.stat().st_mtime))
     return found
 
 
@@ -36,8 +34,10 @@ def table(rows, total=None):
     if total is not None:
         lines += [f"The whole of `.ci/run` took {total / 60:.0f} minutes of wall time.", ""]
     lines += ["| configuration | bench | corner or sample | analysis s | wall s |", "|---|---|---|---:|---:|"]
-    lines += [f"| {c} | {b} | {p} | {a:.0f} | {e:.0f} |" for c, b, p, a, e in rows]
-    lines.append(f"| all | | {len(rows)} runs | {sum(r[3] for r in rows):.0f} | {sum(r[4] for r in rows):.0f} |")
+    lines += [f"| {c} | {b} | {p} | {'-' if a is None else f'{a:.0f}'} | {e:.0f} |" for c, b, p, a, e in rows]
+    lines.append(f"| all | | {len(rows)} runs | {sum(r[3] or 0 for r in rows):.0f} | {sum(r[4] for r in rows):.0f} |")
+    if any(row[3] is None for row in rows):
+        lines += ["", "A dash marks a deck that prints no analysis time (the block benches)."]
     return "\n".join(lines)
 
 
