@@ -1,12 +1,12 @@
 lo_divider: lo8 start, lo8 delay and data switch margin against the lo at the quad gates
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=409.8p amp=0.6 edge=40p sample=3.2784n
-.param trun=3.1n tdata=1.0n
+.param trun=3.1n tstop=20.2n tdata=1.0n
 .csparam vdd={vdd}
 .csparam period={period}
 .csparam sample={sample}
+.csparam tstop={tstop}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ xwirep gp vss cparasitic c=100f
 xwiren gn vss cparasitic c=100f
 
 * run and data from the controller through kit buffers
-vrun runsrc 0 pwl(0 0 {trun} 0 {trun+50p} {vdd})
+vrun runsrc 0 pwl(0 0 {trun} 0 {trun+50p} {vdd} {tstop} {vdd} {tstop+50p} 0)
 xrunbuf run runsrc vddd vss sg13g2_buf_1
 vda dasrc 0 pulse(0 {vdd} {tdata} 50p 50p {sample-50p} {2*sample})
 vdb dbsrc 0 pulse({vdd} 0 {tdata} 50p 50p {sample-50p} {2*sample})
@@ -78,10 +78,10 @@ edcp dcp 0 cp cn 1
 edq0 dq0 0 q0 qb0 1
 edq1 dq1 0 q1 qb1 1
 
-.save v(dgp) v(dcp) v(dq0) v(dq1) v(lo8) v(run) v(q0) v(qb0) i(vddd)
+.save v(dgp) v(dcp) v(xdut.ck2) v(dq0) v(dq1) v(lo8) v(run) v(q0) v(qb0) i(vddd)
 
 .control
-tran 2p 27n 0 2p
+tran 2p 25n 0 2p
 let half = vdd / 2
 meas tran trun when v(run)=$&half rise=1
 meas tran tlo8 when v(lo8)=$&half rise=1
@@ -96,7 +96,7 @@ let count = 0
 let tlast = tlo8
 foreach probe dq0 dq1
   let k = 1
-  while k <= 6
+  while k <= 4
     meas tran tq when v($probe)=0 cross=$&k from=$&tlo8
     if tq > tlast
       let tback = tq - period / 2
@@ -110,11 +110,13 @@ foreach probe dq0 dq1
       if after < margin
         let margin = after
       end
-      let tl8from = tq - 400p
+      let tl8from = tq - sample / 2
       meas tran tl8 when v(lo8)=$&half rise=1 from=$&tl8from
-      let tcpfrom = tl8 - period
-      meas tran tcp when v(dcp)=0 rise=1 from=$&tcpfrom
-      meas tran tgp when v(dgp)=0 rise=1 from=$&tcp
+      let tck2from = tl8 - 2 * period
+      meas tran tck2 when v(xdut.ck2)=$&half rise=1 from=$&tck2from
+      let tcpfrom = tck2 - period
+      meas tran tcp when v(dcp)=0 fall=1 from=$&tcpfrom
+      meas tran tgp when v(dgp)=0 fall=1 from=$&tcp
       let delay = tq - tgp
       let dsum = dsum + delay
       let count = count + 1
@@ -136,12 +138,85 @@ let lo8_delay_min_ps = dmin * 1e12
 let lo8_delay_max_ps = dmax * 1e12
 let switch_crossings = count
 
-* supply of the divider and the ten latches over four samples
-let tfrom = tlo8 + 2 * sample
-let tto = tlo8 + 6 * sample
+* supply of the divider and the ten latches over three samples
+let tfrom = tlo8 + sample
+let tto = tlo8 + 4 * sample
 meas tran iavg avg i(vddd) from=$&tfrom to=$&tto
 let idd_ma = -iavg * 1e3
 
+* lo8 pulses: full width, one per sample, none before run and none left after the stop
+let lo8_ok = 1
+let lo8_pulses = 0
+let wmin = sample
+let wmax = 0
+let tprevrise = 0
+let tlastfall = tlo8
+let k = 1
+while k <= 12
+  let trise = -1
+  let tfall = -1
+  meas tran trise when v(lo8)=$&half rise=$&k
+  meas tran tfall when v(lo8)=$&half fall=$&k
+  if trise > 0
+    let lo8_pulses = lo8_pulses + 1
+    if tfall < trise
+      let lo8_ok = 0
+      let wmin = 0
+    else
+      let width = tfall - trise
+      if width < wmin
+        let wmin = width
+      end
+      if width > wmax
+        let wmax = width
+      end
+      let tlastfall = tfall
+    end
+    if trise < trun
+      let lo8_ok = 0
+    end
+    if k > 1
+      let step = trise - tprevrise
+      if abs(step - sample) > 30p
+        let lo8_ok = 0
+      end
+    end
+    let tprevrise = trise
+  end
+  let k = k + 1
+end
+if lo8_pulses < 3
+  let lo8_ok = 0
+end
+if abs(wmin - sample / 2) > 0.1 * sample
+  let lo8_ok = 0
+end
+if abs(wmax - sample / 2) > 0.1 * sample
+  let lo8_ok = 0
+end
+let tswing = tlo8 + sample / 4
+meas tran lo8max max v(lo8) from=$&tlo8 to=$&tstop
+meas tran lo8min min v(lo8) from=$&tswing to=$&tstop
+if lo8max < 0.9 * vdd
+  let lo8_ok = 0
+end
+if lo8min > 0.1 * vdd
+  let lo8_ok = 0
+end
+let tquiet = tlastfall + 0.2n
+meas tran lo8tail max v(lo8) from=$&tquiet to=25n
+if lo8tail > 0.1 * vdd
+  let lo8_ok = 0
+end
+let lo8_stop_cycles = (tlastfall - tstop) / period
+let lo8_width_min_ps = wmin * 1e12
+let lo8_width_max_ps = wmax * 1e12
+
+echo "lo8_ok = $&lo8_ok"
+echo "lo8_pulses = $&lo8_pulses"
+echo "lo8_width_min_ps = $&lo8_width_min_ps"
+echo "lo8_width_max_ps = $&lo8_width_max_ps"
+echo "lo8_stop_cycles = $&lo8_stop_cycles"
 echo "lo8_delay_ps = $&lo8_delay_ps"
 echo "lo8_delay_min_ps = $&lo8_delay_min_ps"
 echo "lo8_delay_max_ps = $&lo8_delay_max_ps"
