@@ -21,7 +21,7 @@ C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=ckb}
 C {lab_pin.sym} 160 0 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 200 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 200 0 0 1 {name=l8 lab=vss}
-T {master, transparent while ck is low, no keeper: lo8 rests low whenever it stops} 560 -90 0 0 0.25 0.25 {}
+T {master, transparent while ck is low} 560 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mtmpa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=d}
@@ -52,6 +52,17 @@ C {lab_pin.sym} 980 100 0 1 {name=l29 lab=m}
 C {lab_pin.sym} 940 130 0 0 {name=l30 lab=mb}
 C {lab_pin.sym} 980 160 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 980 130 0 1 {name=l32 lab=vss}
+T {master keeper, long and weak so the master overrides it} 1160 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mkmp l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=m}
+C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=mb}
+C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 0 0 0 {name=Mkmn l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 1 {name=l37 lab=mb}
+C {lab_pin.sym} 1360 0 0 0 {name=l38 lab=m}
+C {lab_pin.sym} 1400 30 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1400 0 0 1 {name=l40 lab=vss}
 T {slave set and reset, nmos only so ck acts at once} 1760 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mss l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l41 lab=sb}
