@@ -370,12 +370,12 @@ C {lab_pin.sym} 880 1360 0 0 {name=l278 lab=x2}
 C {lab_pin.sym} 920 1390 0 1 {name=l279 lab=g2}
 C {lab_pin.sym} 920 1360 0 1 {name=l280 lab=vdd}
 T {lo8 buffer, ten latch clocks and 60 fF of wire} -40 1530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=Mbap l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=Mbap l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} -20 1620 0 0 {name=l282 lab=x2}
 C {lab_pin.sym} 20 1650 0 1 {name=l283 lab=lo8_b}
 C {lab_pin.sym} 20 1620 0 1 {name=l284 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1620 0 0 {name=Mban l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1620 0 0 {name=Mban l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 1590 0 1 {name=l285 lab=lo8_b}
 C {lab_pin.sym} 160 1620 0 0 {name=l286 lab=x2}
 C {lab_pin.sym} 200 1650 0 1 {name=l287 lab=vss}
