@@ -11,7 +11,7 @@ C {opin.sym} -300 120 0 0 {name=p3 lab=lo8}
 C {ipin.sym} -300 160 0 0 {name=p4 lab=vblo}
 C {iopin.sym} -300 200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p6 lab=vss}
-T {cml divide-by-2 master, transparent while cp is high, one tail unit, 0.4 V swing} -40 -30 0 0 0.25 0.25 {}
+T {cml divide-by-2 master, transparent while cp is high, one tail unit, 0.33 V swing per side} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mmt l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ma_t}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=vblo}
