@@ -111,7 +111,7 @@ foreach probe dq0 dq1
         let margin = after
       end
       let tl8from = tq - sample / 2
-      meas tran tl8 when v(lo8)=$&half rise=1 from=$&tl8from
+      meas tran tl8 when v(lo8)=$&half fall=1 from=$&tl8from
       let tck2from = tl8 - 2 * period
       meas tran tck2 when v(xdut.ck2)=$&half rise=1 from=$&tck2from
       let tcpfrom = tck2 - period

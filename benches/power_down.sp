@@ -13,6 +13,9 @@ voutmixdac power_down: both rails with pd high, clk and the LO running at the pi
 .control
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7
+* Some mismatch samples find no operating point by gmin or source stepping, and the default ramp of the
+* transient fallback then stops with a time step too small; a 50 ps ramp step over 20 ns converges.
+optran 1 1 1 50p 20n 0
 tran 10p 60n 0 10p
 * magnitudes, so that a current flowing from one rail into the other cannot cancel
 meas tran idd avg i(vvdd) from=20n to=60n

@@ -21,6 +21,9 @@ voutmixdac wakeup: the short tone from a power-down release at 20 ns (run by mea
 .control
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7
+* Some mismatch samples find no operating point by gmin or source stepping, and the default ramp of the
+* transient fallback then stops with a time step too small; a 50 ps ramp step over 20 ns converges.
+optran 1 1 1 50p 20n 0
 tran 10p $&tstop 0 10p
 let outd = v(outp) - v(outn)
 let pd = v(pd)

@@ -95,7 +95,7 @@ C {lab_pin.sym} 1260 350 0 1 {name=l62 lab=sl_p}
 C {sg13g2_pr/rppd.sym} 1440 320 0 0 {name=Rsn w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 290 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1440 350 0 1 {name=l64 lab=sl_n}
-T {lo/2 to cmos, one tail unit, long pull-up parks ck2 low while the tail is off} -40 490 0 0 0.25 0.25 {}
+T {lo/2 to cmos, one tail unit, long pull-up parks ck2 low while the tail is off; the inverter is skewed low, so the partial swing of cv_o at ss_hot still gives a full ck2} -40 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=Mcvt l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l65 lab=cv_t}
 C {lab_pin.sym} -20 580 0 0 {name=l66 lab=vblo}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 920 550 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 880 580 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 920 610 0 1 {name=l87 lab=cv_o}
 C {lab_pin.sym} 920 580 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 580 0 0 {name=Mckp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 580 0 0 {name=Mckp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 550 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1060 580 0 0 {name=l90 lab=cv_o}
 C {lab_pin.sym} 1100 610 0 1 {name=l91 lab=ck2}
 C {lab_pin.sym} 1100 580 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 580 0 0 {name=Mckn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 580 0 0 {name=Mckn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 550 0 1 {name=l93 lab=ck2}
 C {lab_pin.sym} 1240 580 0 0 {name=l94 lab=cv_o}
 C {lab_pin.sym} 1280 610 0 1 {name=l95 lab=vss}

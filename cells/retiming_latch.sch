@@ -10,18 +10,18 @@ C {opin.sym} -300 80 0 0 {name=p2 lab=q}
 C {opin.sym} -300 120 0 0 {name=p3 lab=qb}
 C {iopin.sym} -300 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 200 0 0 {name=p5 lab=vss}
-T {master clock, minimum size, off the critical edge} -40 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock inverter, drives the slave's capture edge} -40 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ckb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=Mckbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=Mckbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=ckb}
 C {lab_pin.sym} 160 0 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 200 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 200 0 0 1 {name=l8 lab=vss}
-T {master, transparent while ck is low} 560 -90 0 0 0.25 0.25 {}
+T {master, transparent while ck is high} 560 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mtmpa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=d}
@@ -29,12 +29,12 @@ C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tm_xp}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=Mtmpc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=tm_xp}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ck}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ckb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=mb}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=Mtmnc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l17 lab=mb}
-C {lab_pin.sym} 940 0 0 0 {name=l18 lab=ckb}
+C {lab_pin.sym} 940 0 0 0 {name=l18 lab=ck}
 C {lab_pin.sym} 980 30 0 1 {name=l19 lab=tm_xn}
 C {lab_pin.sym} 980 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 130 0 0 {name=Mtmna l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1400 -30 0 1 {name=l37 lab=mb}
 C {lab_pin.sym} 1360 0 0 0 {name=l38 lab=m}
 C {lab_pin.sym} 1400 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1400 0 0 1 {name=l40 lab=vss}
-T {slave set and reset, nmos only so ck acts at once} 1760 -90 0 0 0.25 0.25 {}
+T {slave set and reset on ckb: the falling lo8 edge captures, half a sample from the controller's launch} 1760 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mss l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l41 lab=sb}
 C {lab_pin.sym} 1780 0 0 0 {name=l42 lab=m}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 2000 30 0 1 {name=l47 lab=sx}
 C {lab_pin.sym} 2000 0 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=Msck l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l49 lab=sx}
-C {lab_pin.sym} 2140 0 0 0 {name=l50 lab=ck}
+C {lab_pin.sym} 2140 0 0 0 {name=l50 lab=ckb}
 C {lab_pin.sym} 2180 30 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 2180 0 0 1 {name=l52 lab=vss}
 T {slave cross-coupled pair, weak pmos the stack overrides} 2360 -90 0 0 0.25 0.25 {}

@@ -13,8 +13,6 @@ EDGE = 50e-12
 # breakpoints a rounding error apart, and ngspice then stops with a time step too small.
 CODE_DELAY = 0.25 / conditions.LO_FREQUENCY
 LEAD_IN_SAMPLES = 18  # two in reset, then 16 in run
-RUN_SAMPLES = {"tone": LEAD_IN_SAMPLES + conditions.TONE.length,
-               "short_tone": LEAD_IN_SAMPLES + conditions.SHORT_TONE.length}
 
 
 def record_window(stimulus):

@@ -18,13 +18,13 @@ def switch_margin(time, lo, switch):
     return float(np.min(distance))
 
 
-def switch_delay(time, clock, switch):
-    """The longest time from a rising lo8 edge to a crossing of the switch pair that it causes.
+def switch_delay(time, clock, switch, rising=False):
+    """The longest time from a capturing lo8 edge (falling, in the latches as built) to the switch crossing.
 
     A switch pair crosses only when its bit changes, so each crossing is matched with the lo8 edge before it.
     """
     middle = (np.max(clock) + np.min(clock)) / 2
-    edges, switch_times = waveform.crossings(time, clock, middle, rising=True), waveform.crossings(time, switch)
+    edges, switch_times = waveform.crossings(time, clock, middle, rising=rising), waveform.crossings(time, switch)
     switch_times = switch_times[switch_times > edges[0]] if len(edges) else switch_times
     if len(edges) == 0 or len(switch_times) == 0:
         raise waveform.WaveformError("lo8 or the data switches never cross in the record")
@@ -32,12 +32,12 @@ def switch_delay(time, clock, switch):
     return float(np.max(switch_times - before))
 
 
-def capture_phase(time, clock, lo8):
-    """Time from the last whole clk rise in the record to the next rising lo8 edge."""
+def capture_phase(time, clock, lo8, rising=False):
+    """Time from the last whole clk rise in the record to the next capturing lo8 edge (falling, as built)."""
     edges = waveform.crossings(time, clock, (np.max(clock) + np.min(clock)) / 2, rising=True)
-    captures = waveform.crossings(time, lo8, (np.max(lo8) + np.min(lo8)) / 2, rising=True)
+    captures = waveform.crossings(time, lo8, (np.max(lo8) + np.min(lo8)) / 2, rising=rising)
     if len(edges) < 2 or len(captures) == 0:
-        raise waveform.WaveformError("clk or lo8 has no rising edge in the record")
+        raise waveform.WaveformError("clk or lo8 has no edge in the record")
     later = captures[captures > edges[-2]]
     if len(later) == 0 or later[0] > edges[-1]:
         raise waveform.WaveformError("no lo8 edge in the last whole clk period")

@@ -134,12 +134,13 @@ def test_switch_delay_is_measured_from_the_rising_lo8_edge():
     time = np.arange(0, 40e-9, 1e-12)
     clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
     switch = np.where(np.mod(time - 110e-12, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
-    assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(110.0, abs=2)
+    assert timing.switch_delay(time, clock, switch, rising=True) * 1e12 == pytest.approx(110.0, abs=2)
+    assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(110.0 + conditions.SAMPLE_PERIOD / 2 * 1e12, abs=2)
     # a bit that holds for three samples still counts its delay from the edge just before it changes
     period = conditions.SAMPLE_PERIOD
     for first, second in ((150e-12, 90e-12), (90e-12, 150e-12)):
         switch = np.where(time < 3 * period + first, 1.0, np.where(time < 7 * period + second, -1.0, 1.0))
-        assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(150.0, abs=2)
+        assert timing.switch_delay(time, clock, switch, rising=True) * 1e12 == pytest.approx(150.0, abs=2)
 
 
 # the tone bench's figures
@@ -240,14 +241,16 @@ def test_capture_phase_is_from_the_clk_rise_to_the_next_lo8_rise():
     clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
     for delay in (0.4e-9, 1.6e-9, 3.0e-9):
         lo8 = np.where(np.mod(time - delay, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
-        assert timing.capture_phase(time, clock, lo8) * 1e9 == pytest.approx(delay * 1e9, abs=0.01)
+        assert timing.capture_phase(time, clock, lo8, rising=True) * 1e9 == pytest.approx(delay * 1e9, abs=0.01)
+        falling = (delay + conditions.SAMPLE_PERIOD / 2) % conditions.SAMPLE_PERIOD
+        assert timing.capture_phase(time, clock, lo8) * 1e9 == pytest.approx(falling * 1e9, abs=0.01)
 
 
 def wake_files(folder, tau):
     from measure import wakeup  # noqa: F401
     f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
     clock = lambda t: np.where(np.mod(t, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
-    lo8 = lambda t: np.where(np.mod(t - 1.6e-9, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
+    lo8 = lambda t: np.where(np.mod(t - 1.6e-9 + conditions.SAMPLE_PERIOD / 2, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
     steady = time_axis(stimulus.record_window(SHORT)[1] + 0.2e-9, 5e-12)
     write(folder / "steady.txt", {"time": steady, "outd": sine(steady, conditions.LO_FREQUENCY + f_in, 0.1),
                                   "clk": clock(steady), "lo8": lo8(steady)})
