@@ -84,17 +84,20 @@ and the item stands in ``signoff/pending``.
        corners exceeds a half LO period, so some point inside the ranges switches on an LO crossing while
        the four corners look good, because the margin repeats every half period.
      - serious
-     - lo8 is re-timed by the LO after the CMOS divider, and the remaining delay from that LO edge to the
-       switch transition is kept short, so its spread stays under 144 ps. The absolute delay is printed
-       beside the margin.
-     - Now: the lo_divider block bench prints ``lo8_delay_ps``; tone prints ``switch_delay_ps`` and
-       ``switch_margin_ps``.
+     - Every CMOS stage of the divider runs at LO/2 or below, clocked by one converter output, and the
+       absolute delay from the re-timing LO edge to the switch transition is measured. Not fixed: that delay
+       is 0.7 to 1.1 ns with the kit's CMOS, and its spread over the corners is several times the 144 ps
+       window.
+     - Now: the lo_divider block bench prints ``lo8_delay_ps`` at every corner and the project's row
+       lo8_delay_window holds it inside one window (open, in ``signoff/pending``); tone prints
+       ``switch_delay_ps`` and ``switch_margin_ps``.
    * - R2
      - The divider starts while the LO buffer and its bias are still settling after a pd release, so it
        can miss or add LO edges, and lo8 keeps a wrong phase for the whole burst.
      - serious
      - run_enable rises two cycles before the wake-up counter expires, so the divider starts from a settled
-       LO, and the wakeup bench checks the capture phase.
+       LO. The divide-by-2 can still start in either phase, so the latches capture on the falling lo8 edge,
+       where both phases fall inside the capture window, and the wakeup bench checks the capture phase.
      - Now: wakeup prints ``capture_ns`` after the release and ``steady_capture_ns`` from a steady run,
        and the project's row capture_phase holds the first to 1.6 +/- 0.5 ns.
    * - R3

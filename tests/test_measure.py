@@ -83,19 +83,16 @@ def test_missing_file_fails(tmp_path):
         waveform.read(tmp_path / "tone.txt", ["outd"])
 
 
-def test_garbled_file_fails(tmp_path):
+@pytest.mark.parametrize("text, complaint", [
+    ("time outd\n0 1\n1e-12 x\n", "not a row of numbers"),
+    ("time outd\n0 1\n1e-12 2 3\n", "3 values"),
+    ("0 1\n1e-12 2\n", "header"),
+    ("time lod\n0 1\n1e-12 2\n", "no column outd"),
+])
+def test_garbled_file_fails(tmp_path, text, complaint):
     path = tmp_path / "tone.txt"
-    path.write_text("time outd\n0 1\n1e-12 x\n")
-    with pytest.raises(waveform.WaveformError, match="not a row of numbers"):
-        waveform.read(path, ["outd"])
-    path.write_text("time outd\n0 1\n1e-12 2 3\n")
-    with pytest.raises(waveform.WaveformError, match="3 values"):
-        waveform.read(path, ["outd"])
-    path.write_text("0 1\n1e-12 2\n")
-    with pytest.raises(waveform.WaveformError, match="header"):
-        waveform.read(path, ["outd"])
-    path.write_text("time lod\n0 1\n1e-12 2\n")
-    with pytest.raises(waveform.WaveformError, match="no column outd"):
+    path.write_text(text)
+    with pytest.raises(waveform.WaveformError, match=complaint):
         waveform.read(path, ["outd"])
 
 

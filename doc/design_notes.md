@@ -29,10 +29,33 @@ overdrive (0.24 to 0.34 V as 2 Id / gm). A wider unit would meet the overdrive a
 
 The switch transition must fall at least 30 ps from an LO crossing at the quad gates. With the kit's CMOS speed
 (an inverter with a fan-out of four takes 70 ps at tt, 97 to 125 ps at ss_hot and 42 to 60 ps at ff_hot), the delay
-from the re-timing LO edge to the switch transition is about 400 ps at tt and moves by well over the 144 ps that
-the window allows. A first divider re-timed lo8 with CMOS stages running at the LO rate, which gave no lo8 at all at
-ss_hot. The divider now keeps every CMOS stage at 1.22 GHz or below. The margin is printed by the tone bench at
-every corner and held by the project's row switch_margin.
+from the re-timing LO edge to the switch transition is 0.7 to 1.1 ns, and it moves by far more than the 144 ps that
+the window allows. A first divider re-timed lo8 with CMOS stages running at the LO rate, which gave no lo8 at all
+at ss_hot. The divider now keeps every CMOS stage at 1.22 GHz or below: a CML divide-by-2, one converter to CMOS
+(ck2), and single-phase flops on ck2. The margin at the four corners is inside the window, but the absolute delay
+is not: it lands in different half periods of the LO at ss and at tt, so some supply and temperature between the
+corners switches on an LO crossing. The row lo8_delay_window records this, and it stays open.
+
+## ck2 at half swing at ss_hot
+
+In the whole circuit at ss_hot the converter's output reached only part of its swing, and ck2, after one inverter,
+stayed above 0.34 V. The flops then missed every other count, lo8 ran at half rate, the latches took every other
+sample, and the spectrum showed lines at fs/2 +/- fin with the wanted sideband 2.4 dB low. The block bench, with an
+ideal tail bias, had not shown it. The inverter after the converter is now skewed low (2 um pMOS, 4 um nMOS), which
+gives a full ck2 at ss_hot.
+
+## Capture phase
+
+lo8 comes from a divider of the LO whose divide-by-2 starts in either phase, so lo8 can land in two places one LO
+period apart, and the wake-up bench found the rising lo8 edge within 0.4 ns of the controller's launching clk edge.
+The latches now capture on the falling lo8 edge, half a sample later, which puts both possible phases well away
+from the launch.
+
+## Operating point under mismatch
+
+Six of eight mismatch samples of the feedthrough bench found no operating point: gmin and source stepping failed
+on the cross-coupled level shifter of master_bias, and the transient fallback stopped with a time step too small.
+The whole-circuit decks now set the fallback's ramp (50 ps steps over 20 ns) with optran.
 
 ## Two source edges at one instant
 
