@@ -296,3 +296,17 @@ def test_runtimes_reads_every_run_folder(tmp_path):
     rows = runtimes.runs(tmp_path)
     assert [(row[2], row[3], row[4]) for row in rows] == [("ff_hot", 699.25, 700.25), ("tt", 899.5, 900.5)]
     assert "| all | | 2 runs | 1599 | 1601 |" in runtimes.table(rows)
+
+
+def test_results_take_the_worst_sample_against_the_limit(tmp_path):
+    from measure import results
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "loft"\nmax = -35.0\nunit = "dBc"\n'
+                                          '[[spec]]\nname = "margin"\nmin = 30\nunit = "ps"\n')
+    (tmp_path / "project.toml").write_text('include = "' + str(tmp_path / "limits.toml") + '"\n')
+    for order in ((-50.0, -40.0), (-40.0, -50.0)):
+        rows = ["row,where,value,unit,netlist"] + [f"loft,tt sample {n + 1},{v},dBc,schematic" for n, v in enumerate(order)]
+        rows += [f"margin,ss_cold sample {n + 1},{v + 90},ps,schematic" for n, v in enumerate(order)]
+        (tmp_path / "values.csv").write_text("\n".join(rows) + "\n")
+        text = results.table(tmp_path / "values.csv", tmp_path / "project.toml")
+        assert "| loft | at most -35 dBc | -40 |" in text
+        assert "| margin | at least 30 ps |  | 40 |" in text
