@@ -8,14 +8,15 @@ voutmixdac lo_feedthrough: LO line of the short tone, one mismatch sample
 .param tstop={trecord_stop+0.2n}
 .csparam tstop={tstop}
 
-* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed.
-.option reltol=1e-3 klu
+* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed. A 1 Tohm
+* shunt on every node (1 pA per volt) lets gmin stepping find the operating point at every corner; without it
+* the cross-coupled level shifters of master_bias leave the matrix singular.
+.option reltol=1e-3 klu rshunt=1e12
 
 .control
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7
-* Some mismatch samples find no operating point by gmin or source stepping, and the default ramp of the
-* transient fallback then stops with a time step too small; a 50 ps ramp step over 20 ns converges.
+* Should gmin stepping fail all the same, the transient fallback ramps in 50 ps steps over 20 ns.
 optran 1 1 1 50p 20n 0
 tran 5p $&tstop 0 5p
 let outd = v(outp) - v(outn)

@@ -51,11 +51,14 @@ period apart, and the wake-up bench found the rising lo8 edge within 0.4 ns of t
 The latches now capture on the falling lo8 edge, half a sample later, which puts both possible phases well away
 from the launch.
 
-## Operating point under mismatch
+## Operating point
 
-Six of eight mismatch samples of the feedthrough bench found no operating point: gmin and source stepping failed
-on the cross-coupled level shifter of master_bias, and the transient fallback stopped with a time step too small.
-The whole-circuit decks now set the fallback's ramp (50 ps steps over 20 ns) with optran.
+Six of eight mismatch samples of the feedthrough bench, and the tone at ss_cold, found no operating point: gmin and
+source stepping failed with a singular matrix in the cross-coupled level shifters of master_bias, and the transient
+fallback either stopped with a time step too small or gave solutions that moved the controller's bridge inputs at
+every analog and event-driven alternation. The whole-circuit decks now put a 1 Tohm shunt on every node
+(rshunt, 1 pA per volt), with which dynamic gmin stepping converges at ss_cold directly, and they set the
+fallback's ramp with optran in case it is needed.
 
 ## Two source edges at one instant
 
