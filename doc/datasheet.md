@@ -43,7 +43,42 @@ the LO divider whose output (lo8) retimes the codes in every cell.
 
 ## Figures
 
-FIGURES_TABLE
+From the schematic, in the sign-off run of commit a0ba852; the table was written by `python3 -m measure.results`
+from that run's values. Corners: tt (1.2 V, vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives),
+ss_hot (1.08 V, 2.25 V, 85 C, wcs), ff_hot (1.32 V, 2.75 V, 85 C, bcs).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---:|---:|---:|---:|---|
+| sideband_typical | -9.5 to -7.5 dBm | -9.363 |  |  |  | schematic |
+| sideband | -10.5 to -7 dBm | -9.363 | -10.28 | -10.7 | -9.111 | schematic |
+| third_sideband | at most -42 dBc | -53.59 | -52.39 | -53.62 | -53.57 | schematic |
+| lo_feedthrough | at most -35 dBc | -49.54 |  |  |  | schematic |
+| wakeup | at most 250 ns | 144.3 | 72.13 | 62.3 | 190.2 | schematic |
+| wakeup_fast | at most 100 ns (stretch) | 144.3 | 72.13 | 62.3 | 190.2 | schematic |
+| power_down_current | at most 20 uA |  |  |  | 4.613 | schematic |
+| active_power | at most 60 mW | 38.91 |  |  |  | schematic |
+| controller_bench | at most 0 | 0 |  |  |  | configured |
+| switch_margin | at least 30 ps | 42.86 | 66.47 | 23.36 | 35.16 | schematic |
+| capture_phase | 1.1 to 2.1 ns | 1.541 | 2.104 | 1.707 | 1.93 | schematic |
+| quad_drain | at most 1.32 V | 1.275 | 1.211 | 1.181 | 1.281 | schematic |
+| lo_edge | at most 40 ps | 37.27 | 39.78 | 40.09 | 34.57 | schematic |
+| lo_tail_headroom | at least 0.15 V | 0.3038 | 0.1716 | 0.2116 | 0.4711 | schematic |
+| bias_settling | at most 45 ns | 27.14 | 31.34 | 37.1 | 28.79 | schematic |
+| ccs_budget | at most 45 fF | 48.91 | 49.28 | 49.33 | 49.46 | schematic |
+| lo8_delay_window | 645 to 790 ps | 758.3 | 1098 | 1095 | 685.1 | schematic |
+
+Further figures of that run, from the schematic:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---:|---:|---:|---:|
+| LO line, full-scale tone (dBc) | -52.0 | -52.1 | -36.4 | -55.2 |
+| switch delay after the capturing lo8 edge (ps) | 254 | 406 | 490 | 169 |
+| LO amplitude per side at the quad gates, lo_buffer bench (V) | 0.283 | 0.305 | 0.270 | 0.241 |
+| weight-8 cell current, mixing_cell bench (uA, nominal 1016) | 1007 | 954 | 963 | 1043 |
+| capture phase in a steady run (ns) | 1.95 | 2.11 | 1.71 | 1.52 |
+
+The power-down current counts both rails, but not the controller's own cells, which run in Icarus and draw no
+supply current in the simulation.
 
 ## Not yet characterised
 
