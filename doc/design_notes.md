@@ -73,5 +73,5 @@ analog step. The whole-circuit decks set the control variable xtrtol to 7, run a
 use KLU. Even so the whole circuit, about 600 devices, runs at about 6.8 s per simulated ns (tone at tt: 1117 s of
 analysis for 164 ns in the sign-off run of commit a0ba852), and `.ci/run` took 43 minutes against its 30-minute
 aim. The wakeup bench is the longest path: its release run covers 321 ns and took 25 minutes. The table of every
-run is in `runtimes.md`. The next steps are the benches' own: a shorter power-down lead before the release, and a
+run is in `runtimes.md`. The next steps are the benches' own: a shorter power-down time before the release, and a
 coarser step limit where the record allows it.
