@@ -3,6 +3,11 @@
 
 .include $ROOT/spice/voutmixdac.spice
 
+* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed. A 1 Tohm
+* shunt on every node (1 pA per volt) lets gmin stepping find the operating point at every corner; without it
+* the cross-coupled level shifters of master_bias leave the matrix singular.
+.option reltol=1e-3 klu rshunt=1e12
+
 * supplies; the reference and the bench's drivers have supplies of their own, so that neither rail counts them
 vvdd vdd 0 {vdd}
 vvddo vddo 0 {vddo}

@@ -15,11 +15,6 @@ voutmixdac tone: full-scale tone at fLO + 47.66 MHz
 .param tstop={trecord_stop+0.2n}
 .csparam tstop={tstop}
 
-* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed. A 1 Tohm
-* shunt on every node (1 pA per volt) lets gmin stepping find the operating point at every corner; without it
-* the cross-coupled level shifters of master_bias leave the matrix singular.
-.option reltol=1e-3 klu rshunt=1e12
-
 .control
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7

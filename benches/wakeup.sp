@@ -15,11 +15,6 @@ voutmixdac wakeup: the short tone from a power-down release at 20 ns (run by mea
 .save v(xdut.xarr.xc8.xp) v(xdut.xarr.xc8.xn) v(xdut.xarr.xc9.xp) v(xdut.xarr.xc9.xn)
 .csparam tstop={tstop}
 
-* The whole circuit runs at the default reltol, which holds a -54 dBc line, with KLU for speed. A 1 Tohm
-* shunt on every node (1 pA per volt) lets gmin stepping find the operating point at every corner; without it
-* the cross-coupled level shifters of master_bias leave the matrix singular.
-.option reltol=1e-3 klu rshunt=1e12
-
 .control
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7

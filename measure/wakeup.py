@@ -51,8 +51,8 @@ def start(folder, name, text):
     place = folder / name
     place.mkdir(exist_ok=True)
     (place / "run.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    return name, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log:
+        return name, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(folder, name, process):
