@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test tone signoff clean
+.PHONY: all netlists rtl cases test tone reference crossed mismatch signoff clean
 
 all: netlists rtl
 
@@ -28,6 +28,25 @@ netlists: $(NETLISTS)
 tone: all
 	signoff sim signoff/voutmixdac.toml tone --corner tt
 	python3 -m measure.plot build/signoff/voutmixdac.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png "tone at tt, schematic"
+
+# runs too long for CI, each recorded in doc/, failures too
+LONG := signoff/long/voutmixdac_long.toml
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs
+BLOCK_BENCHES := mixing_cell lo_buffer master_bias lo_divider clock_gate
+
+# the first cut's tone (18-sample lead-in, 5 ps step), the reference for every shorter run
+reference: all
+	signoff sim $(LONG) tone_reference --corner tt -j 1 --out build/reference
+
+crossed: all
+	-signoff sim $(LONG) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossed
+	{ echo "Written by \`make crossed\` from build/crossed/spec/table.md (schematic)."; echo; \
+	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
+
+mismatch: all
+	-signoff sim $(LONG) lo_feedthrough --corner ss_hot,ff_hot --samples 8 -j 8 --out build/mismatch
+	{ echo "Written by \`make mismatch\` from build/mismatch/spec/table.md (schematic, seeds 1 to 8)."; echo; \
+	  cat build/mismatch/spec/table.md; } > doc/mismatch.md
 
 signoff: all
 	signoff run signoff/voutmixdac.toml

@@ -1,13 +1,17 @@
-voutmixdac wakeup: the short tone from a power-down release at 20 ns (run by measure/wakeup.py)
+voutmixdac wakeup: a burst's end, power-down and the short tone from the release (run by measure/wakeup.py)
 
-.include $ROOT/tests/cases/short_tone_codes.sp
-* pd_start is set by the command: 1 for the release run, 0 for the steady run that gives the settled level
-.param trst={pd_start > 0.5 ? 0.1n : 2*tsample}
-.param trelease={pd_start > 0.5 ? 20n : 1u}
-.param tstop={pd_start > 0.5 ? 321n : trecord_stop+0.2n}
+* The command sets release_run and includes the code record of each run: the release run enters power-down
+* from run with a full-scale code at the switches and releases it 7 ns later; the steady run gives the
+* settled level of the same short tone.
+.param trst={2*tsample}
+.param tpd={release_run > 0.5 ? 20n : 1u}
+.param trelease={release_run > 0.5 ? 27n : 2u}
+.param tstop={release_run > 0.5 ? 160n : trecord_stop+0.2n}
 .include $ROOT/benches/frame.sp
 
-.save v(outp) v(outn) v(pd) v(clk) v(xdut.lo8)
+.save v(outp) v(outn) v(pd) v(xdut.clk_g) v(xdut.lo8)
+.save v(xdut.th0) v(xdut.th1) v(xdut.th2) v(xdut.th3) v(xdut.th4) v(xdut.th5) v(xdut.th6)
+.save v(xdut.bin2) v(xdut.bin1) v(xdut.bin0)
 .save v(xdut.xarr.xc0.xp) v(xdut.xarr.xc0.xn) v(xdut.xarr.xc1.xp) v(xdut.xarr.xc1.xn)
 .save v(xdut.xarr.xc2.xp) v(xdut.xarr.xc2.xn) v(xdut.xarr.xc3.xp) v(xdut.xarr.xc3.xn)
 .save v(xdut.xarr.xc4.xp) v(xdut.xarr.xc4.xn) v(xdut.xarr.xc5.xp) v(xdut.xarr.xc5.xn)
@@ -23,8 +27,18 @@ optran 1 1 1 50p 20n 0
 tran 10p $&tstop 0 10p
 let outd = v(outp) - v(outn)
 let pd = v(pd)
-let clk = v(clk)
+let clk_g = v(xdut.clk_g)
 let lo8 = v(xdut.lo8)
+let th0 = v(xdut.th0)
+let th1 = v(xdut.th1)
+let th2 = v(xdut.th2)
+let th3 = v(xdut.th3)
+let th4 = v(xdut.th4)
+let th5 = v(xdut.th5)
+let th6 = v(xdut.th6)
+let bin2 = v(xdut.bin2)
+let bin1 = v(xdut.bin1)
+let bin0 = v(xdut.bin0)
 let qd0 = v(xdut.xarr.xc0.xp)
 let qd1 = v(xdut.xarr.xc0.xn)
 let qd2 = v(xdut.xarr.xc1.xp)
@@ -47,6 +61,6 @@ let qd18 = v(xdut.xarr.xc9.xp)
 let qd19 = v(xdut.xarr.xc9.xn)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt outd pd clk lo8 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
+wrdata wake.txt outd pd clk_g lo8 th0 th1 th2 th3 th4 th5 th6 bin2 bin1 bin0 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
 rusage time
 .endc

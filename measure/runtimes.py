@@ -1,6 +1,6 @@
 """The run time of every ngspice run in a signoff output folder, as a Markdown table.
 
-    python3 -m measure.runtimes build/signoff [CI_SECONDS]
+    python3 -m measure.runtimes build/signoff [CI_SECONDS CI_CPU_SECONDS]
 """
 
 import re
@@ -28,16 +28,18 @@ def runs(folder):
     return found
 
 
-def table(rows, total=None):
+def table(rows, total=None, cpu=None):
+    """cpu is the CPU time of the whole CI run (every child process), which the 'all' row gives when known."""
     lines = ["Written by `python3 -m measure.runtimes` from the ngspice logs of one `signoff run`. Every run is one",
-             "ngspice thread; signoff runs them side by side on the machine's cores.", ""]
+             "ngspice thread; signoff runs them side by side on the machine's cores. A run's CPU time is ngspice's",
+             "analysis time where its log gives one, and its wall time otherwise (the block benches).", ""]
     if total is not None:
-        lines += [f"The whole of `.ci/run` took {total / 60:.0f} minutes of wall time.", ""]
-    lines += ["| configuration | bench | corner or sample | analysis s | wall s |", "|---|---|---|---:|---:|"]
-    lines += [f"| {c} | {b} | {p} | {'-' if a is None else f'{a:.0f}'} | {e:.0f} |" for c, b, p, a, e in rows]
-    lines.append(f"| all | | {len(rows)} runs | {sum(r[3] or 0 for r in rows):.0f} | {sum(r[4] for r in rows):.0f} |")
-    if any(row[3] is None for row in rows):
-        lines += ["", "A dash marks a deck that prints no analysis time (the block benches)."]
+        lines += [f"The whole of `.ci/run` took {total / 60:.0f} minutes of wall time"
+                  + (f" and {cpu:.0f} CPU-s, which the 'all' row gives." if cpu is not None else "."), ""]
+    lines += ["| configuration | bench | corner or sample | CPU s | wall s |", "|---|---|---|---:|---:|"]
+    lines += [f"| {c} | {b} | {p} | {e if a is None else a:.0f} | {e:.0f} |" for c, b, p, a, e in rows]
+    summed = sum(e if a is None else a for _, _, _, a, e in rows)
+    lines.append(f"| all | | {len(rows)} runs | {summed if cpu is None else cpu:.0f} | {sum(r[4] for r in rows):.0f} |")
     return "\n".join(lines)
 
 
@@ -45,4 +47,4 @@ if __name__ == "__main__":
     rows = runs(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     if not rows:
         sys.exit("no ngspice run logs found")
-    print(table(rows, float(sys.argv[2]) if len(sys.argv) > 2 else None))
+    print(table(rows, *(float(value) for value in sys.argv[2:4])))

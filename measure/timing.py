@@ -30,15 +30,3 @@ def switch_delay(time, clock, switch, rising=False):
         raise waveform.WaveformError("lo8 or the data switches never cross in the record")
     before = edges[np.searchsorted(edges, switch_times) - 1]
     return float(np.max(switch_times - before))
-
-
-def capture_phase(time, clock, lo8, rising=False):
-    """Time from the last whole clk rise in the record to the next capturing lo8 edge (falling, as built)."""
-    edges = waveform.crossings(time, clock, (np.max(clock) + np.min(clock)) / 2, rising=True)
-    captures = waveform.crossings(time, lo8, (np.max(lo8) + np.min(lo8)) / 2, rising=rising)
-    if len(edges) < 2 or len(captures) == 0:
-        raise waveform.WaveformError("clk or lo8 has no edge in the record")
-    later = captures[captures > edges[-2]]
-    if len(later) == 0 or later[0] > edges[-1]:
-        raise waveform.WaveformError("no lo8 edge in the last whole clk period")
-    return float(later[0] - edges[-2])

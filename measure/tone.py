@@ -1,10 +1,10 @@
 """Figures of the tone bench, from the waveforms that its deck writes in its run folder.
 
-    python3 -m measure.tone [FOLDER]
+    python3 -m measure.tone [--lead-in SAMPLES] [FOLDER]
 """
 
+import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,11 +20,11 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def figures(path, vdd, vddo):
+def figures(path, vdd, vddo, lead_in=stimulus.LEAD_IN_SAMPLES):
     """vdd and vddo are the corner's supplies, for the power drawn from each rail over the record."""
     columns = ["outd", "lod", "lo8", *SWITCH_PAIRS, *QUAD_DRAINS, "idd", "iddo"]
     data = waveform.read(path, columns)
-    start, stop = stimulus.record_window(conditions.TONE)
+    start, stop = stimulus.record_window(conditions.TONE, lead_in)
     time = data["time"]
     if time[-1] < stop * (1 - 1e-9):
         raise waveform.WaveformError(f"{path}: the run ends at {time[-1] * 1e9:.2f} ns, before the record's end: truncated")
@@ -38,11 +38,15 @@ def figures(path, vdd, vddo):
     return found
 
 
-def main(folder):
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m measure.tone")
+    parser.add_argument("--lead-in", type=int, default=stimulus.LEAD_IN_SAMPLES)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args()
     supplies = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDO"])
-    for name, value in figures(Path(folder) / "tone.txt", *supplies).items():
+    for name, value in figures(Path(options.folder) / "tone.txt", *supplies, options.lead_in).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    main()

@@ -1,7 +1,8 @@
-"""The wakeup bench: a steady run of the short tone for the settled level, then the run from power-down.
+"""The wakeup bench: a steady run of the short tone for the settled level, then the run through power-down.
 
 Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set.
-Both runs use the deck benches/wakeup.sp; the steady one sets pd_start = 0 and starts in reset instead.
+Both runs use the deck benches/wakeup.sp. The release run takes the code record that ends a burst at full
+scale before the short tone; the steady run takes the short tone alone.
 
     python3 -m measure.wakeup
 """
@@ -14,11 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conditions, envelope, spectrum, stimulus, timing, waveform
+from . import conditions, envelope, spectrum, stimulus, waveform
 
 DECK = Path("benches/wakeup.sp")
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
+# mid code 32 at the controller's outputs: therm 0001111, bin 000
+MID_CODE = {"th0": 1, "th1": 1, "th2": 1, "th3": 1, "th4": 0, "th5": 0, "th6": 0, "bin2": 0, "bin1": 0, "bin0": 0}
 
 
 def inline(path):
@@ -42,8 +45,10 @@ def deck(body, folder, steady):
 
     lines = body.split("\n")[1:]  # the title
     text = COSIM.sub(link, "\n".join(lines)).replace("$ROOT", str(Path.cwd()))
-    return (f"* wakeup, {'steady' if steady else 'release'} run\n.param pd_start={0 if steady else 1}\n"
-            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{text}\n.end\n")
+    codes = Path.cwd() / "tests" / "cases" / ("short_tone_codes.sp" if steady else "wakeup_codes.sp")
+    return (f"* wakeup, {'steady' if steady else 'release'} run\n.param release_run={0 if steady else 1}\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".include {codes}\n{text}\n.end\n")
 
 
 def start(folder, name, text):
@@ -64,28 +69,58 @@ def finish(folder, name, process):
     (folder / name / "wake.txt").replace(folder / f"{name}.txt")
 
 
+def hold(time, wake, release):
+    """Controller clock edges from the synchronised release to the first code other than mid code, and its time.
+
+    The first two edges after the release (a runt included) clock the pd synchroniser.
+    """
+    middle = (np.max(wake["clk_g"]) + np.min(wake["clk_g"])) / 2
+    after = time > release
+    changed = np.zeros(len(time), dtype=bool)
+    for name, level in MID_CODE.items():
+        changed |= (wake[name] > middle) != bool(level)
+    changed &= after
+    if not np.any(changed):
+        raise waveform.WaveformError("the controller holds mid code to the end of the release run: truncated")
+    change = time[np.argmax(changed)]
+    edges = waveform.crossings(time, wake["clk_g"], middle, rising=True)
+    return int(np.count_nonzero((edges > release) & (edges < change))) - 2, change
+
+
+def lo_level(time, value, start):
+    """Amplitude at fLO over one sample period from start."""
+    points = conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD
+    values = waveform.resample(time, value, start, start + conditions.SAMPLE_PERIOD, points)
+    return spectrum.amplitudes(values)[conditions.LO_PER_SAMPLE]
+
+
 def figures(folder):
     short = conditions.SHORT_TONE
-    steady = waveform.read(folder / "steady.txt", ["outd", "clk", "lo8"])
+    steady = waveform.read(folder / "steady.txt", ["outd"])
     start, stop = stimulus.record_window(short)
     if steady["time"][-1] < stop * (1 - 1e-9):
         raise waveform.WaveformError("the steady run ends before its record: truncated")
     settled = envelope.window_amplitude(steady["time"], steady["outd"], start, short)
-    wake = waveform.read(folder / "release.txt", ["outd", "pd", "clk", "lo8", *(f"qd{index}" for index in range(20))])
+    wake = waveform.read(folder / "release.txt", ["outd", "pd", "clk_g", *MID_CODE, *(f"qd{index}" for index in range(20))])
     time = wake["time"]
     falls = waveform.crossings(time, wake["pd"], (np.max(wake["pd"]) + np.min(wake["pd"])) / 2, rising=False)
     if len(falls) != 1:
         raise waveform.WaveformError(f"pd falls {len(falls)} times in the release run, not once")
     release = falls[0]
     ends, amplitudes = envelope.windows(time, wake["outd"], release, short)
+    hold_cycles, change = hold(time, wake, release)
+    periods = int(np.floor((change - release) / conditions.SAMPLE_PERIOD))
+    if periods < 1:
+        raise waveform.WaveformError("no whole sample period between the release and the first code")
+    held = [lo_level(time, wake["outd"], release + k * conditions.SAMPLE_PERIOD) for k in range(periods)]
     after = time >= release
     return {
         "wake_ns": envelope.wake_time(ends, amplitudes, settled, release) * 1e9,
         "settled_dbm": spectrum.dbm(settled),
         "last_window_db": spectrum.db(amplitudes[-1] / settled),
         "release_ns": release * 1e9,
-        "capture_ns": timing.capture_phase(time, wake["clk"], wake["lo8"]) * 1e9,
-        "steady_capture_ns": timing.capture_phase(steady["time"], steady["clk"], steady["lo8"]) * 1e9,
+        "hold_cycles": hold_cycles,
+        "hold_lo_dbm": spectrum.dbm(max(held)),
         "quad_drain_max_v": max(float(np.max(wake[f"qd{index}"][after])) for index in range(20)),
     }
 

@@ -35,11 +35,11 @@ module burst_controller #(
     assign pd_s  = pd_sync[1];
     assign reset = pd_s | ~rst_n;
 
-    // A pd release leaves hold set, a reset with pd low clears it. The set is synchronous and
-    // takes the first edge after the release, while pd_s is still high.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)    hold <= 1'b0;
-        else if (pd_s) hold <= 1'b1;
+    // The hold is set by the pd level, not by the synchroniser, so a power-up in power-down holds
+    // too. Only a reset with pd low clears it.
+    always_ff @(posedge clk or posedge pd or negedge rst_n) begin
+        if (pd)          hold <= 1'b1;
+        else if (!rst_n) hold <= 1'b0;
     end
 
     // wake-up counter

@@ -223,8 +223,22 @@ def test_wake_time_is_the_last_excursion_in_both_orders():
 def test_committed_code_records_are_the_generated_ones():
     from pathlib import Path
     folder = Path(__file__).parent / "cases"
-    for case in (TONE, SHORT):
-        assert (folder / f"{case.name}_codes.sp").read_text() == stimulus.deck_text(case)
+    for name, text in stimulus.records().items():
+        assert (folder / name).read_text() == text
+
+
+def test_burst_end_record_repeats_the_tone_after_full_scale():
+    prefix = stimulus.burst_end_prefix(SHORT)
+    text = stimulus.bit_source(0, list(SHORT.codes()), prefix)
+    words = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    repeat = float(text.split("r=")[1].rstrip("n"))
+    assert repeat == pytest.approx(stimulus.BURST_END_SAMPLES * conditions.SAMPLE_PERIOD * 1e9, abs=1e-5)
+    assert repeat in times
+    assert words[1::2][times.index(repeat)] == words[1::2][-1]
+    assert prefix[0] == 63 and len(prefix) == stimulus.BURST_END_SAMPLES
+    with pytest.raises(ValueError):
+        stimulus.bit_source(0, [1, 2, 3], [63, 63])
 
 
 def test_bit_source_holds_each_code_for_one_sample():
@@ -233,53 +247,88 @@ def test_bit_source_holds_each_code_for_one_sample():
     assert levels[1::2] == ["{vdd}", "{vdd}", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}"]
 
 
-def test_capture_phase_is_from_the_clk_rise_to_the_next_lo8_rise():
-    time = np.arange(0, 30e-9, 2e-12)
-    clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
-    for delay in (0.4e-9, 1.6e-9, 3.0e-9):
-        lo8 = np.where(np.mod(time - delay, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
-        assert timing.capture_phase(time, clock, lo8, rising=True) * 1e9 == pytest.approx(delay * 1e9, abs=0.01)
-        falling = (delay + conditions.SAMPLE_PERIOD / 2) % conditions.SAMPLE_PERIOD
-        assert timing.capture_phase(time, clock, lo8) * 1e9 == pytest.approx(falling * 1e9, abs=0.01)
+def clock(time):
+    return np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
 
 
-def wake_files(folder, tau):
-    from measure import wakeup  # noqa: F401
+RELEASE = 20.05e-9
+
+
+def first_code_time(hold_cycles):
+    """The controller's outputs leave mid code 0.3 ns after the edge that ends a hold of hold_cycles."""
+    edges = np.arange(1, 200) * conditions.SAMPLE_PERIOD
+    return edges[edges > RELEASE][2 + hold_cycles - 1] + 0.3e-9
+
+
+def wake_files(folder, tau, hold_cycles=16, lo_bursts=()):
+    """A release at RELEASE, mid code for hold_cycles, then the short tone growing with tau.
+
+    lo_bursts lists (sample period after the release, dBm) of LO-frequency bursts in the hold.
+    """
     f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
-    clock = lambda t: np.where(np.mod(t, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
-    lo8 = lambda t: np.where(np.mod(t - 1.6e-9 + conditions.SAMPLE_PERIOD / 2, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
     steady = time_axis(stimulus.record_window(SHORT)[1] + 0.2e-9, 5e-12)
-    write(folder / "steady.txt", {"time": steady, "outd": sine(steady, conditions.LO_FREQUENCY + f_in, 0.1),
-                                  "clk": clock(steady), "lo8": lo8(steady)})
-    release = 20.05e-9
+    write(folder / "steady.txt", {"time": steady, "outd": sine(steady, conditions.LO_FREQUENCY + f_in, 0.1)})
     time = time_axis(321e-9, 5e-12)
-    grow = np.where(time > release, 1 - np.exp(-(time - release) / tau), 0.0)
-    columns = {"time": time, "outd": grow * sine(time, conditions.LO_FREQUENCY + f_in, 0.1),
-               "pd": np.where(time < release, 1.2, 0.0), "clk": clock(time), "lo8": lo8(time)}
+    change = first_code_time(hold_cycles)
+    grow = np.where(time > change, 1 - np.exp(-(time - change) / tau), 0.0)
+    outd = grow * sine(time, conditions.LO_FREQUENCY + f_in, 0.1)
+    outd += np.where((time > RELEASE) & (time < change), amplitude_of(-38), 0.0) * sine(time, conditions.LO_FREQUENCY, 1.0)
+    for period, level in lo_bursts:
+        start = RELEASE + period * conditions.SAMPLE_PERIOD
+        inside = (time >= start) & (time < start + conditions.SAMPLE_PERIOD)
+        outd += np.where(inside, amplitude_of(level), 0.0) * sine(time, conditions.LO_FREQUENCY, 1.0)
+    columns = {"time": time, "outd": outd, "pd": np.where(time < RELEASE, 1.2, 0.0), "clk_g": clock(time)}
+    mid = wakeup_module().MID_CODE
+    columns |= {name: np.where(time < change, 1.2 * level, 1.2 * (1 - level)) for name, level in mid.items()}
     columns |= {f"qd{index}": np.full_like(time, 1.0 + 0.01 * index) for index in range(20)}
     write(folder / "release.txt", columns)
 
 
-def test_wakeup_figures(tmp_path):
+def wakeup_module():
     from measure import wakeup
+    return wakeup
+
+
+def test_wakeup_figures(tmp_path):
     wake_files(tmp_path, 20e-9)
-    found = wakeup.figures(tmp_path)
+    found = wakeup_module().figures(tmp_path)
     # a window from a to a + L averages 1 - (tau / L) exp(-a / tau) (1 - exp(-L / tau)); it is within 0.5 dB
-    # of 1 from a = 46.0 ns, so the first such window ends at 72.2 ns, and the slide rounds up by one sample at most
+    # of 1 from a = 46.0 ns after the tone starts, and the slide rounds up by one sample at most
     tau, length = 20e-9, SHORT.length * conditions.SAMPLE_PERIOD
     start = -tau * np.log((1 - 10 ** (-0.5 / 20)) * length / tau / (1 - np.exp(-length / tau)))
-    assert start + length <= found["wake_ns"] * 1e-9 <= start + length + conditions.SAMPLE_PERIOD
+    settle = first_code_time(16) - RELEASE + start + length
+    assert settle <= found["wake_ns"] * 1e-9 <= settle + conditions.SAMPLE_PERIOD
     assert found["release_ns"] == pytest.approx(20.05, abs=0.01)
-    assert found["capture_ns"] == pytest.approx(1.6, abs=0.02)
+    assert found["hold_cycles"] == 16
+    assert found["hold_lo_dbm"] == pytest.approx(-38.0, abs=0.1)
     assert found["quad_drain_max_v"] == pytest.approx(1.19)
 
 
+def test_hold_length_counts_edges_after_the_synchroniser(tmp_path):
+    for cycles in (5, 12):
+        wake_files(tmp_path, 20e-9, hold_cycles=cycles)
+        assert wakeup_module().figures(tmp_path)["hold_cycles"] == cycles
+
+
+def test_hold_lo_level_is_the_worst_period_in_both_orders(tmp_path):
+    for bursts in (((2, -30.0), (9, -25.0)), ((2, -25.0), (9, -30.0))):
+        wake_files(tmp_path, 20e-9, lo_bursts=bursts)
+        level = wakeup_module().figures(tmp_path)["hold_lo_dbm"]
+        # the -38 dBm hold line and the burst add in phase
+        assert level == pytest.approx(20 * np.log10(amplitude_of(-25.0) + amplitude_of(-38.0)) - 20 * np.log10(amplitude_of(0.0)), abs=0.1)
+
+
+def test_hold_that_never_ends_fails(tmp_path):
+    wake_files(tmp_path, 20e-9, hold_cycles=120)
+    with pytest.raises(waveform.WaveformError, match="holds mid code"):
+        wakeup_module().figures(tmp_path)
+
+
 def test_wakeup_without_steady_run_fails(tmp_path):
-    from measure import wakeup
     wake_files(tmp_path, 20e-9)
     (tmp_path / "steady.txt").unlink()
     with pytest.raises(waveform.WaveformError, match="no such"):
-        wakeup.figures(tmp_path)
+        wakeup_module().figures(tmp_path)
 
 
 def test_runtimes_reads_every_run_folder(tmp_path):
@@ -296,6 +345,19 @@ def test_runtimes_reads_every_run_folder(tmp_path):
     rows = runtimes.runs(tmp_path)
     assert [(row[2], row[3], row[4]) for row in rows] == [("ff_hot", 699.25, 700.25), ("tt", 899.5, 900.5)]
     assert "| all | | 2 runs | 1599 | 1601 |" in runtimes.table(rows)
+    assert "| all | | 2 runs | 2500 | 1601 |" in runtimes.table(rows, 1800, 2500)
+
+
+def test_runtimes_count_a_block_bench_by_its_wall_time(tmp_path):
+    import os
+    from measure import runtimes
+    folder = tmp_path / "voutmixdac" / "spec" / "lo_buffer" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / "run.log").write_text("lo_edge_ps = 35\n")
+    os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "run.log", (1012.0, 1012.0))
+    assert "| voutmixdac | lo_buffer | tt | 12 | 12 |" in runtimes.table(runtimes.runs(tmp_path))
 
 
 def test_results_take_the_worst_sample_against_the_limit(tmp_path):

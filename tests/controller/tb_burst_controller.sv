@@ -6,7 +6,7 @@ module tb_burst_controller;
     localparam real PERIOD = 3.279;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
+    logic       rst_n;
     logic       pd;
     logic [5:0] code = 6'd0;
     logic [6:0] therm;
@@ -57,11 +57,12 @@ module tb_burst_controller;
     end
 
     always @(negedge rst_n) begin
-        woke_from_pd = 1'b0;
+        if (!pd) woke_from_pd = 1'b0;
         model_reset();
     end
 
     always @(posedge clk_g) begin
+        if (!rst_n) woke_from_pd = 1'b0;
         edges_since_pd++;
         if (rst_n && edges_since_pd > 2) begin
             bit pass;
@@ -107,13 +108,11 @@ module tb_burst_controller;
     endtask
 
     // directed timing of a pd release, counted in edges after the synchroniser
-    task automatic pd_release_timing();
+    task automatic release_timing();
         int edge_index = 0;
         int first_pass = -1;
         int first_run = -1;
         code = 6'd63;
-        #0.5 pd = 1'b1;
-        cycles(3);
         #0.4 pd = 1'b0;
         repeat (2) @(posedge clk_g);
         repeat (WAKE_CYCLES + 4) begin
@@ -129,13 +128,33 @@ module tb_burst_controller;
                                                      first_run, WAKE_CYCLES - 2));
     endtask
 
+    task automatic pd_release_timing();
+        #0.5 pd = 1'b1;
+        cycles(3);
+        release_timing();
+    endtask
+
     initial begin
-        // reset test: power-up in power-down, then a reset with pd low
+        // power-up in power-down and in reset, both from time zero
+        pd = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        check(!unknown_output(), "unknown output in power-down and reset at power-up");
+        check(therm == 7'b0001111 && bin == 3'b000 && run_enable == 1'b0, "mid code in power-down and reset");
+        cycles(2);
+        #0.3 rst_n = 1'b1;
+        cycles(2);
+        check(!unknown_output(), "unknown output in power-down after the reset");
+        release_timing();
+
+        // power-up in power-down alone, then a reset with pd low
+        cycles(2);
         #0.1 pd = 1'b1;
         #0.9;
-        check(!unknown_output(), "unknown output in power-down at power-up");
+        check(!unknown_output(), "unknown output in power-down");
         check(therm == 7'b0001111 && bin == 3'b000 && run_enable == 1'b0, "mid code in power-down");
-        pd_release_timing();
+        cycles(1);
+        release_timing();
 
         cycles(2);
         #0.3 rst_n = 1'b0;
