@@ -6,9 +6,9 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test tone signoff clean
+.PHONY: all netlists rtl cases test tone signoff layout clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 rtl: build/rtl/burst_controller.vvp
 
@@ -31,6 +31,26 @@ tone: all
 
 signoff: all
 	signoff run signoff/voutmixdac.toml
+
+# mixing_array drawn in Magic, and its LVS schematic: the leaf netlists without their wire-load
+# estimates (the cparasitic instances), which extraction replaces
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_LEAVES := $(addprefix build/netlists/,source_array.spice mixing_cell_w8.spice mixing_cell_w4.spice mixing_cell_w2.spice mixing_cell_w1.spice)
+
+layout: build/layout/mixing_array.gds build/layout/mixing_array.spice
+
+build/layout/mixing_array.gds: layout/mixing_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -E '^(source cell|mixing_array:)' build/layout/magic.log
+	@test -s $@
+
+build/layout/mixing_array.spice: spice/mixing_array.spice $(ARRAY_LEAVES)
+	@mkdir -p $(@D)
+	{ cat spice/mixing_array.spice; grep -hv ' cparasitic ' $(ARRAY_LEAVES); } >$@
+
+doc/mixing_array.png: build/layout/mixing_array.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
 
 # undo in memory: xschem runs started in the same second can otherwise exit without a netlist
 build/netlists/%.spice: cells/%.sch xschemrc
