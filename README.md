@@ -69,8 +69,8 @@ then prints the open items of `signoff/pending`.
 The project needs `signoff`, the sign-off command of this design environment, on the PATH. Its last line is the
 verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 list of open items in `signoff/pending`. It also needs ngspice (with XSPICE and the Icarus `d_cosim` bridge),
-xschem, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the IHP SG13G2 kit under
-`$PDK_ROOT`.
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the tree
 
@@ -78,6 +78,7 @@ xschem, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and th
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted to `build/netlists/` by `make netlists` |
 | `spice/` | the levels above the leaf cells: `mixing_array` and `voutmixdac` |
+| `layout/` | the Magic Tcl layout of `mixing_array` and its Ccs testbench (`doc/layout.md`), built by `make layout` |
 | `rtl/` | `burst_controller`, synthesisable SystemVerilog |
 | `benches/` | ngspice decks: block benches and whole-circuit benches |
 | `measure/` | measurement code: stimuli, spectra, switch timing, wake-up envelope |

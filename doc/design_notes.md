@@ -75,3 +75,29 @@ analysis for 164 ns in the sign-off run of commit a0ba852), and `.ci/run` took 4
 aim. The wakeup bench is the longest path: its release run covers 321 ns and took 25 minutes. The table of every
 run is in `runtimes.md`. The next steps are the benches' own: a shorter power-down time before the release, and a
 coarser step limit where the record allows it.
+
+## Gate bar of the source array on the dummies
+
+The first mixing_array layout failed LVS with vbsrc shorted to vss. Each active row of the source array gets one
+metal1 gate bar, and the script took the bar's height from the last device placed in the row, which is the
+right-hand dummy. Dummies have their gate contacts at the bottom, tied to the rail, so the bar ran along the
+bottom contacts of the whole row. The bar now takes its height from the last active unit of the row.
+
+## Bare metal3 at the LO taps
+
+The first layout had 22 DRC errors of each of M3.c1, M3.d and V3.c1, at the quad gates whose bus runs at the
+height of their own gate bar. The via stack there went from metal1 to metal3 and from metal3 to metal4 with no
+metal3 of its own, so only the via landings remained. Every gate tap now paints a 0.4 um metal3 pad.
+
+## vss trunk vias off the rails
+
+The right-hand vss trunk took its via rows from the trunk's outer edge, so they landed past the end of the rails
+(120 M1.b and V1.c errors). Both trunks now place their vias from the inner edge.
+
+## Ccs after extraction
+
+The extracted mixing_array gives 65.6 to 66.4 fF of Ccs on the weight-8 cells over the four corners, against
+the 45 fF budget and the 50.8 fF that the same bench reads on the schematic without wire loads. About 7 fF of the
+difference is coupling between neighbouring contact strips inside the generated devices, which the schematic's
+models do not hold, and about 6 fF is routing. Routing alone can't bring the figure under the budget. The row
+ccs_extracted stays open until the switch, bleed or quad drains shrink.
