@@ -24,7 +24,7 @@ set centroid_map {
 
 # cells left to right under the LO and output combs
 set cell_order {0 2 4 6 8 9 7 5 3 1}
-set cell_pitch 24.0
+set min_cell_pitch 24.0
 
 set root [pwd]
 file mkdir build/layout
@@ -217,6 +217,26 @@ if {$nrows * $track_pitch + 0.6 > $unit_width} { error "too many column tracks f
 set array_x2 [expr {($ncols + 2) * $unit_pitch_x - 0.7}]
 set array_y2 [expr {($nrows + 2) * $unit_pitch_y}]
 set array_mid [expr {$array_x2 / 2.0}]
+
+# the cell pitch grows with the widest row of any weight
+set widest 0.0
+dict for {weight row} $sizes {
+    lassign [dict get $row switch] w l nf
+    set switch_finger [expr {double($w) / $nf}]
+    set pair [expr {2 * (0.5 + [width_of sg13_lv_nmos [dict get $row switch]])}]
+    if {[dict get $row dummy] ne {}} {
+        lassign [dict get $row dummy] w l nf
+        if {abs(double($w) / $nf - $switch_finger) > 0.001} {
+            error "weight $weight: the gate dummy needs the switch's finger width, $switch_finger um"
+        }
+        set pair [expr {$pair + 2 * (0.7 + [width_of sg13_lv_nmos [dict get $row dummy]])}]
+    }
+    set widest [expr {max($widest, $pair,
+        [width_of sg13_lv_nmos [dict get $row bleed]],
+        2 * (0.5 + [width_of sg13_lv_nmos [dict get $row quad]]),
+        2 * (0.5 + [width_of sg13_hv_nmos [dict get $row cascode]]))}]
+}
+set cell_pitch [expr {max($min_cell_pitch, ceil(($widest + 2.4) * 10) / 10.0)}]
 set cells_x1 [expr {$array_mid - 5 * $cell_pitch}]
 set cells_x2 [expr {$array_mid + 5 * $cell_pitch}]
 set vss_left [expr {min(0.0, $cells_x1) - 3.0}]
