@@ -72,9 +72,11 @@ The ports are labelled in the top cell, in the order of `spice/mixing_array.spic
 Every device size is in the table `sizes` (and `unit` for the source unit) at the top of the script, as total
 width, length and finger count from the schematics. When a mixing cell changes, the same numbers are entered
 there and `make layout` is run again. LVS compares the layout with the netlists that `make netlists` writes, so a
-size left behind fails the lvs check. A gate dummy must keep the finger width of its switch, because one gate bar
-joins both at one height, and a device half wider than about 10 um would reach the neighbouring cell at the 24 um
-cell pitch (`cell_pitch`).
+size left behind fails the lvs check. The cell pitch (at least 24 um) and the row heights follow the widest device
+of any weight, so larger devices widen or heighten the block. A gate dummy must keep the finger width of its
+switch, because one gate bar joins both at one height, and the script stops if it does not. With the weight-8
+switch at 30/0.13 um (12 fingers), quad 14/0.13 um (10), bleed 15/2 um (6) and cascode 160/0.45 um (16), the
+block grows to 312 um wide and stays DRC clean, and LVS lists each changed device against the schematic.
 
 Note that Magic's generator takes the width of one finger, so the script divides the schematic's width by the
 finger count.
