@@ -104,7 +104,7 @@ and dn on, and reports the capacitance as the imaginary part of the admittance a
 
 ## Results
 
-From `signoff run signoff/mixing_array.toml` on commit f4ef5e0, extracted layout:
+From `signoff run signoff/mixing_array.toml` on commit 95aadbc, extracted layout:
 
 | Check or figure | Result |
 |---|---|
@@ -113,7 +113,7 @@ From `signoff run signoff/mixing_array.toml` on commit f4ef5e0, extracted layout
 | area | 39,345 um² (246.0 x 159.9 um) |
 | wiring capacitance, whole block | 2297 fF |
 | planted fault (layout_unit_swap) | caught by lvs: XMt1 160 um in the schematic, 140 um in the layout |
-| run time | 157 CPU-s (154 s user, 4 s system, 53 s wall on 8 cores), of which the array_ccs runs take about 25 s each |
+| run time | 110 CPU-s (107 s user, 3 s system, 32 s wall on 8 cores), of which each array_ccs run takes 17 to 18 s of wall time |
 
 Ccs of the weight-8 cells (array_ccs.ccs_ff, the larger half of the worst cell), against the 45 fF budget:
 
