@@ -101,3 +101,19 @@ the 45 fF budget and the 50.8 fF that the same bench reads on the schematic with
 difference is coupling between neighbouring contact strips inside the generated devices, which the schematic's
 models do not hold, and about 6 fF is routing. Routing alone can't bring the figure under the budget. The row
 ccs_extracted stays open until the switch, bleed or quad drains shrink.
+
+## Controller clock edges counted twice
+
+With pd rising after time zero, the hold acted in the wakeup run at tt but ended two clock edges early: the first
+code after the release left the controller 14 edges after the synchroniser instead of 16. A copy of the RTL that
+printed its count at every clock edge showed single edges taken twice, 10 ps apart, both after the release and in
+run. The input bridge had two thresholds (0.4 and 0.6 vdd) and passed an unknown state while an edge lay between
+them, and Icarus takes 0 to x and x to 1 as two rising edges. It happened only where a time step fell inside the
+band. The bridge now has one threshold at vdd/2, and the same run counts every edge once.
+
+## Shorter lead-in
+
+Two samples in reset and six in run cover the pipeline from the code pins to the switches. The tone at tt with this
+8-sample lead-in gave -9.3631 dBm, -53.589 dBc and an LO line of -52.421 dBc, against -9.3631 dBm, -53.590 dBc and
+-52.434 dBc with the first cut's 18 samples (schematic, commit f2e8b42's benches on the first cut's circuit, 5 ps
+step), in 629 s of ngspice time against 761 s.
