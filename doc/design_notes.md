@@ -115,5 +115,5 @@ band. The bridge now has one threshold at vdd/2, and the same run counts every e
 
 Two samples in reset and six in run cover the pipeline from the code pins to the switches. The tone at tt with this
 8-sample lead-in gave -9.3631 dBm, -53.589 dBc and an LO line of -52.421 dBc, against -9.3631 dBm, -53.590 dBc and
--52.434 dBc with the first cut's 18 samples (schematic, commit f2e8b42's benches on the first cut's circuit, 5 ps
-step), in 629 s of ngspice time against 761 s.
+-52.434 dBc with the first cut's 18 samples, in 629 s of ngspice time against 761 s. Both ran on the schematic of
+the first cut's circuit, with the benches of commit f2e8b42 before its one-threshold bridge and a 5 ps step.
