@@ -154,8 +154,9 @@ proc strips_of {dev parity} {
 }
 
 # metal2 strap over the strips of one parity, long enough to reach the x values in cover
+# the two straps of a device sit at the ends of its strips, to keep them apart
 proc strap {dev parity level {cover {}}} {
-    set y [expr {[dict get $dev y1] + ($level eq "lower" ? 0.3 : 0.9)}]
+    set y [expr {$level eq "lower" ? [dict get $dev sy1] + 0.23 : [dict get $dev sy2] - 0.23}]
     set xs [concat [strips_of $dev $parity] $cover]
     hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     foreach s [strips_of $dev $parity] { via 1 $s $y }
