@@ -58,10 +58,12 @@ xlat9 bin0 lo8 sp9 sn9 vdd vss retiming_latch
 xarr sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 sp4 sn4 sp5 sn5 sp6 sn6 sp7 sn7 sp8 sn8 sp9 sn9
 + gp gn vbsrc vbbleed vcas outp outn vss mixing_array
 
-* estimated wire loads
-xwire_gp gp vss cparasitic c=100f
-xwire_gn gn vss cparasitic c=100f
+* estimated wire loads of the undrawn wiring
+* The array's extraction holds its LO and output combs (lop 55.9 fF, lon 52.6 fF, outp 122.3 fF, outn 116.9 fF),
+* so the leads from lo_buffer and to the pins keep the rest of the 100 fF and 150 fF budgets, equal on both sides.
+xwire_gp gp vss cparasitic c=44f
+xwire_gn gn vss cparasitic c=44f
 xwire_lo8 lo8 vss cparasitic c=60f
-xwire_outp outp vss cparasitic c=150f
-xwire_outn outn vss cparasitic c=150f
+xwire_outp outp vss cparasitic c=28f
+xwire_outn outn vss cparasitic c=28f
 .ends voutmixdac
