@@ -34,7 +34,9 @@ Wiring keeps one direction to a layer:
 The tracks inside a cell sit at fixed offsets from the cell's centre (csa at -2.0 um, csb at +2.0 um, xp and xn
 at -3.6 and +3.6 um, output drops at -6.0 and +6.0 um), and a strap or gate bar is stretched to reach them when the
 device is narrower than the weight-8 one. The common-source nodes sit on the odd (inner) strips of the switch,
-bleed and quad devices, which keeps their diffusion shared between fingers.
+bleed and quad devices, which keeps their diffusion shared between fingers. Where a device has two straps, they
+sit 0.23 um in from the two ends of its contact strips, as far apart as the finger allows, which keeps the
+common-source strap of the switch and quad away from the other terminal's strap.
 
 ## Matching
 
@@ -86,7 +88,7 @@ finger count.
 LVS compares the layout with `build/layout/mixing_array.spice`, which `make layout` writes from
 `spice/mixing_array.spice` and the leaf netlists with their cparasitic instances left out (Cwa and Cwb on each
 common-source node, Cbus on vbsrc). These are wire-load estimates that extraction replaces. The leaf cells keep
-them for their own benches and for the whole circuit while it simulates the schematic array.
+them for their own testbench.
 
 ## How to run
 
@@ -104,40 +106,70 @@ and dn on, and reports the capacitance as the imaginary part of the admittance a
 
 ## Results
 
-From `signoff run signoff/mixing_array.toml` on commit 95aadbc, extracted layout:
+From `signoff run signoff/mixing_array.toml` on commit ca6cd61, extracted layout:
 
 | Check or figure | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
-| LVS | matched, 28 ports |
+| LVS | matched, 117 devices and 28 ports |
 | area | 39,345 um² (246.0 x 159.9 um) |
-| wiring capacitance, whole block | 2297 fF |
+| wiring capacitance, whole block | 2262 fF |
 | planted fault (layout_unit_swap) | caught by lvs: XMt1 160 um in the schematic, 140 um in the layout |
-| run time | 110 CPU-s (107 s user, 3 s system, 32 s wall on 8 cores), of which each array_ccs run takes 17 to 18 s of wall time |
+| run time | 165 CPU-s (161 s user, 4 s system, 50 s wall on 8 shared cores) |
 
 Ccs of the weight-8 cells (array_ccs.ccs_ff, the larger half of the worst cell), against the 45 fF budget:
 
 | tt | ss_cold | ss_hot | ff_hot |
 |---:|---:|---:|---:|
-| 66.3 fF | 66.4 fF | 65.6 fF | 66.1 fF |
+| 65.4 fF | 65.5 fF | 64.7 fF | 65.2 fF |
 
-At tt, half a reads 65.4 fF and half b 66.3 fF in every weight-8 cell. The same bench on the schematic without
-wire loads gives 50.8 fF, so the layout adds 15.5 fF. The extracted netlist puts 13.1 fF of coupling on csa of
-cell 0, of which about 7 fF lies inside the generated devices (metal1 contact strips beside the source strips of
-the switch, the drain strips of the quad and the bleed gates) and about 6 fF in the straps and tracks. The rest is
-the extracted junction geometry. The row stays open (signoff/pending), because the devices alone exceed 45 fF.
+At tt, half a reads 64.4 fF and half b 65.4 fF in every weight-8 cell. The same bench on the schematic without
+wire loads gives 50.8 fF, so the layout adds 14.6 fF. In the extracted netlist (`signoff extract`, same commit),
+csa of cell 0 carries 12.2 fF of wiring capacitance and csb 13.1 fF. Placing the straps at the ends of the strips
+took 0.9 fF off each, and 12.5 fF off each output bus, against commit 95aadbc. The weight-1 cell, whose tracks and
+straps reach as far as those of a weight-8 cell but whose devices have one finger, carries 3.3 fF on csa, which
+bounds what routing adds. The rest lies inside the generated devices, between the metal1 contact strips of the
+common-source node and those of the source, quad drain and bleed gate beside them. The row stays open
+(signoff/pending), because the devices alone exceed 45 fF.
 
-Other extracted node capacitances, with device strips included: outp 135 fF, outn 129 fF, lop 55 fF, lon 52 fF,
-vbsrc 467 fF, vcas 214 fF, vbbleed 183 fF.
+Other extracted node capacitances, with device strips included: outp 122.3 fF, outn 116.9 fF, lop 55.9 fF,
+lon 52.6 fF, vbsrc 467 fF, vcas 216 fF, vbbleed 183 fF.
 
 ## Use in the whole circuit
 
-signoff/voutmixdac.toml still simulates the schematic array. To simulate the extracted one, mixing_array is
-listed in its [library] cells with `layout = "build/layout/mixing_array.gds"` and the schematic
-`build/layout/mixing_array.spice`, in place of source_array and the four mixing cells. The cells' own wire loads
-(Cwa, Cwb, Cbus) then drop out with their netlists. The output bus (150 fF per side) and LO distribution (100 fF
-per phase) estimates in spice/voutmixdac.spice cover wire that the combs now hold, so they drop to the wire from
-the array to the pins and to lo_buffer, which is not drawn.
+signoff/voutmixdac.toml lists mixing_array among its [library] cells with its layout key (the GDS, the LVS
+schematic above and `parasitics = "c"`), so the whole-circuit testbenches (tone, lo_feedthrough, wakeup and
+power_down) simulate the netlist that signoff extracts from `build/layout/mixing_array.gds`. The deck's own copy
+from `spice/mixing_array.spice` is dropped. source_array and the four mixing cells stay listed as schematics for
+the mixing_cell testbench, which instantiates them on their own and keeps their estimated wire loads. The
+extracted array is flat, so none of their netlists enters the whole circuit. `signoff sim ... --schematic` runs the
+whole circuit on the LVS schematic instead, which has no wire loads inside the array.
+
+The estimates in `spice/voutmixdac.spice` now cover only wiring that is not drawn:
+
+| Net | Estimate on the schematic array | Extracted in the array | Left in spice/voutmixdac.spice |
+|---|---|---|---|
+| gp, gn (lop, lon at the array) | 100 fF each | 55.9 fF, 52.6 fF | 44 fF each |
+| outp, outn | 150 fF each | 122.3 fF, 116.9 fF | 28 fF each |
+| lo8 | 60 fF | | 60 fF |
+| csa, csb (Cwa, Cwb) and vbsrc (Cbus) | 5 fF per node, in the leaf netlists | extracted | none |
+
+The leads from lo_buffer to the LO pins of the array and from the output comb to the pins of the IP keep what the
+array leaves of the 100 fF and 150 fF budgets, taken against the heavier side and given to both sides, so that
+the difference between the sides is the layout's own.
+
+Inner nodes of the extracted array are flat: the quad drain xdut.xarr.xc0.xp of the schematic is
+xdut.xarr.xc0_xp. signoff renames a probe to the flat name only where it passes through an instance of the
+extracted cell at the top level of the deck, so probes that pass through xdut first, as the quad drain probes of
+the tone and wakeup testbenches do, are not renamed. measure/wakeup.py writes its own deck, in which the extracted
+mixing_array from $SIGNOFF_NETLIST comes first and ngspice ignores the second definition from
+`spice/mixing_array.spice`.
+
+The extracted array has 1134 transistors, one for each finger, and 535 capacitors, where the schematic array has
+57 devices with fingers, so it slows every whole-circuit run. The power_down testbench at ff_hot (60 ns) took
+427 s of ngspice analysis time with the extracted array (commit 619a295), against 148 s with `--schematic` on the
+same machine within the hour, beside other runs. Its figure, 72.6 uA, is within 2 % of the schematic's
+73.9 uA.
 
 ## Not covered
 
