@@ -96,11 +96,14 @@ The right-hand vss trunk took its via rows from the trunk's outer edge, so they 
 
 ## Ccs after extraction
 
-The extracted mixing_array gives 65.6 to 66.4 fF of Ccs on the weight-8 cells over the four corners, against
-the 45 fF budget and the 50.8 fF that the same bench reads on the schematic without wire loads. About 7 fF of the
-difference is coupling between neighbouring contact strips inside the generated devices, which the schematic's
-models do not hold, and about 6 fF is routing. Routing alone can't bring the figure under the budget. The row
-ccs_extracted stays open until the switch, bleed or quad drains shrink.
+The extracted mixing_array gives 64.7 to 65.5 fF of Ccs on the weight-8 cells over the four corners (sign-off
+run of commit ca6cd61), against the 45 fF budget and the 50.8 fF that the same bench reads on the schematic without
+wire loads. The first layout gave 65.6 to 66.4 fF. Its metal2 straps ran 0.6 um apart near the bottom of each
+device, and moving the second strap of each device to the far end of its contact strips took 0.9 fF off each
+common-source node. Most of the remaining difference is coupling between neighbouring contact strips inside the
+generated devices, which the schematic's models do not hold. The weight-1 cell, with the same tracks and straps,
+carries 3.3 fF of wiring on csa, so routing alone can't bring the figure under the budget. The row ccs_extracted
+stays open until the switch, bleed or quad drains shrink.
 
 ## Controller clock edges counted twice
 
@@ -117,3 +120,22 @@ Two samples in reset and six in run cover the pipeline from the code pins to the
 8-sample lead-in gave -9.3631 dBm, -53.589 dBc and an LO line of -52.421 dBc, against -9.3631 dBm, -53.590 dBc and
 -52.434 dBc with the first cut's 18 samples, in 629 s of ngspice time against 761 s. Both ran on the schematic of
 the first cut's circuit, with the benches of commit f2e8b42 before its one-threshold bridge and a 5 ps step.
+
+## Power-down current at ff_hot
+
+The power_down testbench at ff_hot reads 72.6 uA with the extracted array and 73.9 uA with the schematic array
+(`signoff sim` with and without `--schematic`, commit 619a295 for the extracted run), against the 20 uA limit and the 4.61 uA of the earlier sign-off run.
+Of the 72.6 uA, 66.5 uA comes from vdd and 6.1 uA from vddo. The array is not the cause, since both arrays give
+the same figure. The testbench changed in between (commit f2e8b42): pd now rises from run at 8 ns and both rails
+are averaged from 25 ns to 60 ns, where the earlier testbench started in power-down. The row power_down_current
+is open.
+
+## Run time with the extracted array
+
+Magic extracts every finger as a transistor of its own, so the extracted mixing_array holds 1134 transistors and
+535 capacitors, where the schematic array has 57 devices with fingers. The power_down testbench at ff_hot took
+427 s of ngspice analysis time with it and 148 s with the schematic array, on the same machine within the hour,
+beside other runs. The whole-circuit runs hold most of the CPU budget, so a factor of about 2.9 there does not fit in it. A
+netlist of the project's own, with the fingers of each device merged, can replace Magic's through the extracted
+key, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance.
+
