@@ -1,5 +1,6 @@
 * The whole IP in its test frame: supplies, reference, clock, LO, control pins and loads.
-* The including deck sets trst (rst_n release), tpd (pd rise) and trelease (pd release, after tpd).
+* The including deck sets trst (rst_n release), pd_start (1 starts in power-down), tpd (pd rise) and trelease
+* (pd release, after tpd).
 
 .include $ROOT/spice/voutmixdac.spice
 
@@ -27,7 +28,7 @@ rlon lo_n_src lo_n 50
 
 * control pins through kit buffers
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
-vpd pd_src 0 pwl(0 0 {tpd} 0 {tpd+50p} {vdd} {trelease} {vdd} {trelease+50p} 0)
+vpd pd_src 0 pwl(0 {pd_start*vdd} {tpd} {pd_start*vdd} {tpd+50p} {vdd} {trelease} {vdd} {trelease+50p} 0)
 xbrst rst_n rst_src vdrv 0 sg13g2_buf_1
 xbpd pd pd_src vdrv 0 sg13g2_buf_1
 xbc5 code5 code_src5 vdrv 0 sg13g2_buf_1

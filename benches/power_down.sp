@@ -1,7 +1,7 @@
-voutmixdac power_down: both rails after pd rises from run, clk and the LO running at the pins
+voutmixdac power_down: both rails with pd high, clk and the LO running at the pins
 
 .include $ROOT/tests/cases/short_tone_codes.sp
-.param trst={2*tsample} tpd=8n trelease=1u
+.param trst=0.1n pd_start=1 tpd=1u trelease=2u
 .include $ROOT/benches/frame.sp
 
 .save i(vvdd) i(vvddo)
@@ -13,8 +13,8 @@ set xtrtol=7
 optran 1 1 1 50p 20n 0
 tran 10p 60n 0 10p
 * magnitudes, so that a current flowing from one rail into the other cannot cancel
-meas tran idd avg i(vvdd) from=25n to=60n
-meas tran iddo avg i(vvddo) from=25n to=60n
+meas tran idd avg i(vvdd) from=20n to=60n
+meas tran iddo avg i(vvddo) from=20n to=60n
 let ipd_ua = (abs(idd) + abs(iddo)) * 1e6
 print ipd_ua
 rusage time

@@ -3,7 +3,7 @@ voutmixdac wakeup: a burst's end, power-down and the short tone from the release
 * The command sets release_run and includes the code record of each run: the release run enters power-down
 * from run with a full-scale code at the switches and releases it 7 ns later; the steady run gives the
 * settled level of the same short tone.
-.param trst={2*tsample}
+.param trst={2*tsample} pd_start=0
 .param tpd={release_run > 0.5 ? 20n : 1u}
 .param trelease={release_run > 0.5 ? 27n : 2u}
 .param tstop={release_run > 0.5 ? 160n : trecord_stop+0.2n}

@@ -20,6 +20,7 @@ from . import conditions, envelope, spectrum, stimulus, waveform
 DECK = Path("benches/wakeup.sp")
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
+SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
 # mid code 32 at the controller's outputs: therm 0001111, bin 000
 MID_CODE = {"th0": 1, "th1": 1, "th2": 1, "th3": 1, "th4": 0, "th5": 0, "th6": 0, "bin2": 0, "bin1": 0, "bin0": 0}
 
@@ -34,6 +35,13 @@ def inline(path):
     return INCLUDE.sub(read, path.read_text())
 
 
+def without(text, cells):
+    """text without its own definitions of the subcircuits in cells, which signoff's netlist supplies."""
+    for name in cells:
+        text = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", "", text)
+    return text
+
+
 def deck(body, folder, steady):
     """The run deck: the corner's header, the cells and the bench, with the controller linked into the folder."""
 
@@ -44,7 +52,8 @@ def deck(body, folder, steady):
         return f"{match[1]}../{place.name}"
 
     lines = body.split("\n")[1:]  # the title
-    text = COSIM.sub(link, "\n".join(lines)).replace("$ROOT", str(Path.cwd()))
+    cells = SUBCKT.findall(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+    text = without(COSIM.sub(link, "\n".join(lines)), cells).replace("$ROOT", str(Path.cwd()))
     codes = Path.cwd() / "tests" / "cases" / ("short_tone_codes.sp" if steady else "wakeup_codes.sp")
     return (f"* wakeup, {'steady' if steady else 'release'} run\n.param release_run={0 if steady else 1}\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
