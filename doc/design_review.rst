@@ -88,9 +88,8 @@ and the item stands in ``signoff/pending``.
        absolute delay from the re-timing LO edge to the switch transition is measured. Not fixed: that delay
        is 0.7 to 1.1 ns with the kit's CMOS, and its spread over the corners is several times the 144 ps
        window.
-     - Now: the lo_divider block bench prints ``lo8_delay_ps`` at every corner and the project's row
-       lo8_delay_window holds it inside one window (open, in ``signoff/pending``); tone prints
-       ``switch_delay_ps`` and ``switch_margin_ps``.
+     - Replaced by C3 below: the switch transition now follows a ck2 edge through a CML retimer, and the
+       rows switch_delay_window and retimer_slack take the place of lo8_delay_window.
    * - R2
      - The divider starts while the LO buffer and its bias are still settling after a pd release, so it
        can miss or add LO edges, and lo8 keeps a wrong phase for the whole burst.
@@ -98,8 +97,8 @@ and the item stands in ``signoff/pending``.
      - run_enable rises two cycles before the wake-up counter expires, so the divider starts from a settled
        LO. The divide-by-2 can still start in either phase, so the latches capture on the falling lo8 edge,
        where both phases fall inside the capture window, and the wakeup bench checks the capture phase.
-     - Now: wakeup prints ``capture_ns`` after the release and ``steady_capture_ns`` from a steady run,
-       and the project's row capture_phase holds the first to 1.6 +/- 0.5 ns.
+     - Replaced by C4, C5 and P2 below: capture slack in every divider start case takes the place of
+       capture_phase.
    * - R3
      - The wake-up figure took its settled level from the end of its own record, so a slow bias tail
        could pass a circuit that settles too late.
@@ -107,3 +106,132 @@ and the item stands in ``signoff/pending``.
      - The settled level comes from a steady run of the same short tone at the same corner, started from
        settled bias, and the bench fails when the last window is more than 0.5 dB from it.
      - Now: ``measure/wakeup.py``, with a test on a slow exponential envelope.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run again outside CI, including a sweep of the data-to-LO
+phase at tt and a tone that the project does not hold. Each case below is fixed in this tree and shown by the
+row or test named beside it. Figures for each row are in the README and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The mid-code hold never acted in the wakeup run: the deck started with pd high at the operating
+       point, the cosimulated controller saw no rising pd, and its synchroniser stayed unknown.
+     - fatal
+     - The hold is set by the pd level. The wakeup deck enters power-down from run, so pd rises after time
+       zero. The controller bench starts with pd high and rst_n low from time zero. The input bridge of the
+       cosimulated controller has one threshold, because two let Icarus count some clock edges twice.
+     - Controller bench case (controller_bench), row hold_length.
+   * - C2
+     - The latches kept the last code through power-down, so a burst started with the previous burst's
+       full-scale code and an LO line near -2 dBm for about 26 ns.
+     - serious
+     - The retiming latches are preset to code 32 while pd is high, and the retimers follow on ck2 from the
+       release.
+     - Row hold_lo_level, from a wakeup run that enters power-down from a full-scale code.
+   * - C3
+     - The data-to-LO phase moved the tone's LO line from -41 to -69 dBc at tt, and the CMOS delay spread
+       put ss_hot at -36 dBc.
+     - serious
+     - A CML retimer per cell on ck2 places the switch transition at one LO phase at every corner.
+     - Rows tone_lo_line, switch_margin, switch_delay_window.
+   * - C4
+     - The controller-to-latch handover was 50 ps from failing at tt, because the cosimulation's default
+       output delay of 1 ns stood in for a flip-flop.
+     - serious
+     - The cosimulated controller's outputs change after the kit flip-flop's clk-to-output delay at each
+       corner, and the capture sits in the middle of the valid data.
+     - Row capture_slack.
+   * - C5
+     - The divide-by-2 starts in either of two states, which moved the capture by 410 ps between runs.
+     - serious
+     - The capture slack must hold in both states, which the lo_divider bench sets by .ic.
+     - Row capture_slack.
+   * - C6
+     - The lo_buffer and lo_divider benches loaded their outputs lighter than the circuit does.
+     - serious
+     - Each block bench loads its block with the next block or its exact gate area (176 um of quad gate per
+       LO phase, the retimers on ck2, the data switch gates on each retimer).
+     - Rows lo_edge, lo_amplitude, retimer_slack.
+   * - C7
+     - The LO amplitude at the quad gates followed the rppd corner and fell to 0.24 V per side at ff_hot.
+     - serious
+     - The LO buffer's tail current tracks its rppd loads.
+     - Row lo_amplitude.
+   * - C8
+     - sb1 missed at ss_hot (-10.70 dBm): vcas stayed 60 to 90 mV short at the ss corners, and the wide hv
+       cascodes with the output bus made a pole near 5.5 GHz.
+     - serious
+     - The cascodes are sized for the output pole as well as for headroom, and vcas reaches its level at
+       vddo 2.25 V.
+     - Rows sideband (ss_hot), vcas_margin.
+   * - C9
+     - Wake-up was set by the AC-coupled quad-gate bias, which took 95 ns to settle at tt and 119 ns at ss_hot
+       and was not in bias_settling.
+     - serious
+     - The quad-gate bias is held near its level in power-down, bias_settling includes it, and WAKE_CYCLES
+       is the shortest count that covers the slowest bias.
+     - Rows bias_settling, wakeup, wakeup_fast (stretch).
+   * - C10
+     - CI took 16,952 CPU-s, which a 2-core machine can't finish in CI's 120 minutes.
+     - fatal
+     - 8-sample lead-ins (the first cut's tone is kept as ``make reference``), a shorter wakeup release run,
+       block benches of at most 60 s a corner, and a CPU budget of 10,000 CPU-s read from the CI run.
+     - The 'all' row of the CI run's runtimes table (``doc/runtimes.md``).
+   * - C11
+     - power_down_current stood in the pending list although it was met.
+     - minor
+     - The row is off the list. The controller's cells at transistor level, not yet in that bench, stand
+       under a key of their own.
+     - ``signoff/pending``.
+   * - C12
+     - Ccs of a weight-8 cell was 49 fF against the 45 fF budget.
+     - minor
+     - Smaller switch and bleed drains, and the figure taken from the extracted array.
+     - Rows ccs_budget (schematic) and ccs_extracted (extracted, ``signoff/mixing_array.toml``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The CPU table priced the whole circuit at a third of its logged rate and came to about 23,000 CPU-s.
+     - fatal
+     - The budget is spent in simulated time: short lead-ins, a shorter wakeup release run, block benches of
+       at most 60 s.
+     - The 'all' row of the CI run's runtimes table.
+   * - P2
+     - With lo_divider running through a reset, lo8 could start at any of eight LO positions against clk,
+       and some corner always put the capture inside its failing band.
+     - serious
+     - lo8 is held in the divide-by-4's reset state until run_enable, which a clk flop raises, and the
+       capture slack holds in every start case.
+     - Row capture_slack over the lo_divider bench's start cases.
+   * - P3
+     - vcas could not reach what the cells need at vddo 2.25 V with a cascode Vgs of 1.15 to 1.2 V.
+     - serious
+     - The quad drain need and the cascode width are budgeted together.
+     - Row vcas_margin at ss_cold and ss_hot.
+   * - P4
+     - lo8_delay_window and capture_phase could not be met once the retimer takes the switch timing.
+     - minor
+     - capture_slack replaces capture_phase, retimer_slack and switch_delay_window replace
+       lo8_delay_window.
+     - The project's rows in ``signoff/voutmixdac.toml``.
