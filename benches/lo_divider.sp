@@ -1,228 +1,154 @@
-lo_divider: lo8 start, lo8 delay and data switch margin against the lo at the quad gates
+lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition against the lo, four start cases
 
+.param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
+.param state=0 late=0 trun={300p+2*late*tlo}
+.option reltol=1e-3 klu
 
-.param period=409.8p amp=0.6 edge=40p sample=3.2784n
-.param trun=3.1n tstop=20.2n tdata=1.0n
-.csparam vdd={vdd}
-.csparam period={period}
-.csparam sample={sample}
-.csparam tstop={tstop}
-
-* supplies and bias
+* supplies: the divider, latches and retimers on vdd; lo buffer, kit cells and bias on their own
 vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vbuf vbuf 0 {vdd}
+vdrv vdrv 0 {vdd}
 vss vss 0 0
-iblo 0 vblo 200u
-xmbias vblo vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+ilo vbuf vblo 203u
+xmlo vblo vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 vcm vlo_cm 0 1.35
 
-* lo from 50 ohm per side, zero-mean square so the coupling caps start settled
-vlop srcp locm pwl(0 0 {edge/2} {amp} {period/2-edge/2} {amp} {period/2+edge/2} {-amp} {period-edge/2} {-amp} {period} 0) r=0
-vlon srcn locm pwl(0 0 {edge/2} {-amp} {period/2-edge/2} {-amp} {period/2+edge/2} {amp} {period-edge/2} {amp} {period} 0) r=0
+* sample clock and lo as in the whole-circuit frame: the lo at the pins crosses 20 ps after clk at the pins
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {sample/2-50p} {sample})
+xbclk clk clk_src vdrv vss sg13g2_buf_4
+vlop srcp locm pwl(0 0 {edge/2} {amp} {tlo/2-edge/2} {amp} {tlo/2+edge/2} {-amp} {tlo-edge/2} {-amp} {tlo} 0) r=0 td=45p
+vlon srcn locm pwl(0 0 {edge/2} {-amp} {tlo/2-edge/2} {-amp} {tlo/2+edge/2} {amp} {tlo-edge/2} {amp} {tlo} 0) r=0 td=45p
 vlocm locm 0 0.6
 rsp srcp lo_p 50
 rsn srcn lo_n 50
 
-xbuf lo_p lo_n gp gn cp cn vblo vlo_cm vdd vss lo_buffer
-xqp qd gp qs vss sg13_lv_nmos w=63u l=0.13u ng=32 m=1
-xqn qd gn qs vss sg13_lv_nmos w=63u l=0.13u ng=32 m=1
-vqd qd 0 1.2
+* lo buffer into the quad gates of the array, 176 um per phase, and their wire
+xbuf lo_p lo_n gp gn cp cn vblo vlo_cm vbuf vss lo_buffer
+xqp qd gp qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
+xqn qd gn qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
+vqd qd 0 0.95
 vqs qs 0 0.65
-xwirep gp vss cparasitic c=100f
-xwiren gn vss cparasitic c=100f
+xwgp gp vss cparasitic c=100f
+xwgn gn vss cparasitic c=100f
 
-* run and data from the controller through kit buffers
-vrun runsrc 0 pwl(0 0 {trun} 0 {trun+50p} {vdd} {tstop} {vdd} {tstop+50p} 0)
-xrunbuf run runsrc vddd vss sg13g2_buf_1
-vda dasrc 0 pulse(0 {vdd} {tdata} 50p 50p {sample-50p} {2*sample})
-vdb dbsrc 0 pulse({vdd} 0 {tdata} 50p 50p {sample-50p} {2*sample})
-xdabuf da dasrc vddd vss sg13g2_buf_4
-xdbbuf db dbsrc vddd vss sg13g2_buf_4
+* divider with its wire loads
+xdut cp cn run ck2p ck2n lo8 vblo vdd vss lo_divider
+xwck2p ck2p vss cparasitic c=60f
+xwck2n ck2n vss cparasitic c=60f
+xwlo8 lo8 vss cparasitic c=60f
 
-xdut cp cn run lo8 vblo vddd vss lo_divider
-xlo8wire lo8 vss cparasitic c=60f
+* the divide-by-2 starts in either state; the clock buffer's outputs start at their mid level, so that its
+* couplers hold the charge of a running clock and the retimers' clock bias needs no settling
+.ic v(xdut.ma_p)={vdd-0.33*state} v(xdut.ma_n)={vdd-0.33+0.33*state}
++ v(xdut.sl_p)={vdd-0.33*state} v(xdut.sl_n)={vdd-0.33+0.33*state}
++ v(xdut.kbp)={vdd-0.3} v(xdut.kbn)={vdd-0.3}
 
-* ten latches, each loaded by a weight-8 data switch pair and its wire
-.subckt switch_load q qb vss
-xsq swd q sws vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-xsqb swd qb sws vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-vswd swd 0 0.65
-vsws sws 0 0.3
-xwq q vss cparasitic c=3f
-xwqb qb vss cparasitic c=3f
+* run through a kit buffer, at 0.1 or 0.92 ns: this brackets the controller's run_enable (clk rise at 0.09 ns,
+* clk-to-output and buffer 0.25 to 0.55 ns) and moves the sampling ck2 edge by one cycle
+vrun run_src 0 pwl(0 0 {trun} 0 {trun+50p} {vdd})
+xbrun run run_src vdrv vss sg13g2_buf_1
+
+* controller outputs: a kit flop toggling on clk rise, each bit through its own kit buffer
+xff q0 qn0 clk qn0 vdrv vdrv vss sg13g2_dfrbp_1
+xbd0 d0 q0 vdrv vss sg13g2_buf_2
+xbd9 d9 qn0 vdrv vss sg13g2_buf_2
+
+* latches of cells 0 (set) and 9 (clear), preset to code 32 until 0.5 ns; cells 1 to 8 as the clock gates
+* of their latches, with their retimers held at the latches' preset levels
+vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xbpd pd pd_src vdrv vss sg13g2_buf_1
+xl0 d0 lo8 pd vss l0 lb0 vdd vss retiming_latch
+xl9 d9 lo8 vss pd l9 lb9 vdd vss retiming_latch
+.subckt latch_clock ck vdd vss
+xp ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xm mb ck tm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
-xl0 da lo8 q0 qb0 vddd vss retiming_latch
-xl1 db lo8 q1 qb1 vddd vss retiming_latch
-xl2 da lo8 q2 qb2 vddd vss retiming_latch
-xl3 db lo8 q3 qb3 vddd vss retiming_latch
-xl4 da lo8 q4 qb4 vddd vss retiming_latch
-xl5 db lo8 q5 qb5 vddd vss retiming_latch
-xl6 da lo8 q6 qb6 vddd vss retiming_latch
-xl7 db lo8 q7 qb7 vddd vss retiming_latch
-xl8 da lo8 q8 qb8 vddd vss retiming_latch
-xl9 db lo8 q9 qb9 vddd vss retiming_latch
-xs0 q0 qb0 vss switch_load
-xs1 q1 qb1 vss switch_load
-xs2 q2 qb2 vss switch_load
-xs3 q3 qb3 vss switch_load
-xs4 q4 qb4 vss switch_load
-xs5 q5 qb5 vss switch_load
-xs6 q6 qb6 vss switch_load
-xs7 q7 qb7 vss switch_load
-xs8 q8 qb8 vss switch_load
-xs9 q9 qb9 vss switch_load
+xlc1 lo8 vdd vss latch_clock
+xlc2 lo8 vdd vss latch_clock
+xlc3 lo8 vdd vss latch_clock
+xlc4 lo8 vdd vss latch_clock
+xlc5 lo8 vdd vss latch_clock
+xlc6 lo8 vdd vss latch_clock
+xlc7 lo8 vdd vss latch_clock
+xlc8 lo8 vdd vss latch_clock
+
+* retimers
+xr0 l0 lb0 ck2p ck2n sp0 sn0 vdd vss retimer
+xr1 vdd vss ck2p ck2n sp1 sn1 vdd vss retimer
+xr2 vdd vss ck2p ck2n sp2 sn2 vdd vss retimer
+xr3 vdd vss ck2p ck2n sp3 sn3 vdd vss retimer
+xr4 vss vdd ck2p ck2n sp4 sn4 vdd vss retimer
+xr5 vss vdd ck2p ck2n sp5 sn5 vdd vss retimer
+xr6 vss vdd ck2p ck2n sp6 sn6 vdd vss retimer
+xr7 vss vdd ck2p ck2n sp7 sn7 vdd vss retimer
+xr8 vss vdd ck2p ck2n sp8 sn8 vdd vss retimer
+xr9 l9 lb9 ck2p ck2n sp9 sn9 vdd vss retimer
+
+* data switch pairs of each weight as drawn in mixing_cell (dummy gates on the binary cells), their
+* sources from the source array, the quad common sources held at their level, 5 fF of wire per gate
+.subckt switch8 dp dn src vss
+xa cs dp src vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+xb cs dn src vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+vcs cs vss 0.65
+xwp dp vss cparasitic c=5f
+xwn dn vss cparasitic c=5f
+.ends
+.subckt switch_binary dp dn src vss w=10u ng=4 wd=10u ngd=4
+xa cs dp src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
+xb cs dn src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
+xdp vss dp vss vss sg13_lv_nmos w={wd} l=0.13u ng={ngd} m=1
+xdn vss dn vss vss sg13_lv_nmos w={wd} l=0.13u ng={ngd} m=1
+vcs cs vss 0.65
+xwp dp vss cparasitic c=5f
+xwn dn vss cparasitic c=5f
+.ends
+xs0 sp0 sn0 src0 vss switch8
+xs1 sp1 sn1 src1 vss switch8
+xs2 sp2 sn2 src2 vss switch8
+xs3 sp3 sn3 src3 vss switch8
+xs4 sp4 sn4 src4 vss switch8
+xs5 sp5 sn5 src5 vss switch8
+xs6 sp6 sn6 src6 vss switch8
+xs7 sp7 sn7 src7 vss switch_binary w=10u ng=4 wd=10u ngd=4
+xs8 sp8 sn8 src8 vss switch_binary w=5u ng=2 wd=15u ngd=6
+xs9 sp9 sn9 src9 vss switch_binary w=2.5u ng=1 wd=17.5u ngd=7
+xsrc src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 vbsrc vss source_array
+isrc vdrv vbsrc 381u
+xmsrc vbsrc vbsrc vss vss sg13_lv_nmos w=20u l=2u ng=2 m=3
 
 * differential probes
-edgp dgp 0 gp gn 1
-edcp dcp 0 cp cn 1
-edq0 dq0 0 q0 qb0 1
-edq1 dq1 0 q1 qb1 1
+elo lod 0 gp gn 1
+ecp cpd 0 cp cn 1
+ema mad 0 xdut.ma_p xdut.ma_n 1
+eck ckd 0 ck2p ck2n 1
+el0 ld0 0 l0 lb0 1
+el9 ld9 0 l9 lb9 1
+em0 mq0 0 xr0.mp xr0.mn 1
+em9 mq9 0 xr9.mp xr9.mn 1
+es0 sw0 0 sp0 sn0 1
+es9 sw9 0 sp9 sn9 1
 
-.save v(dgp) v(dcp) v(xdut.ck2) v(dq0) v(dq1) v(lo8) v(run) v(q0) v(qb0) i(vddd)
+.save v(lod) v(cpd) v(mad) v(ckd) v(ld0) v(ld9) v(mq0) v(mq9) v(sw0) v(sw9) v(lo8) v(run) v(d0) v(d9)
++ v(xl0.mb) v(xl0.ckb) v(xl9.mb) v(xl9.ckb) v(sp0) v(src0) i(vdd)
 
 .control
-tran 2p 25n 0 2p
-let half = vdd / 2
-meas tran trun when v(run)=$&half rise=1
-meas tran tlo8 when v(lo8)=$&half rise=1
-let lo8_start_cycles = (tlo8 - trun) / period
-
-* every q/qb crossing after the first lo8 edge
-let margin = 1
-let dmin = 1
-let dmax = 0
-let dsum = 0
-let count = 0
-let tlast = tlo8
-foreach probe dq0 dq1
-  let k = 1
-  while k <= 4
-    meas tran tq when v($probe)=0 cross=$&k from=$&tlo8
-    if tq > tlast
-      let tback = tq - period / 2
-      meas tran tprev when v(dgp)=0 cross=1 from=$&tback
-      meas tran tnext when v(dgp)=0 cross=1 from=$&tq
-      let before = tq - tprev
-      let after = tnext - tq
-      if before < margin
-        let margin = before
-      end
-      if after < margin
-        let margin = after
-      end
-      let tl8from = tq - sample / 2
-      meas tran tl8 when v(lo8)=$&half fall=1 from=$&tl8from
-      let tck2from = tl8 - 2 * period
-      meas tran tck2 when v(xdut.ck2)=$&half rise=1 from=$&tck2from
-      let tcpfrom = tck2 - period
-      meas tran tcp when v(dcp)=0 fall=1 from=$&tcpfrom
-      meas tran tgp when v(dgp)=0 fall=1 from=$&tcp
-      let delay = tq - tgp
-      let dsum = dsum + delay
-      let count = count + 1
-      if delay < dmin
-        let dmin = delay
-      end
-      if delay > dmax
-        let dmax = delay
-      end
-    end
-    let tlast = tq
-    let k = k + 1
+set wr_singlescale
+set wr_vecnames
+foreach st 0 1
+  foreach lt 0 1
+    alterparam state=$st
+    alterparam late=$lt
+    reset
+    tran 2p 7.4n 0 10p
+    let idd = -i(vdd)
+    let mb0 = v(xl0.mb)
+    let ckb0 = v(xl0.ckb)
+    let mb9 = v(xl9.mb)
+    let ckb9 = v(xl9.ckb)
+    wrdata lo_divider_$st$lt lod cpd mad ckd ld0 ld9 mq0 mq9 sw0 sw9 lo8 run d0 d9 mb0 ckb0 mb9 ckb9 sp0 src0 idd
+    rusage time
   end
-  let tlast = tlo8
 end
-let switch_margin_ps = margin * 1e12
-let lo8_delay_ps = dsum / count * 1e12
-let lo8_delay_min_ps = dmin * 1e12
-let lo8_delay_max_ps = dmax * 1e12
-let switch_crossings = count
-
-* supply of the divider and the ten latches over three samples
-let tfrom = tlo8 + sample
-let tto = tlo8 + 4 * sample
-meas tran iavg avg i(vddd) from=$&tfrom to=$&tto
-let idd_ma = -iavg * 1e3
-
-* lo8 pulses: full width, one per sample, none before run and none left after the stop
-let lo8_ok = 1
-let lo8_pulses = 0
-let wmin = sample
-let wmax = 0
-let tprevrise = 0
-let tlastfall = tlo8
-let k = 1
-while k <= 12
-  let trise = -1
-  let tfall = -1
-  meas tran trise when v(lo8)=$&half rise=$&k
-  meas tran tfall when v(lo8)=$&half fall=$&k
-  if trise > 0
-    let lo8_pulses = lo8_pulses + 1
-    if tfall < trise
-      let lo8_ok = 0
-      let wmin = 0
-    else
-      let width = tfall - trise
-      if width < wmin
-        let wmin = width
-      end
-      if width > wmax
-        let wmax = width
-      end
-      let tlastfall = tfall
-    end
-    if trise < trun
-      let lo8_ok = 0
-    end
-    if k > 1
-      let step = trise - tprevrise
-      if abs(step - sample) > 30p
-        let lo8_ok = 0
-      end
-    end
-    let tprevrise = trise
-  end
-  let k = k + 1
-end
-if lo8_pulses < 3
-  let lo8_ok = 0
-end
-if abs(wmin - sample / 2) > 0.1 * sample
-  let lo8_ok = 0
-end
-if abs(wmax - sample / 2) > 0.1 * sample
-  let lo8_ok = 0
-end
-let tswing = tlo8 + sample / 4
-meas tran lo8max max v(lo8) from=$&tlo8 to=$&tstop
-meas tran lo8min min v(lo8) from=$&tswing to=$&tstop
-if lo8max < 0.9 * vdd
-  let lo8_ok = 0
-end
-if lo8min > 0.1 * vdd
-  let lo8_ok = 0
-end
-let tquiet = tlastfall + 0.2n
-meas tran lo8tail max v(lo8) from=$&tquiet to=25n
-if lo8tail > 0.1 * vdd
-  let lo8_ok = 0
-end
-let lo8_stop_cycles = (tlastfall - tstop) / period
-let lo8_width_min_ps = wmin * 1e12
-let lo8_width_max_ps = wmax * 1e12
-
-echo "lo8_ok = $&lo8_ok"
-echo "lo8_pulses = $&lo8_pulses"
-echo "lo8_width_min_ps = $&lo8_width_min_ps"
-echo "lo8_width_max_ps = $&lo8_width_max_ps"
-echo "lo8_stop_cycles = $&lo8_stop_cycles"
-echo "lo8_delay_ps = $&lo8_delay_ps"
-echo "lo8_delay_min_ps = $&lo8_delay_min_ps"
-echo "lo8_delay_max_ps = $&lo8_delay_max_ps"
-echo "switch_margin_ps = $&switch_margin_ps"
-echo "switch_crossings = $&switch_crossings"
-echo "lo8_start_cycles = $&lo8_start_cycles"
-echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -7,10 +7,12 @@ E {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=cp}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=cn}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=run}
-C {opin.sym} -300 120 0 0 {name=p3 lab=lo8}
-C {ipin.sym} -300 160 0 0 {name=p4 lab=vblo}
-C {iopin.sym} -300 200 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 240 0 0 {name=p6 lab=vss}
+C {opin.sym} -300 120 0 0 {name=p3 lab=ck2p}
+C {opin.sym} -300 160 0 0 {name=p4 lab=ck2n}
+C {opin.sym} -300 200 0 0 {name=p5 lab=lo8}
+C {ipin.sym} -300 240 0 0 {name=p6 lab=vblo}
+C {iopin.sym} -300 280 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p8 lab=vss}
 T {cml divide-by-2 master, transparent while cp is high, one tail unit, 0.33 V swing per side} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mmt l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ma_t}
@@ -95,7 +97,7 @@ C {lab_pin.sym} 1260 350 0 1 {name=l62 lab=sl_p}
 C {sg13g2_pr/rppd.sym} 1440 320 0 0 {name=Rsn w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 290 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1440 350 0 1 {name=l64 lab=sl_n}
-T {lo/2 to cmos, one tail unit, long pull-up parks ck2 low while the tail is off; the inverter is skewed low, so the partial swing of cv_o at ss_hot still gives a full ck2} -40 490 0 0 0.25 0.25 {}
+T {lo/2 to cmos from the master latch, 205 ps ahead of the slave, so that the latch outputs reach the retimers between two capturing edges; one tail unit, long pull-up parks ck2 low while the tail is off; the inverter is skewed low, so the partial swing of cv_o at ss_hot still gives a full ck2} -40 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=Mcvt l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l65 lab=cv_t}
 C {lab_pin.sym} -20 580 0 0 {name=l66 lab=vblo}
@@ -103,12 +105,12 @@ C {lab_pin.sym} 20 610 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 580 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 580 0 0 {name=Mcva l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 550 0 1 {name=l69 lab=cv_d}
-C {lab_pin.sym} 160 580 0 0 {name=l70 lab=sl_n}
+C {lab_pin.sym} 160 580 0 0 {name=l70 lab=ma_n}
 C {lab_pin.sym} 200 610 0 1 {name=l71 lab=cv_t}
 C {lab_pin.sym} 200 580 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=Mcvb l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 550 0 1 {name=l73 lab=cv_o}
-C {lab_pin.sym} 340 580 0 0 {name=l74 lab=sl_p}
+C {lab_pin.sym} 340 580 0 0 {name=l74 lab=ma_p}
 C {lab_pin.sym} 380 610 0 1 {name=l75 lab=cv_t}
 C {lab_pin.sym} 380 580 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 580 0 0 {name=Mcvd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -136,7 +138,7 @@ C {lab_pin.sym} 1280 550 0 1 {name=l93 lab=ck2}
 C {lab_pin.sym} 1240 580 0 0 {name=l94 lab=cv_o}
 C {lab_pin.sym} 1280 610 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1280 580 0 1 {name=l96 lab=vss}
-T {run synchroniser, two tspc flops on the ck2 rise, long bleeders set each flop output in power-down} -40 750 0 0 0.25 0.25 {}
+T {run synchroniser, three tspc flops on the ck2 rise, long bleeders set each flop output in power-down; the third flop places the first lo8 capture mid-sample} -40 750 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=Ms1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 840 0 0 {name=l98 lab=run}
@@ -338,7 +340,7 @@ C {lab_pin.sym} 3440 1070 0 1 {name=l253 lab=x2}
 C {lab_pin.sym} 3400 1100 0 0 {name=l254 lab=vdd}
 C {lab_pin.sym} 3440 1130 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 3440 1100 0 1 {name=l256 lab=vss}
-T {x2 starts a pulse only with run2 and never cuts one short} -40 1270 0 0 0.25 0.25 {}
+T {x2 starts a pulse only with run3 and never cuts one short} -40 1270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1360 0 0 {name=Mgna l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l257 lab=g2}
 C {lab_pin.sym} -20 1360 0 0 {name=l258 lab=x1}
@@ -346,7 +348,7 @@ C {lab_pin.sym} 20 1390 0 1 {name=l259 lab=g_n}
 C {lab_pin.sym} 20 1360 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1360 0 0 {name=Mgnb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 1330 0 1 {name=l261 lab=g_n}
-C {lab_pin.sym} 160 1360 0 0 {name=l262 lab=run2}
+C {lab_pin.sym} 160 1360 0 0 {name=l262 lab=run3}
 C {lab_pin.sym} 200 1390 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 200 1360 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1360 0 0 {name=Mgnc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -361,7 +363,7 @@ C {lab_pin.sym} 560 1390 0 1 {name=l271 lab=g2}
 C {lab_pin.sym} 560 1360 0 1 {name=l272 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=Mgpb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1330 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 700 1360 0 0 {name=l274 lab=run2}
+C {lab_pin.sym} 700 1360 0 0 {name=l274 lab=run3}
 C {lab_pin.sym} 740 1390 0 1 {name=l275 lab=g_p}
 C {lab_pin.sym} 740 1360 0 1 {name=l276 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1360 0 0 {name=Mgpc l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -390,3 +392,142 @@ C {lab_pin.sym} 560 1590 0 1 {name=l293 lab=lo8}
 C {lab_pin.sym} 520 1620 0 0 {name=l294 lab=lo8_b}
 C {lab_pin.sym} 560 1650 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 560 1620 0 1 {name=l296 lab=vss}
+T {ck2 clock buffer, second stage: three tail units, 0.5 V swing per side into the couplers} -40 1790 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=Mkt l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 1 {name=l297 lab=kt}
+C {lab_pin.sym} -20 1880 0 0 {name=l298 lab=vblo}
+C {lab_pin.sym} 20 1910 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 20 1880 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1880 0 0 {name=Mkp l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 1850 0 1 {name=l301 lab=kbn}
+C {lab_pin.sym} 160 1880 0 0 {name=l302 lab=kap}
+C {lab_pin.sym} 200 1910 0 1 {name=l303 lab=kt}
+C {lab_pin.sym} 200 1880 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1880 0 0 {name=Mkn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1850 0 1 {name=l305 lab=kbp}
+C {lab_pin.sym} 340 1880 0 0 {name=l306 lab=kan}
+C {lab_pin.sym} 380 1910 0 1 {name=l307 lab=kt}
+C {lab_pin.sym} 380 1880 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/rppd.sym} 540 1880 0 0 {name=Rkp w=1u l=4.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 1850 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 540 1910 0 1 {name=l310 lab=kbp}
+C {sg13g2_pr/rppd.sym} 720 1880 0 0 {name=Rkn w=1u l=4.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1850 0 1 {name=l311 lab=vdd}
+C {lab_pin.sym} 720 1910 0 1 {name=l312 lab=kbn}
+T {ck2 coupling into the retimers' clock devices, 1 pF against about 100 fF of gate and wire; bias rc about 3 ns, short enough to follow vblo through a release} -40 2050 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2140 0 0 {name=Ckp model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2110 0 1 {name=l313 lab=kbp}
+C {lab_pin.sym} 0 2170 0 1 {name=l314 lab=ck2p}
+C {sg13g2_pr/cap_cmim.sym} 180 2140 0 0 {name=Ckn model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 180 2110 0 1 {name=l315 lab=kbn}
+C {lab_pin.sym} 180 2170 0 1 {name=l316 lab=ck2n}
+C {sg13g2_pr/rppd.sym} 360 2140 0 0 {name=Rbp w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2110 0 1 {name=l317 lab=vbck}
+C {lab_pin.sym} 360 2170 0 1 {name=l318 lab=ck2p}
+C {sg13g2_pr/rppd.sym} 540 2140 0 0 {name=Rbn w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 2110 0 1 {name=l319 lab=vbck}
+C {lab_pin.sym} 540 2170 0 1 {name=l320 lab=ck2n}
+T {retimer clock bias: half a tail unit into a diode that the clock devices copy at the ck2 crossing; off with vblo in power-down} -40 2310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mrm l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l321 lab=rpd}
+C {lab_pin.sym} -20 2400 0 0 {name=l322 lab=vblo}
+C {lab_pin.sym} 20 2430 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 2400 0 0 {name=Mrpd l=0.5u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 200 2370 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 160 2400 0 0 {name=l326 lab=rpd}
+C {lab_pin.sym} 200 2430 0 1 {name=l327 lab=rpd}
+C {lab_pin.sym} 200 2400 0 1 {name=l328 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2400 0 0 {name=Mrpm l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2370 0 1 {name=l329 lab=vdd}
+C {lab_pin.sym} 340 2400 0 0 {name=l330 lab=rpd}
+C {lab_pin.sym} 380 2430 0 1 {name=l331 lab=vbck}
+C {lab_pin.sym} 380 2400 0 1 {name=l332 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 2400 0 0 {name=Mrd l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 2370 0 1 {name=l333 lab=vbck}
+C {lab_pin.sym} 520 2400 0 0 {name=l334 lab=vbck}
+C {lab_pin.sym} 560 2430 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 560 2400 0 1 {name=l336 lab=vss}
+T {third synchroniser flop and its inverter} -40 2570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2660 0 0 {name=Ms3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} -20 2660 0 0 {name=l402 lab=run2}
+C {lab_pin.sym} 20 2690 0 1 {name=l403 lab=s3_x}
+C {lab_pin.sym} 20 2660 0 1 {name=l404 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 2660 0 0 {name=Ms3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 200 2630 0 1 {name=l405 lab=s3_x}
+C {lab_pin.sym} 160 2660 0 0 {name=l406 lab=ck2}
+C {lab_pin.sym} 200 2690 0 1 {name=l407 lab=s3_a}
+C {lab_pin.sym} 200 2660 0 1 {name=l408 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2660 0 0 {name=Ms3c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2630 0 1 {name=l409 lab=s3_a}
+C {lab_pin.sym} 340 2660 0 0 {name=l410 lab=run2}
+C {lab_pin.sym} 380 2690 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 380 2660 0 1 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 2660 0 0 {name=Ms3d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 2630 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} 520 2660 0 0 {name=l414 lab=ck2}
+C {lab_pin.sym} 560 2690 0 1 {name=l415 lab=s3_b}
+C {lab_pin.sym} 560 2660 0 1 {name=l416 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2660 0 0 {name=Ms3e l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2630 0 1 {name=l417 lab=s3_b}
+C {lab_pin.sym} 700 2660 0 0 {name=l418 lab=s3_a}
+C {lab_pin.sym} 740 2690 0 1 {name=l419 lab=s3_y}
+C {lab_pin.sym} 740 2660 0 1 {name=l420 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2660 0 0 {name=Ms3f l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2630 0 1 {name=l421 lab=s3_y}
+C {lab_pin.sym} 880 2660 0 0 {name=l422 lab=ck2}
+C {lab_pin.sym} 920 2690 0 1 {name=l423 lab=vss}
+C {lab_pin.sym} 920 2660 0 1 {name=l424 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2660 0 0 {name=Ms3g l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2630 0 1 {name=l425 lab=vdd}
+C {lab_pin.sym} 1060 2660 0 0 {name=l426 lab=s3_b}
+C {lab_pin.sym} 1100 2690 0 1 {name=l427 lab=run3_b}
+C {lab_pin.sym} 1100 2660 0 1 {name=l428 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2660 0 0 {name=Ms3h l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2630 0 1 {name=l429 lab=run3_b}
+C {lab_pin.sym} 1240 2660 0 0 {name=l430 lab=ck2}
+C {lab_pin.sym} 1280 2690 0 1 {name=l431 lab=s3_z}
+C {lab_pin.sym} 1280 2660 0 1 {name=l432 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2660 0 0 {name=Ms3i l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2630 0 1 {name=l433 lab=s3_z}
+C {lab_pin.sym} 1420 2660 0 0 {name=l434 lab=s3_b}
+C {lab_pin.sym} 1460 2690 0 1 {name=l435 lab=vss}
+C {lab_pin.sym} 1460 2660 0 1 {name=l436 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2660 0 0 {name=Ms3l l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 2630 0 1 {name=l437 lab=vdd}
+C {lab_pin.sym} 1600 2660 0 0 {name=l438 lab=vss}
+C {lab_pin.sym} 1640 2690 0 1 {name=l439 lab=run3_b}
+C {lab_pin.sym} 1640 2660 0 1 {name=l440 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2660 0 0 {name=Mi3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2630 0 1 {name=l441 lab=vdd}
+C {lab_pin.sym} 1780 2660 0 0 {name=l442 lab=run3_b}
+C {lab_pin.sym} 1820 2690 0 1 {name=l443 lab=run3}
+C {lab_pin.sym} 1820 2660 0 1 {name=l444 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 2660 0 0 {name=Mi3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 2630 0 1 {name=l445 lab=run3}
+C {lab_pin.sym} 1960 2660 0 0 {name=l446 lab=run3_b}
+C {lab_pin.sym} 2000 2690 0 1 {name=l447 lab=vss}
+C {lab_pin.sym} 2000 2660 0 1 {name=l448 lab=vss}
+T {ck2 clock buffer, first stage: one tail unit; its rc and the second stage's place the switch transition mid-way between lo crossings} -40 2830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2920 0 0 {name=Mat l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2890 0 1 {name=l461 lab=at}
+C {lab_pin.sym} -20 2920 0 0 {name=l462 lab=vblo}
+C {lab_pin.sym} 20 2950 0 1 {name=l463 lab=vss}
+C {lab_pin.sym} 20 2920 0 1 {name=l464 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2920 0 0 {name=Map l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 2890 0 1 {name=l465 lab=kan}
+C {lab_pin.sym} 160 2920 0 0 {name=l466 lab=ma_p}
+C {lab_pin.sym} 200 2950 0 1 {name=l467 lab=at}
+C {lab_pin.sym} 200 2920 0 1 {name=l468 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2920 0 0 {name=Man l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2890 0 1 {name=l469 lab=kap}
+C {lab_pin.sym} 340 2920 0 0 {name=l470 lab=ma_n}
+C {lab_pin.sym} 380 2950 0 1 {name=l471 lab=at}
+C {lab_pin.sym} 380 2920 0 1 {name=l472 lab=vss}
+C {sg13g2_pr/rppd.sym} 540 2920 0 0 {name=Rap w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 2890 0 1 {name=l473 lab=vdd}
+C {lab_pin.sym} 540 2950 0 1 {name=l474 lab=kap}
+C {sg13g2_pr/rppd.sym} 720 2920 0 0 {name=Ran w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 2890 0 1 {name=l475 lab=vdd}
+C {lab_pin.sym} 720 2950 0 1 {name=l476 lab=kan}

@@ -6,10 +6,12 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=d}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=ck}
-C {opin.sym} -300 80 0 0 {name=p2 lab=q}
-C {opin.sym} -300 120 0 0 {name=p3 lab=qb}
-C {iopin.sym} -300 160 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 200 0 0 {name=p5 lab=vss}
+C {ipin.sym} -300 80 0 0 {name=p2 lab=set}
+C {ipin.sym} -300 120 0 0 {name=p3 lab=clr}
+C {opin.sym} -300 160 0 0 {name=p4 lab=q}
+C {opin.sym} -300 200 0 0 {name=p5 lab=qb}
+C {iopin.sym} -300 240 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 280 0 0 {name=p7 lab=vss}
 T {clock inverter, drives the slave's capture edge} -40 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -121,3 +123,24 @@ C {lab_pin.sym} 3020 100 0 1 {name=l81 lab=qb}
 C {lab_pin.sym} 2980 130 0 0 {name=l82 lab=s}
 C {lab_pin.sym} 3020 160 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 130 0 1 {name=l84 lab=vss}
+T {preset, level-sensitive: set pulls mb and sb low (q high), clr pulls m and s low (q low); each beats a weak keeper or cross-coupled pmos, m's pull-down beats the 1 um inverter pmos} -40 250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mstm l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l85 lab=mb}
+C {lab_pin.sym} -20 340 0 0 {name=l86 lab=set}
+C {lab_pin.sym} 20 370 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 20 340 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 340 0 0 {name=Msts l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 310 0 1 {name=l89 lab=sb}
+C {lab_pin.sym} 160 340 0 0 {name=l90 lab=set}
+C {lab_pin.sym} 200 370 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 200 340 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 340 0 0 {name=Mclm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 310 0 1 {name=l93 lab=m}
+C {lab_pin.sym} 340 340 0 0 {name=l94 lab=clr}
+C {lab_pin.sym} 380 370 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 380 340 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 340 0 0 {name=Mcls l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 310 0 1 {name=l97 lab=s}
+C {lab_pin.sym} 520 340 0 0 {name=l98 lab=clr}
+C {lab_pin.sym} 560 370 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 560 340 0 1 {name=l100 lab=vss}
