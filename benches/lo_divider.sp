@@ -1,8 +1,9 @@
 lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition against the lo, four start cases
 
 .param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
-.param state=0 late=0 trun={300p+2*late*tlo}
-.option reltol=1e-3 klu
+.param state=0 late=0 delay={2*state*tlo} trun={300p+state*tlo+2*late*tlo}
+* trap and source stepping take a third of the gear run's time; the figures agree within 2 ps
+.option reltol=1e-3 klu method=trap gminsteps=0
 
 * supplies: the divider, latches and retimers on vdd; lo buffer, kit cells and bias on their own
 vdd vdd 0 {vdd}
@@ -13,8 +14,10 @@ ilo vbuf vblo 203u
 xmlo vblo vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 vcm vlo_cm 0 1.35
 
-* sample clock and lo as in the whole-circuit frame: the lo at the pins crosses 20 ps after clk at the pins
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {sample/2-50p} {sample})
+* sample clock and lo as in the whole-circuit frame: the lo at the pins crosses 20 ps after clk at the pins.
+* In state 1 clk and data start two lo periods later, which leaves every phase as it is and gives run room
+* before the first clk edge.
+vclk clk_src 0 pulse(0 {vdd} {delay} 50p 50p {sample/2-50p} {sample})
 xbclk clk clk_src vdrv vss sg13g2_buf_4
 vlop srcp locm pwl(0 0 {edge/2} {amp} {tlo/2-edge/2} {amp} {tlo/2+edge/2} {-amp} {tlo-edge/2} {-amp} {tlo} 0) r=0 td=45p
 vlon srcn locm pwl(0 0 {edge/2} {-amp} {tlo/2-edge/2} {-amp} {tlo/2+edge/2} {amp} {tlo-edge/2} {amp} {tlo} 0) r=0 td=45p
@@ -43,8 +46,9 @@ xwlo8 lo8 vss cparasitic c=60f
 + v(xdut.sl_p)={vdd-0.33*state} v(xdut.sl_n)={vdd-0.33+0.33*state}
 + v(xdut.kbp)={vdd-0.3} v(xdut.kbn)={vdd-0.3}
 
-* run through a kit buffer, at 0.1 or 0.92 ns: this brackets the controller's run_enable (clk rise at 0.09 ns,
-* clk-to-output and buffer 0.25 to 0.55 ns) and moves the sampling ck2 edge by one cycle
+* run through a kit buffer, early and 820 ps later, so that ck2 samples it one cycle apart. The early run comes
+* 0.29 ns after clk (state 0) or 0.12 ns before it (state 1), half-way between two sampling edges at tt and no
+* later than the controller's run_enable (0.25 to 0.55 ns after clk).
 vrun run_src 0 pwl(0 0 {trun} 0 {trun+50p} {vdd})
 xbrun run run_src vdrv vss sg13g2_buf_1
 
@@ -140,7 +144,8 @@ foreach st 0 1
     alterparam state=$st
     alterparam late=$lt
     reset
-    tran 2p 7.4n 0 10p
+    let tend = 7.4n + 2 * $st * 409.8p
+    tran 2p $&tend 0 20p
     let idd = -i(vdd)
     let mb0 = v(xl0.mb)
     let ckb0 = v(xl0.ckb)
