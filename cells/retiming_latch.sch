@@ -12,8 +12,8 @@ C {opin.sym} -300 160 0 0 {name=p4 lab=q}
 C {opin.sym} -300 200 0 0 {name=p5 lab=qb}
 C {iopin.sym} -300 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=vss}
-T {clock inverter, drives the slave's capture edge} -40 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock inverter, drives the slave's capture edge; weak pmos, so that the outputs change at least 100 ps after the retimers' previous capturing edge} -40 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ckb}
@@ -102,23 +102,23 @@ C {lab_pin.sym} 2420 100 0 1 {name=l65 lab=s}
 C {lab_pin.sym} 2380 130 0 0 {name=l66 lab=sb}
 C {lab_pin.sym} 2420 160 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2420 130 0 1 {name=l68 lab=vss}
-T {outputs, strong pmos for a high crossing} 2960 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Moqp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outputs into the retimer's master pair, small and balanced} 2960 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Moqp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l70 lab=sb}
 C {lab_pin.sym} 3020 30 0 1 {name=l71 lab=q}
 C {lab_pin.sym} 3020 0 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 0 {name=Moqn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 0 {name=Moqn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 1 {name=l73 lab=q}
 C {lab_pin.sym} 3160 0 0 0 {name=l74 lab=sb}
 C {lab_pin.sym} 3200 30 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 3200 0 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=Moqbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=Moqbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 -30 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 3340 0 0 0 {name=l78 lab=s}
 C {lab_pin.sym} 3380 30 0 1 {name=l79 lab=qb}
 C {lab_pin.sym} 3380 0 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 130 0 0 {name=Moqbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 130 0 0 {name=Moqbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 100 0 1 {name=l81 lab=qb}
 C {lab_pin.sym} 2980 130 0 0 {name=l82 lab=s}
 C {lab_pin.sym} 3020 160 0 1 {name=l83 lab=vss}

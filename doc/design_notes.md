@@ -34,7 +34,8 @@ the window allows. A first divider re-timed lo8 with CMOS stages running at the 
 at ss_hot. The divider now keeps every CMOS stage at 1.22 GHz or below: a CML divide-by-2, one converter to CMOS
 (ck2), and single-phase flops on ck2. The margin at the four corners is inside the window, but the absolute delay
 is not: it lands in different half periods of the LO at ss and at tt, so some supply and temperature between the
-corners switches on an LO crossing. The row lo8_delay_window records this, and it stays open.
+corners switches on an LO crossing. The CMOS path no longer sets the switch timing: a CML retimer on ck2 in each cell
+does (see the notes on the retimer below), and the rows lo8_delay_window and capture_phase have gone.
 
 ## ck2 at half swing at ss_hot
 
@@ -75,3 +76,53 @@ analysis for 164 ns in the sign-off run of commit a0ba852), and `.ci/run` took 4
 aim. The wakeup bench is the longest path: its release run covers 321 ns and took 25 minutes. The table of every
 run is in `runtimes.md`. The next steps are the benches' own: a shorter power-down time before the release, and a
 coarser step limit where the record allows it.
+
+## Retimer clocking without tail sources
+
+A CML flip-flop with a tail source, a clock pair and a data pair needs about 1.05 V at ss_cold, so it has no room at
+vdd 1.08 V. The retimer has no tail source. Each clock device is the tail of its pair, and the clock reaches its
+gates through 1 pF couplers from the ck2 buffer in lo_divider, with a DC level from a diode that copies half a tail
+unit of vblo. The stack is then a clock device and a data pair. vblo is clamped in power-down, so the retimers carry
+no current there. At the ck2 crossing both clock devices carry little current, so both outputs rise for a moment
+and the pair crosses above its midpoint at tt and ff_hot.
+
+The first retimer in the block bench gave a switch gate swing of 0.27 V at some points of the ck2 cycle. The
+couplers' bias resistors made a 10 ns time constant, the bench started with the couplers charged to one state of
+the divider, and the clock amplitude was low, so the tail current drifted and rippled. The bias time constant is
+now about 3 ns (short enough to follow vblo through a release), the bench starts the buffer's outputs at their
+mid level, the bias copies twice the current, and the slave loads are 30 % larger. The swing is now 0.61 to 0.74 V.
+
+## Switch transition on an LO crossing
+
+With one ck2 buffer stage the switch transition came 193 ps after the launching LO crossing at the quad gates,
+12 ps before the next one. The path from cp through the divide-by-2, the buffer and the retimer can't be made
+113 ps shorter within the current budget, so the transition moves into the next half period: the ck2 buffer has
+two stages, the first with one tail unit and a 3 kohm load. The transition now lies 269 to 335 ps after the
+launching crossing over the four corners, inside the tt window of 205 to 410 ps.
+
+## Retimer setup at the ss corners
+
+With the CMOS ck2 taken from the divide-by-2's slave latch, the retiming latches' outputs reached the retimers
+8 ps before the capturing ck2 edge at ss_hot and 26 ps at ss_cold, where tt left 286 ps. The CMOS path from ck2 to
+the latch outputs is about 300 ps slower at the ss corners than at tt. The converter now takes the master latch,
+205 ps earlier, and the retimer's master runs at 1.5 times the current with a smaller load.
+
+## Retimer hold at the high supply
+
+A falling lo8 edge gave latch outputs whose differential crossing came 90 ps earlier in one polarity than in the
+other, because the slave's strong pull-downs and weak pull-ups let q and qb change at different times. With the
+fast polarity, the retimer's hold slack was 107 ps at ff_hot and 85 ps with slow transistors at -20 C and 1.32 V.
+The latch's clock inverter pMOS and its output inverters are now smaller, which moves the outputs later.
+
+## Run sampled on the same ck2 edge in both cases
+
+In the first lo_divider bench, the early and late run edges of one divide-by-2 state started lo8 at the same
+time: the late run arrived within the synchroniser's aperture, which the TSPC flop resolves after the clock edge.
+The bench now places the early run half-way between two sampling edges at tt, with clk two LO periods later in
+the second state, so that each state gives two lo8 starts exactly one ck2 cycle apart.
+
+## Block bench run time
+
+With gear integration and a 10 ps step limit the lo_divider bench took 71 to 106 s of ngspice time per corner.
+Trapezoidal integration, a 20 ps limit and source stepping for the operating point give the same figures within
+2 ps in about half the time (47 to 59 s, schematic).
