@@ -90,7 +90,7 @@ The first retimer in the block bench gave a switch gate swing of 0.27 V at some 
 couplers' bias resistors made a 10 ns time constant, the bench started with the couplers charged to one state of
 the divider, and the clock amplitude was low, so the tail current drifted and rippled. The bias time constant is
 now about 3 ns (short enough to follow vblo through a release), the bench starts the buffer's outputs at their
-mid level, the bias copies twice the current, and the slave loads are 30 % larger. The swing is now 0.61 to 0.74 V.
+mid level, the bias copies twice the current, and the slave loads are 30 % larger. The swing is now 0.61 to 0.74 V (lo_divider bench on the schematic, signoff sim at the four corners).
 
 ## Switch transition on an LO crossing
 
@@ -98,12 +98,12 @@ With one ck2 buffer stage the switch transition came 193 ps after the launching 
 12 ps before the next one. The path from cp through the divide-by-2, the buffer and the retimer can't be made
 113 ps shorter within the current budget, so the transition moves into the next half period: the ck2 buffer has
 two stages, the first with one tail unit and a 3 kohm load. The transition now lies 269 to 335 ps after the
-launching crossing over the four corners, inside the tt window of 205 to 410 ps.
+launching crossing over the four corners, inside the tt window of 205 to 410 ps (lo_divider bench, schematic).
 
 ## Retimer setup at the ss corners
 
 With the CMOS ck2 taken from the divide-by-2's slave latch, the retiming latches' outputs reached the retimers
-8 ps before the capturing ck2 edge at ss_hot and 26 ps at ss_cold, where tt left 286 ps. The CMOS path from ck2 to
+8 ps before the capturing ck2 edge at ss_hot and 26 ps at ss_cold, where tt left 286 ps (lo_divider bench, schematic). The CMOS path from ck2 to
 the latch outputs is about 300 ps slower at the ss corners than at tt. The converter now takes the master latch,
 205 ps earlier, and the retimer's master runs at 1.5 times the current with a smaller load.
 
@@ -111,7 +111,7 @@ the latch outputs is about 300 ps slower at the ss corners than at tt. The conve
 
 A falling lo8 edge gave latch outputs whose differential crossing came 90 ps earlier in one polarity than in the
 other, because the slave's strong pull-downs and weak pull-ups let q and qb change at different times. With the
-fast polarity, the retimer's hold slack was 107 ps at ff_hot and 85 ps with slow transistors at -20 C and 1.32 V.
+fast polarity, the retimer's hold slack was 107 ps at ff_hot and 85 ps with slow transistors at -20 C and 1.32 V (lo_divider bench on the schematic, the second figure from a crossed-corner run by hand).
 The latch's clock inverter pMOS and its output inverters are now smaller, which moves the outputs later.
 
 ## Run sampled on the same ck2 edge in both cases
@@ -125,4 +125,20 @@ the second state, so that each state gives two lo8 starts exactly one ck2 cycle 
 
 With gear integration and a 10 ps step limit the lo_divider bench took 71 to 106 s of ngspice time per corner.
 Trapezoidal integration, a 20 ps limit and source stepping for the operating point give the same figures within
-2 ps in about half the time (47 to 59 s, schematic).
+2 ps in about half the time (46 to 54 s in signoff sim runs on the schematic, with other simulations sharing the machine).
+
+## Switch pair crossing at the ss corners
+
+The retimer's outputs cross at 0.85 V at tt and 0.95 V at ff_hot, but at 0.76 V at both ss corners (vdd 1.08 V,
+swing 0.61 to 0.65 V), close to their midpoint. At the crossing both data switches of a weight-8 cell run below the
+current that the source sinks, and the common source falls from about 0.3 V to 0.12 V at ss_cold (0.22 V at tt), so
+the source leaves saturation for part of each transition. The dip at the ck2 crossing is too short at 1.08 V to lift
+the crossing. It stays open; a pull-up on each slave output that acts only during the clock crossing, or a smaller
+swing with a higher low level, are the candidates.
+
+## Latch output dip while lo8 is high
+
+At ff_hot one latch output dips by about 0.5 V while lo8 is high and the master follows new data. The slave's
+evaluation node, left low by the previous capture, shares its charge with the held output node when the master
+turns the series device on. The retimer's master sees at least 0.8 V of differential input through the dip, so no
+capture is lost, but the latch should precharge that node or hold it with the clock.
