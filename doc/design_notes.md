@@ -112,7 +112,10 @@ the latch outputs is about 300 ps slower at the ss corners than at tt. The conve
 A falling lo8 edge gave latch outputs whose differential crossing came 90 ps earlier in one polarity than in the
 other, because the slave's strong pull-downs and weak pull-ups let q and qb change at different times. With the
 fast polarity, the retimer's hold slack was 107 ps at ff_hot and 85 ps with slow transistors at -20 C and 1.32 V (lo_divider bench on the schematic, the second figure from a crossed-corner run by hand).
-The latch's clock inverter pMOS and its output inverters are now smaller, which moves the outputs later.
+The latch's clock inverter pMOS and its output inverters are now smaller, which moves the outputs later: the hold
+slack is 135 ps at ff_hot and 155 ps at the crossing above. With fast transistors at 85 C against wcs resistors and
+capacitors it is still 43 ps, because the slower rppd loads delay the ck2 edge while the CMOS path stays fast. That
+crossing stays open; balancing the two latch output polarities would recover about 90 ps.
 
 ## Run sampled on the same ck2 edge in both cases
 
