@@ -145,3 +145,11 @@ At ff_hot one latch output dips by about 0.5 V while lo8 is high and the master 
 evaluation node, left low by the previous capture, shares its charge with the held output node when the master
 turns the series device on. The retimer's master sees at least 0.8 V of differential input through the dip, so no
 capture is lost, but the latch should precharge that node or hold it with the clock.
+
+## CMOS ck2 with slow transistors and low resistors
+
+With slow transistors at -20 C, vdd 1.08 V and bcs resistors and capacitors (a crossed corner run by hand on the
+schematic), lo8 never starts in the lo_divider bench. The divide-by-2's swing follows its rppd loads down, the
+converter to CMOS then reaches only 0.16 to 0.72 V, and ck2 after its skewed inverter stays above 0.28 V with a 36 %
+duty cycle. The run synchroniser glitches and the divide-by-4 never leaves its reset state. The converter needs more
+gain or a tail current that tracks the rppd loads; it stays open.
