@@ -2,7 +2,7 @@ lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition a
 
 .param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
 .param state=0 late=0 delay={2*state*tlo} trun={300p+state*tlo+2*late*tlo}
-* trap and source stepping take a third of the gear run's time; the figures agree within 2 ps
+* trap, a 20 ps step limit and source stepping take about half the time of gear at 10 ps; the figures agree within 2 ps
 .option reltol=1e-3 klu method=trap gminsteps=0
 
 * supplies: the divider, latches and retimers on vdd; lo buffer, kit cells and bias on their own
