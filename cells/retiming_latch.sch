@@ -6,12 +6,14 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=d}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=ck}
-C {opin.sym} -300 80 0 0 {name=p2 lab=q}
-C {opin.sym} -300 120 0 0 {name=p3 lab=qb}
-C {iopin.sym} -300 160 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 200 0 0 {name=p5 lab=vss}
-T {clock inverter, drives the slave's capture edge} -40 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -300 80 0 0 {name=p2 lab=set}
+C {ipin.sym} -300 120 0 0 {name=p3 lab=clr}
+C {opin.sym} -300 160 0 0 {name=p4 lab=q}
+C {opin.sym} -300 200 0 0 {name=p5 lab=qb}
+C {iopin.sym} -300 240 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 280 0 0 {name=p7 lab=vss}
+T {clock inverter, drives the slave's capture edge; weak pmos, so that the outputs change at least 100 ps after the retimers' previous capturing edge} -40 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mckbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ckb}
@@ -100,24 +102,45 @@ C {lab_pin.sym} 2420 100 0 1 {name=l65 lab=s}
 C {lab_pin.sym} 2380 130 0 0 {name=l66 lab=sb}
 C {lab_pin.sym} 2420 160 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2420 130 0 1 {name=l68 lab=vss}
-T {outputs, strong pmos for a high crossing} 2960 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Moqp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outputs into the retimer's master pair, small and balanced} 2960 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Moqp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l70 lab=sb}
 C {lab_pin.sym} 3020 30 0 1 {name=l71 lab=q}
 C {lab_pin.sym} 3020 0 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 0 {name=Moqn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 0 {name=Moqn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 1 {name=l73 lab=q}
 C {lab_pin.sym} 3160 0 0 0 {name=l74 lab=sb}
 C {lab_pin.sym} 3200 30 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 3200 0 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=Moqbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=Moqbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 -30 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 3340 0 0 0 {name=l78 lab=s}
 C {lab_pin.sym} 3380 30 0 1 {name=l79 lab=qb}
 C {lab_pin.sym} 3380 0 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 130 0 0 {name=Moqbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 130 0 0 {name=Moqbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 100 0 1 {name=l81 lab=qb}
 C {lab_pin.sym} 2980 130 0 0 {name=l82 lab=s}
 C {lab_pin.sym} 3020 160 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 130 0 1 {name=l84 lab=vss}
+T {preset, level-sensitive: set pulls mb and sb low (q high), clr pulls m and s low (q low); each beats a weak keeper or cross-coupled pmos, m's pull-down beats the 1 um inverter pmos} -40 250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mstm l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l85 lab=mb}
+C {lab_pin.sym} -20 340 0 0 {name=l86 lab=set}
+C {lab_pin.sym} 20 370 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 20 340 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 340 0 0 {name=Msts l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 310 0 1 {name=l89 lab=sb}
+C {lab_pin.sym} 160 340 0 0 {name=l90 lab=set}
+C {lab_pin.sym} 200 370 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 200 340 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 340 0 0 {name=Mclm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 310 0 1 {name=l93 lab=m}
+C {lab_pin.sym} 340 340 0 0 {name=l94 lab=clr}
+C {lab_pin.sym} 380 370 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 380 340 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 340 0 0 {name=Mcls l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 310 0 1 {name=l97 lab=s}
+C {lab_pin.sym} 520 340 0 0 {name=l98 lab=clr}
+C {lab_pin.sym} 560 370 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 560 340 0 1 {name=l100 lab=vss}

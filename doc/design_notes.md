@@ -34,7 +34,8 @@ the window allows. A first divider re-timed lo8 with CMOS stages running at the 
 at ss_hot. The divider now keeps every CMOS stage at 1.22 GHz or below: a CML divide-by-2, one converter to CMOS
 (ck2), and single-phase flops on ck2. The margin at the four corners is inside the window, but the absolute delay
 is not: it lands in different half periods of the LO at ss and at tt, so some supply and temperature between the
-corners switches on an LO crossing. The row lo8_delay_window records this, and it stays open.
+corners switches on an LO crossing. The CMOS path no longer sets the switch timing: a CML retimer on ck2 in each cell
+does (see the notes on the retimer below), and the rows lo8_delay_window and capture_phase have gone.
 
 ## ck2 at half swing at ss_hot
 
@@ -121,14 +122,14 @@ Two samples in reset and six in run cover the pipeline from the code pins to the
 -52.434 dBc with the first cut's 18 samples, in 629 s of ngspice time against 761 s. Both ran on the schematic of
 the first cut's circuit, with the benches of commit f2e8b42 before its one-threshold bridge and a 5 ps step.
 
-## Power-down current at ff_hot
+## Power-down current after entering from run
 
-The power_down testbench at ff_hot reads 72.6 uA with the extracted array and 73.9 uA with the schematic array
-(`signoff sim` with and without `--schematic`, commit 619a295 for the extracted run), against the 20 uA limit and the 4.61 uA of the earlier sign-off run.
-Of the 72.6 uA, 66.5 uA comes from vdd and 6.1 uA from vddo. The array is not the cause, since both arrays give
-the same figure. The testbench changed in between (commit f2e8b42): pd now rises from run at 8 ns and both rails
-are averaged from 25 ns to 60 ns, where the earlier testbench started in power-down. The row power_down_current
-is open.
+A power_down testbench that raised pd from run at 8 ns and averaged both rails from 25 ns read 72.6 uA at ff_hot
+with the extracted array and 73.9 uA with the schematic array (commit 619a295), where the testbench that starts in
+power-down reads 4.61 uA. Of the 72.6 uA, 66.5 uA came from vdd: the bias nodes and AC couplers were still
+discharging 17 ns after pd rose, so the average was not of a settled state. The testbench starts in power-down
+again, and reads 4.61 uA at ff_hot on the schematic. The wakeup testbench keeps the entry from run, because there
+the sequence itself is under test.
 
 ## Run time with the extracted array
 
@@ -139,3 +140,79 @@ beside other runs. The whole-circuit runs hold most of the CPU budget, so a fact
 netlist of the project's own, with the fingers of each device merged, can replace Magic's through the extracted
 key, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance.
 
+## Retimer clocking without tail sources
+
+A CML flip-flop with a tail source, a clock pair and a data pair needs about 1.05 V at ss_cold, so it has no room at
+vdd 1.08 V. The retimer has no tail source. Each clock device is the tail of its pair, and the clock reaches its
+gates through 1 pF couplers from the ck2 buffer in lo_divider, with a DC level from a diode that copies half a tail
+unit of vblo. The stack is then a clock device and a data pair. vblo is clamped in power-down, so the retimers carry
+no current there. At the ck2 crossing both clock devices carry little current, so both outputs rise for a moment
+and the pair crosses above its midpoint at tt and ff_hot.
+
+The first retimer in the block bench gave a switch gate swing of 0.27 V at some points of the ck2 cycle. The
+couplers' bias resistors made a 10 ns time constant, the bench started with the couplers charged to one state of
+the divider, and the clock amplitude was low, so the tail current drifted and rippled. The bias time constant is
+now about 3 ns (short enough to follow vblo through a release), the bench starts the buffer's outputs at their
+mid level, the bias copies twice the current, and the slave loads are 30 % larger. The swing is now 0.61 to 0.74 V (lo_divider bench on the schematic, signoff sim at the four corners).
+
+## Switch transition on an LO crossing
+
+With one ck2 buffer stage the switch transition came 193 ps after the launching LO crossing at the quad gates,
+12 ps before the next one. The path from cp through the divide-by-2, the buffer and the retimer can't be made
+113 ps shorter within the current budget, so the transition moves into the next half period: the ck2 buffer has
+two stages, the first with one tail unit and a 3 kohm load. The transition now lies 269 to 335 ps after the
+launching crossing over the four corners, inside the tt window of 205 to 410 ps (lo_divider bench, schematic).
+
+## Retimer setup at the ss corners
+
+With the CMOS ck2 taken from the divide-by-2's slave latch, the retiming latches' outputs reached the retimers
+8 ps before the capturing ck2 edge at ss_hot and 26 ps at ss_cold, where tt left 286 ps (lo_divider bench, schematic). The CMOS path from ck2 to
+the latch outputs is about 300 ps slower at the ss corners than at tt. The converter now takes the master latch,
+205 ps earlier, and the retimer's master runs at 1.5 times the current with a smaller load.
+
+## Retimer hold at the high supply
+
+A falling lo8 edge gave latch outputs whose differential crossing came 90 ps earlier in one polarity than in the
+other, because the slave's strong pull-downs and weak pull-ups let q and qb change at different times. With the
+fast polarity, the retimer's hold slack was 107 ps at ff_hot and 85 ps with slow transistors at -20 C and 1.32 V (lo_divider bench on the schematic, the second figure from a crossed-corner run by hand).
+The latch's clock inverter pMOS and its output inverters are now smaller, which moves the outputs later: the hold
+slack is 135 ps at ff_hot and 155 ps at the crossing above. With fast transistors at 85 C against wcs resistors and
+capacitors it is still 43 ps, because the slower rppd loads delay the ck2 edge while the CMOS path stays fast. That
+crossing stays open; balancing the two latch output polarities would recover about 90 ps.
+
+## Run sampled on the same ck2 edge in both cases
+
+In the first lo_divider bench, the early and late run edges of one divide-by-2 state started lo8 at the same
+time: the late run arrived within the synchroniser's aperture, which the TSPC flop resolves after the clock edge.
+The bench now places the early run half-way between two sampling edges at tt, with clk two LO periods later in
+the second state, so that each state gives two lo8 starts exactly one ck2 cycle apart.
+
+## Block bench run time
+
+With gear integration and a 10 ps step limit the lo_divider bench took 71 to 106 s of ngspice time per corner.
+Trapezoidal integration, a 20 ps limit and source stepping for the operating point give the same figures within
+2 ps in about half the time (46 to 54 s in signoff sim runs on the schematic, with other simulations sharing the machine).
+
+## Switch pair crossing at the ss corners
+
+The retimer's outputs cross at 0.85 V at tt and 0.95 V at ff_hot, but at 0.76 V at both ss corners (vdd 1.08 V,
+swing 0.61 to 0.65 V), close to their midpoint. At the crossing both data switches of a weight-8 cell run below the
+current that the source sinks, and the common source falls from about 0.3 V to 0.12 V at ss_cold (0.22 V at tt), so
+the source leaves saturation for part of each transition. The dip at the ck2 crossing is too short at 1.08 V to lift
+the crossing. It stays open; a pull-up on each slave output that acts only during the clock crossing, or a smaller
+swing with a higher low level, are the candidates.
+
+## Latch output dip while lo8 is high
+
+At ff_hot one latch output dips by about 0.5 V while lo8 is high and the master follows new data. The slave's
+evaluation node, left low by the previous capture, shares its charge with the held output node when the master
+turns the series device on. The retimer's master sees at least 0.8 V of differential input through the dip, so no
+capture is lost, but the latch should precharge that node or hold it with the clock.
+
+## CMOS ck2 with slow transistors and low resistors
+
+With slow transistors at -20 C, vdd 1.08 V and bcs resistors and capacitors (a crossed corner run by hand on the
+schematic), lo8 never starts in the lo_divider bench. The divide-by-2's swing follows its rppd loads down, the
+converter to CMOS then reaches only 0.16 to 0.72 V, and ck2 after its skewed inverter stays above 0.28 V with a 36 %
+duty cycle. The run synchroniser glitches and the divide-by-4 never leaves its reset state. The converter needs more
+gain or a tail current that tracks the rppd loads; it stays open.
