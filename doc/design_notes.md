@@ -126,9 +126,9 @@ the first cut's circuit, with the benches of commit f2e8b42 before its one-thres
 
 A power_down testbench that raised pd from run at 8 ns and averaged both rails from 25 ns read 72.6 uA at ff_hot
 with the extracted array and 73.9 uA with the schematic array (commit 619a295), where the testbench that starts in
-power-down reads 4.61 uA. Of the 72.6 uA, 66.5 uA came from vdd: the bias nodes and AC couplers were still
-discharging 17 ns after pd rose, so the average was not of a settled state. The testbench starts in power-down
-again, and reads 4.61 uA at ff_hot on the schematic. The wakeup testbench keeps the entry from run, because there
+power-down reads 4.61 uA. Of the 72.6 uA, 66.5 uA came from vdd. Which node still moved was not traced, but an
+average that starts 17 ns after pd rises is not of a settled state, since the bias nodes and AC couplers discharge
+through clamps over tens of ns. The testbench starts in power-down again, and reads 4.61 uA at ff_hot on the schematic. The wakeup testbench keeps the entry from run, because there
 the sequence itself is under test.
 
 ## Run time with the extracted array
