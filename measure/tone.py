@@ -31,7 +31,6 @@ def figures(path, vdd, vddo, lead_in=stimulus.LEAD_IN_SAMPLES):
     found = spectrum.sidebands(spectrum.record(time, data["outd"], start, conditions.TONE), conditions.TONE)
     inside = (time >= start) & (time <= stop)
     found["switch_margin_ps"] = min(timing.switch_margin(time[inside], data["lod"][inside], data[pair][inside]) for pair in SWITCH_PAIRS) * 1e12
-    found["switch_delay_ps"] = max(timing.switch_delay(time[inside], data["lo8"][inside], data[pair][inside]) for pair in SWITCH_PAIRS) * 1e12
     found["quad_drain_max_v"] = max(float(np.max(data[name][inside])) for name in QUAD_DRAINS)
     # ngspice's branch currents run into the source's positive node, so a supply that delivers reads negative
     found["power_mw"] = -(average(time, data["idd"], start, stop) * vdd + average(time, data["iddo"], start, stop) * vddo) * 1e3

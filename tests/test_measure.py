@@ -127,19 +127,6 @@ def test_switch_margin_fails_without_crossings():
         timing.switch_margin(time, np.sin(2 * np.pi * 2.44e9 * time), np.ones_like(time))
 
 
-def test_switch_delay_is_measured_from_the_rising_lo8_edge():
-    time = np.arange(0, 40e-9, 1e-12)
-    clock = np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)
-    switch = np.where(np.mod(time - 110e-12, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
-    assert timing.switch_delay(time, clock, switch, rising=True) * 1e12 == pytest.approx(110.0, abs=2)
-    assert timing.switch_delay(time, clock, switch) * 1e12 == pytest.approx(110.0 + conditions.SAMPLE_PERIOD / 2 * 1e12, abs=2)
-    # a bit that holds for three samples still counts its delay from the edge just before it changes
-    period = conditions.SAMPLE_PERIOD
-    for first, second in ((150e-12, 90e-12), (90e-12, 150e-12)):
-        switch = np.where(time < 3 * period + first, 1.0, np.where(time < 7 * period + second, -1.0, 1.0))
-        assert timing.switch_delay(time, clock, switch, rising=True) * 1e12 == pytest.approx(150.0, abs=2)
-
-
 # the tone bench's figures
 
 def tone_file(path, drains):
