@@ -9,6 +9,7 @@ C {ipin.sym} -300 40 0 0 {name=p2 lab=pd}
 C {opin.sym} -300 80 0 0 {name=p3 lab=vbsrc}
 C {opin.sym} -300 120 0 0 {name=p4 lab=vbbleed}
 C {opin.sym} -300 160 0 0 {name=p5 lab=vblo}
+C {opin.sym} -300 180 0 0 {name=p11 lab=vbtail}
 C {opin.sym} -300 200 0 0 {name=p6 lab=vlo_cm}
 C {opin.sym} -300 240 0 0 {name=p7 lab=vcas}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
@@ -342,11 +343,60 @@ C {lab_pin.sym} 460 3090 0 1 {name=l249 lab=lo1}
 C {lab_pin.sym} 460 3150 0 1 {name=l250 lab=vss}
 C {lab_pin.sym} 420 3120 0 0 {name=l251 lab=lo1}
 C {lab_pin.sym} 460 3120 0 1 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 3120 0 0 {name=M64 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 3090 0 1 {name=l253 lab=vlo_cm}
-C {lab_pin.sym} 680 3150 0 1 {name=l254 lab=vss}
-C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=pdi}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 3120 0 0 {name=M64 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3090 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 680 3150 0 1 {name=l254 lab=vlo_cm}
+C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=clamph}
+T {holds vlo_cm and the quad gates at vdd in power-down, so they wake near their level} 560 3170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 3120 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 880 3120 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 3090 0 1 {name=l257 lab=vlo_cm}
 C {lab_pin.sym} 880 3150 0 1 {name=l258 lab=vss}
+T {vbtail: LO buffer tails, 16u/0.5u unit at 200 uA (tt), one third fixed and two thirds set by a voltage across rppd} -40 3310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=M65 l=0.5u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=t1 lab=vdd}
+C {lab_pin.sym} 20 3430 0 1 {name=t2 lab=vbtail}
+C {lab_pin.sym} -20 3400 0 0 {name=t3 lab=pbias}
+C {lab_pin.sym} 20 3400 0 1 {name=t4 lab=vdd}
+T {fixed share, 100 uA} 60 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3400 0 0 {name=M66 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 3370 0 1 {name=t5 lab=vbtail}
+C {lab_pin.sym} 240 3430 0 1 {name=t6 lab=vss}
+C {lab_pin.sym} 200 3400 0 0 {name=t7 lab=vbtail}
+C {lab_pin.sym} 240 3400 0 1 {name=t8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 3400 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 3370 0 1 {name=t9 lab=vbtail}
+C {lab_pin.sym} 460 3430 0 1 {name=t10 lab=vss}
+C {lab_pin.sym} 420 3400 0 0 {name=t11 lab=pdi}
+C {lab_pin.sym} 460 3400 0 1 {name=t12 lab=vss}
+T {power-down clamp} 500 3440 0 0 0.15 0.15 {}
+T {tracking share: the iref diode against 14 units on an rppd, so the current follows 1/R and rises with temperature} -40 3570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3660 0 0 {name=M68 l=2u w=2u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 1 {name=t13 lab=trackd}
+C {lab_pin.sym} 20 3690 0 1 {name=t14 lab=tracks}
+C {lab_pin.sym} -20 3660 0 0 {name=t15 lab=iref}
+C {lab_pin.sym} 20 3660 0 1 {name=t16 lab=vss}
+C {sg13g2_pr/rppd.sym} 220 3660 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 3630 0 1 {name=t17 lab=tracks}
+C {lab_pin.sym} 220 3690 0 1 {name=t18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 3660 0 0 {name=M69 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 3630 0 1 {name=t19 lab=ptrack}
+C {lab_pin.sym} 460 3690 0 1 {name=t20 lab=trackd}
+C {lab_pin.sym} 420 3660 0 0 {name=t21 lab=pdb}
+C {lab_pin.sym} 460 3660 0 1 {name=t22 lab=vss}
+T {cut in power-down, iref keeps flowing} 500 3700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 3660 0 0 {name=M70 l=0.5u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 3630 0 1 {name=t23 lab=vdd}
+C {lab_pin.sym} 680 3690 0 1 {name=t24 lab=ptrack}
+C {lab_pin.sym} 640 3660 0 0 {name=t25 lab=ptrack}
+C {lab_pin.sym} 680 3660 0 1 {name=t26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 3660 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 3630 0 1 {name=t27 lab=vdd}
+C {lab_pin.sym} 900 3690 0 1 {name=t28 lab=ptrack}
+C {lab_pin.sym} 860 3660 0 0 {name=t29 lab=pdb}
+C {lab_pin.sym} 900 3660 0 1 {name=t30 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3660 0 0 {name=M72 l=0.5u w=2u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 3630 0 1 {name=t31 lab=vdd}
+C {lab_pin.sym} 1120 3690 0 1 {name=t32 lab=vbtail}
+C {lab_pin.sym} 1080 3660 0 0 {name=t33 lab=ptrack}
+C {lab_pin.sym} 1120 3660 0 1 {name=t34 lab=vdd}

@@ -5,7 +5,7 @@
 .subckt voutmixdac vdd vddo vss clk code5 code4 code3 code2 code1 code0 rst_n pd lo_p lo_n iref outp outn
 
 * bias and clock gate
-xbias iref pd vbsrc vbbleed vblo vlo_cm vcas vdd vddo vss master_bias
+xbias iref pd vbsrc vbbleed vblo vbtail vlo_cm vcas vdd vddo vss master_bias
 xclkgate clk pd clk_g vdd vss clock_gate
 
 * burst controller
@@ -33,7 +33,7 @@ xbbin0 bin0 rbin0 vdd vss sg13g2_buf_2
 xbrun run rrun vdd vss sg13g2_buf_2
 
 * LO path
-xlobuf lo_p lo_n gp gn cp cn vblo vlo_cm vdd vss lo_buffer
+xlobuf lo_p lo_n gp gn cp cn vbtail vlo_cm vdd vss lo_buffer
 xdiv cp cn run lo8 vblo vdd vss lo_divider
 
 * retiming latches, one per cell
