@@ -1,6 +1,8 @@
-mixing cell, weight 8, on a source array output
-.param ibsrc=127.0u ibleed=15.9u irep=32u vcas_ref=1.15 vlo_cm=1.35
-.param pd=0 lo_amp=0.31 lo_hold=0 data_hold=0 cbig=1e-18
+mixing cell, weight 8, on a source array output, biased by master_bias and driven by lo_buffer
+.include sg13g2_stdcell.spice
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
+.option rshunt=1e12
+.param pd=0 lo_hold=0 hold=0 data_hold=0 cbig=1e-18
 .param tlo=409.8p tedge=40p
 .param irest_mid=3.81m irest_delta=3.05m
 
@@ -8,33 +10,44 @@ mixing cell, weight 8, on a source array output
 vdd vdd 0 {vdd}
 vddo vddo 0 {vddo}
 
-* unit source and bleed replicas
-ibsrc 0 vbsrc {ibsrc*(1-pd)}
-xmref vbsrc vbsrc 0 0 sg13_lv_nmos w=20u l=2u ng=2 m=1
-rpdsrc vbsrc 0 {pd > 0.5 ? 1 : 1e12}
-ibleed 0 vbbleed {ibleed*(1-pd)}
-xmbref vbbleed vbbleed 0 0 sg13_lv_nmos w=2.5u l=2u ng=1 m=1
-rpdbleed vbbleed 0 {pd > 0.5 ? 1 : 1e12}
+* bias as built, from the reference pin and a buffered pd
+vref refsupply 0 {vdd}
+iref refsupply iref 100u
+vdrv drvsupply 0 {vdd}
+vpd pdin 0 {pd*vdd}
+xpdbuf pd pdin drvsupply 0 sg13g2_buf_1
+xbias iref pd vbsrc vbbleed vblo vbtail vlo_cm vcas vdd vddo 0 master_bias
 
-* cascode bias tracks the hv threshold with body effect: an hv diode at
-* the cascode's geometric-mean current density sits on a 1.15 v reference
-vref vcas_ref 0 {vcas_ref}
-ircas vddo vcas {irep*(1-pd)}
-xmcref vcas vcas vcas_ref 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-rpdcas vcas vdd {pd > 0.5 ? 1 : 1e12}
-
-* lo, 50 ohm per side, ac coupled, rppd bias to vlo_cm
+* lo from 50 ohm per side with 40 ps edges through lo_buffer as built, lo_divider on its clock outputs
 vlopattern pattern 0 pwl(0 0 {tedge/2} 1 {tlo/2-tedge/2} 1 {tlo/2+tedge/2} -1 {tlo-tedge/2} -1 {tlo+tedge/2} 1) r={tedge/2}
-elop lsp 0 pattern 0 {lo_amp}
-elon lsn 0 pattern 0 {-lo_amp}
-rsp lsp lcp 50
-rsn lsn lcn 50
-xccp lcp lop cap_cmim w=25u l=25u m=1
-xccn lcn lon cap_cmim w=25u l=25u m=1
-vbiasp lbp 0 {pd > 0.5 ? 0 : vlo_cm + lo_hold}
-vbiasn lbn 0 {pd > 0.5 ? 0 : vlo_cm - lo_hold}
-xrbp lbp lop 0 rppd w=0.5u l=19u m=1 b=0
-xrbn lbn lon 0 rppd w=0.5u l=19u m=1 b=0
+elop lsp locm pattern 0 {0.6*(1-pd)}
+elon lsn locm pattern 0 {-0.6*(1-pd)}
+vlocm locm 0 0.6
+rsp lsp lo_p 50
+rsn lsn lo_n 50
+xbuffer lo_p lo_n lop lon cp cn vbtail vlo_cm vdd 0 lo_buffer
+xdivider cp cn vdd lo8 vblo vdd 0 lo_divider
+xwirep lop 0 cparasitic c=100f
+xwiren lon 0 cparasitic c=100f
+
+* gates of the six other weight-8 cells on the lo, 67.2 um per phase
+xotherap otherdrainp lop otherccsa 0 sg13_lv_nmos w=33.6u l=0.13u ng=24 m=1
+xotheran otherdrainn lon otherccsa 0 sg13_lv_nmos w=33.6u l=0.13u ng=24 m=1
+xotherbp otherdrainn lop otherccsb 0 sg13_lv_nmos w=33.6u l=0.13u ng=24 m=1
+xotherbn otherdrainp lon otherccsb 0 sg13_lv_nmos w=33.6u l=0.13u ng=24 m=1
+vootherdrainp otherdrainp 0 1.0
+vootherdrainn otherdrainn 0 1.0
+xothersources otherccsa vbsrc 0 0 sg13_lv_nmos w=20u l=2u ng=2 m=48
+xotherbleeda otherccsa vbbleed 0 0 sg13_lv_nmos w=2.5u l=2u ng=1 m=48
+xotherbleedb otherccsb vbbleed 0 0 sg13_lv_nmos w=2.5u l=2u ng=1 m=48
+
+* lo hold for the ccs pass: lop above and lon below the delivered vlo_cm
+eholdp holdp holdpofs vlo_cm 0 1
+vholdp holdpofs 0 {lo_hold}
+eholdn holdn holdnofs vlo_cm 0 1
+vholdn holdnofs 0 {-lo_hold}
+rholdp holdp lop {hold > 0.5 ? 1 : 1e12}
+rholdn holdn lon {hold > 0.5 ? 1 : 1e12}
 
 * data drivers, dp rises at 1 ns
 vdina dina 0 pulse({vdd*(1-data_hold)} 0 1n 50p 50p 20n 40n)
@@ -69,10 +82,10 @@ rlp vddo outp 25
 rln vddo outn 25
 xcbp outp 0 cparasitic C=150f
 xcbn outn 0 cparasitic C=150f
-irestp outp 0 {irest_mid}
-irestn outn 0 {irest_mid}
-grestp outp 0 pattern 0 {irest_delta}
-grestn outn 0 pattern 0 {-irest_delta}
+irestp outp 0 {irest_mid*(1-pd)}
+irestn outn 0 {irest_mid*(1-pd)}
+grestp outp 0 pattern 0 {irest_delta*(1-pd)}
+grestn outn 0 pattern 0 {-irest_delta*(1-pd)}
 
 * holds for the ccs pass: every node around csa is ac grounded
 chcsb xdut.csb 0 {cbig}
@@ -87,7 +100,7 @@ chbl vbbleed 0 {cbig}
 iccs 0 xdut.csa dc 0 ac 1
 
 .control
-save v(outp) v(outn) v(lop) v(lon) v(t0) v(vcas) v(xdut.csa) v(xdut.xp) v(xdut.xn) i(vmop) i(vmon) i(vmss) i(vmb0) i(vdd) i(vddo)
+save v(outp) v(outn) v(lop) v(lon) v(t0) v(vcas) v(vlo_cm) v(xdut.csa) v(xdut.xp) v(xdut.xn) i(vmop) i(vmon) i(vmss) i(vmb0) @n.xdut.xmqap.nsg13_lv_nmos[vdss] @n.xdut.xmqan.nsg13_lv_nmos[vdss]
 
 * operating point with dp high, eight lo periods from 3 ns
 tran 1p 6.3n 0 2p
@@ -106,8 +119,11 @@ meas tran vsrc avg v(t0) from=$&tstart to=$&tstop
 meas tran voutp_min min v(outp) from=$&tstart to=$&tstop
 meas tran voutn_min min v(outn) from=$&tstart to=$&tstop
 meas tran vcas avg v(vcas) from=$&tstart to=$&tstop
+meas tran vlo_cm avg v(vlo_cm) from=$&tstart to=$&tstop
 meas tran vlop_max max v(lop) from=$&tstart to=$&tstop
 meas tran vlop_min min v(lop) from=$&tstart to=$&tstop
+meas tran vlon_max max v(lon) from=$&tstart to=$&tstop
+meas tran vlon_min min v(lon) from=$&tstart to=$&tstop
 let vgsoff=v(lon)-v(xdut.csa)
 meas tran vgs_off max vgsoff from=3.31n to=3.45n
 let cell_ua=(iout-ibleed)*1e6
@@ -127,6 +143,21 @@ if voutn_min < voutp_min
 end
 let lo_swing_v=(vlop_max-vlop_min)/2
 let unit_match_pct=(8*unit_ua/cell_ua-1)*100
+
+* saturation margin of the on-side quad device of csa within 10 % of its lo peak, against the model's own
+* saturation voltage; vcas_need_v is the vcas at which that margin would be zero
+let inwindow = (time ge tstart) * (time le tstop)
+let peakp = inwindow * (v(lop) ge vlop_max - 0.1*(vlop_max-vlop_min))
+let peakn = inwindow * (v(lon) ge vlon_max - 0.1*(vlon_max-vlon_min))
+let marginp = v(xdut.xp) - v(xdut.csa) - @n.xdut.xmqap.nsg13_lv_nmos[vdss]
+let marginn = v(xdut.xn) - v(xdut.csa) - @n.xdut.xmqan.nsg13_lv_nmos[vdss]
+let vcas_margin_v = vecmin(marginp * peakp + 10 * (1 - peakp))
+let marginn_min = vecmin(marginn * peakn + 10 * (1 - peakn))
+if marginn_min < vcas_margin_v
+  let vcas_margin_v = marginn_min
+end
+let vcas_need_v = vcas - vcas_margin_v
+
 echo "cell_ua = $&cell_ua"
 echo "bleed_ua = $&bleed_ua"
 echo "unit_ua = $&unit_ua"
@@ -137,12 +168,16 @@ echo "vquad_drain_low_v = $&vquad_drain_low_v"
 echo "vsrc_v = $&vsrc"
 echo "vout_min_v = $&vout_min_v"
 echo "vcas_v = $&vcas"
+echo "vlo_cm_v = $&vlo_cm"
+echo "vcas_need_v = $&vcas_need_v"
+echo "vcas_margin_v = $&vcas_margin_v"
 echo "lo_swing_v = $&lo_swing_v"
 echo "vgs_off_v = $&vgs_off"
 
 * ccs: imaginary part of the admittance at csa, neighbours held, lop high, dp high
 alterparam cbig=1u
 alterparam lo_hold=0.3
+alterparam hold=1
 alterparam data_hold=1
 reset
 op
@@ -153,11 +188,9 @@ echo "ccs_ff = $&ccs_ff"
 * power-down: biases clamped, vcas at vdd, lo stopped
 alterparam cbig=1e-18
 alterparam lo_hold=0
+alterparam hold=0
 alterparam data_hold=0
 alterparam pd=1
-alterparam lo_amp=0
-alterparam irest_mid=0
-alterparam irest_delta=0
 reset
 tran 10p 3n 0 10p
 let ipd=i(vmop)+i(vmon)
