@@ -1,6 +1,9 @@
 lo_buffer: amplitude, edge and tail headroom at the quad gates, full quad load
 
 .include sg13g2_stdcell.spice
+
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
+.option rshunt=1e12
 .param period=409.8p amp=0.6 edge=40p
 
 * supplies, reference and bias from master_bias as built
@@ -32,8 +35,8 @@ xqbn quaddrainp gn csb vss sg13_lv_nmos w=88.2u l=0.13u ng=63 m=1
 vquaddrainp quaddrainp 0 1.1
 vquaddrainn quaddrainn 0 1.1
 xsources csa vbsrc vss vss sg13_lv_nmos w=20u l=2u ng=2 m=63
-xbleeda csa vbbleed vss vss sg13_lv_nmos w=2.5u l=2u ng=1 m=63
-xbleedb csb vbbleed vss vss sg13_lv_nmos w=2.5u l=2u ng=1 m=63
+xbleeda csa vbbleed vss vss sg13_lv_nmos w=1.75u l=1.4u ng=1 m=63
+xbleedb csb vbbleed vss vss sg13_lv_nmos w=1.75u l=1.4u ng=1 m=63
 xswitchdraina csa vss cparasitic c=250f
 xswitchdrainb csb vss cparasitic c=250f
 xwirep gp vss cparasitic c=100f

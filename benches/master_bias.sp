@@ -2,6 +2,9 @@ master_bias wake-up from power-down with its bus loads and the quad gate network
 
 .include sg13g2_stdcell.spice
 
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vddo vddo 0 {vddo}
 vss vss 0 0
@@ -31,8 +34,8 @@ xqbp quaddrain gp csb vss sg13_lv_nmos w=88.2u l=0.13u ng=63 m=1
 xqbn quaddrain gn csb vss sg13_lv_nmos w=88.2u l=0.13u ng=63 m=1
 xsources csa vbsrc vss vss sg13_lv_nmos w=20u l=2u ng=2 m=64
 xsourcewire vbsrc vss cparasitic C=50f
-xbleeda csa vbbleed vss vss sg13_lv_nmos w=2.5u l=2u ng=1 m=63
-xbleedb csb vbbleed vss vss sg13_lv_nmos w=2.5u l=2u ng=1 m=63
+xbleeda csa vbbleed vss vss sg13_lv_nmos w=1.75u l=1.4u ng=1 m=63
+xbleedb csb vbbleed vss vss sg13_lv_nmos w=1.75u l=1.4u ng=1 m=63
 
 * retimer tails on vblo (ten flip-flops and the ck2 buffer), drains held
 vtaildrain taildrain 0 0.3

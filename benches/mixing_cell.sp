@@ -38,8 +38,8 @@ xotherbn otherdrainp lon otherccsb 0 sg13_lv_nmos w=33.6u l=0.13u ng=24 m=1
 vootherdrainp otherdrainp 0 1.0
 vootherdrainn otherdrainn 0 1.0
 xothersources otherccsa vbsrc 0 0 sg13_lv_nmos w=20u l=2u ng=2 m=48
-xotherbleeda otherccsa vbbleed 0 0 sg13_lv_nmos w=2.5u l=2u ng=1 m=48
-xotherbleedb otherccsb vbbleed 0 0 sg13_lv_nmos w=2.5u l=2u ng=1 m=48
+xotherbleeda otherccsa vbbleed 0 0 sg13_lv_nmos w=1.75u l=1.4u ng=1 m=48
+xotherbleedb otherccsb vbbleed 0 0 sg13_lv_nmos w=1.75u l=1.4u ng=1 m=48
 
 * lo hold for the ccs pass: lop above and lon below the delivered vlo_cm
 eholdp holdp holdpofs vlo_cm 0 1

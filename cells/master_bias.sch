@@ -228,7 +228,7 @@ C {lab_pin.sym} 20 1790 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 20 1850 0 1 {name=l162 lab=vbbleed}
 C {lab_pin.sym} -20 1820 0 0 {name=l163 lab=pbias}
 C {lab_pin.sym} 20 1820 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1820 0 0 {name=M42 l=2u w=2.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1820 0 0 {name=M42 l=1.4u w=1.75u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1790 0 1 {name=l165 lab=vbbleed}
 C {lab_pin.sym} 240 1850 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 200 1820 0 0 {name=l167 lab=vbbleed}
@@ -340,20 +340,13 @@ C {lab_pin.sym} 200 3120 0 0 {name=l247 lab=vlo_cm}
 C {lab_pin.sym} 240 3120 0 1 {name=l248 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 3120 0 0 {name=M63 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 3090 0 1 {name=l249 lab=lo1}
-C {lab_pin.sym} 460 3150 0 1 {name=l250 lab=lo0}
+C {lab_pin.sym} 460 3150 0 1 {name=l250 lab=vss}
 C {lab_pin.sym} 420 3120 0 0 {name=l251 lab=lo1}
 C {lab_pin.sym} 460 3120 0 1 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 3120 0 0 {name=M64 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 3090 0 1 {name=l253 lab=vdd}
-C {lab_pin.sym} 680 3150 0 1 {name=l254 lab=vlo_cm}
-C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=clamph}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3120 0 0 {name=M73 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 3090 0 1 {name=l259 lab=lo0}
-C {lab_pin.sym} 1120 3150 0 1 {name=l260 lab=vss}
-C {lab_pin.sym} 1080 3120 0 0 {name=l261 lab=pdb}
-C {lab_pin.sym} 1120 3120 0 1 {name=l262 lab=vss}
-T {opens the diode load while vlo_cm is held at vdd} 1040 3170 0 0 0.15 0.15 {}
-T {holds vlo_cm and the quad gates at vdd in power-down, so they wake near their level} 560 3170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 3120 0 0 {name=M64 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3090 0 1 {name=l253 lab=vlo_cm}
+C {lab_pin.sym} 680 3150 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=pdi}
 C {lab_pin.sym} 680 3120 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 880 3120 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 3090 0 1 {name=l257 lab=vlo_cm}

@@ -46,24 +46,24 @@ C {lab_pin.sym} 1160 -30 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 1160 30 0 1 {name=l32 lab=csb}
 C {lab_pin.sym} 1160 0 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1120 0 0 0 {name=l34 lab=lon}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mswa l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mswa l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l35 lab=csa}
 C {lab_pin.sym} 20 230 0 1 {name=l36 lab=src}
 C {lab_pin.sym} 20 200 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l38 lab=dp}
-T {0.25 v overdrive at ss} 90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=Mswb l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.25 v overdrive at ss, narrower than the quad for ccs} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=Mswb l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 170 0 1 {name=l39 lab=csb}
 C {lab_pin.sym} 400 230 0 1 {name=l40 lab=src}
 C {lab_pin.sym} 400 200 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 360 200 0 0 {name=l42 lab=dn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mbla l=2u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mbla l=1.4u w=14u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l43 lab=csa}
 C {lab_pin.sym} 20 430 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l46 lab=vbbleed}
-T {1/8 of cell current, unit 2.5u/2u} 90 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 400 0 0 {name=Mblb l=2u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/8 of cell current, unit 1.75u/1.4u for ccs} 90 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 400 0 0 {name=Mblb l=1.4u w=14u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 370 0 1 {name=l47 lab=csb}
 C {lab_pin.sym} 400 430 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 400 400 0 1 {name=l49 lab=vss}
