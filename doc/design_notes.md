@@ -2,21 +2,70 @@
 
 Each note records a design failure met while building voutmixdac, its cause and its fix or present state.
 
-## vcas of 2.0 V starves the quads
+## LO amplitude and edge under the full quad load
 
-The plan put vcas at about 2.0 V, from a cascode Vgs of about 0.8 V. The kit's sg13_hv_nmos with its body at
-ground and its source near 1 V needs 1.15 to 1.2 V of Vgs at the cascode's current density, so 2.0 V left the
-quad drain near 0.85 V at ss_cold and the on quad device in triode. The mixing cell bench, with a bias that tracks
-the hv threshold, asks for 2.11 V (tt), 2.20 V (ss_cold), 2.17 V (ss_hot) and 2.02 V (ff_hot). master_bias now
-runs its upper hv diode (M52) at a higher current density, which gives 2.15 V, 2.14 V, 2.08 V and 2.03 V from its
-block bench. The ss corners stay 60 to 90 mV short, because the pMOS source on vddo runs out of headroom at 2.25 V.
+The first lo_buffer bench loaded each LO phase with 63 um of gate, where the array has 176 um. With the full load
+(the four quad devices of the array on their common sources, the 100 fF wire and lo_divider on cp and cn) the first
+cut gave 0.24 to 0.27 V per side and a 52 to 57 ps edge. Two causes added up. The tails came from a fixed mirror
+of iref, so the swing followed the rppd corner, and the 4u/0.5u tail unit at 200 uA sat in its knee at a tail Vds
+of 0.2 V, which lost 20 to 30 % of the current at ss_hot. The stage 2 load of 112 ohm with about 0.3 pF on each
+output is slower than the edge allows.
 
-## Ccs over budget
+lo_buffer now takes a bias of its own, vbtail, on a 16u/0.5u unit at 200 uA (tt). master_bias makes it from two
+shares: a third is a fixed copy of iref, two thirds come from the iref diode against 14 degenerated units on an
+rppd resistor. The second share follows 1/R and rises with temperature, which makes up for the weaker switching of
+the pairs at 85 C. Replica bias (a pair finger at its balance density on an rppd) sets each stage's input common
+mode so that the tails sit near 0.2 V at every corner, and a 2.4 pF capacitor on each tail node holds it through
+the LO crossings. Stage 2 has 62 tail units and a 6.6u/1.45u load, and couples through 3.7 pF.
 
-Ccs of a weight-8 cell is 49 fF against the 45 fF budget (mixing_cell bench, all four corners). The data switch
-drain (13 fF), the bleed drain (13 fF) and the two quad sources make it up. The quad was sized for Ccs near 0.65 V
-and the off device 0.2 V below threshold at ss_cold, and the bleed unit is fixed at 2.5/2 um. A smaller bleed unit
-or a shorter switch would bring it inside, at a cost in bleed matching or switch overdrive. It stays open.
+| Corner | lo_amp_v (V) | lo_edge_ps | lo_tail_vds_v (V) | lo_buffer current (mA) |
+|---|---:|---:|---:|---:|
+| tt | 0.328 | 34.9 | 0.237 | 16.6 |
+| ss_cold | 0.323 | 37.1 | 0.167 | 13.8 |
+| ss_hot | 0.309 | 37.3 | 0.146 | 14.2 |
+| ff_hot | 0.303 | 33.3 | 0.310 | 19.5 |
+
+These come from `signoff sim ... lo_buffer` on the schematic at commit 2343fae and later, with the retimers absent
+from the bench. The buffer draws twice its planned 8 mA at tt, which adds about 10 mW to the active power. The
+stage 2 tail at ss_hot is 4 mV short of its 0.15 V row. A CMOS last stage would need less current, but its delay
+would not track the CML retimers over the corners.
+
+## vcas against the quad's saturation
+
+The mixing cell bench now takes vcas, vlo_cm and the source and bleed biases from master_bias, and the LO from
+lo_buffer, and prints vcas_margin_v: the smallest drain-source voltage of the on quad device within 10 % of its LO
+peak, less the model's own saturation voltage (vdss). The first cut asked the cell for 2.20 V with an ideal
+vlo_cm of 1.35 V, but master_bias delivers 1.19 V at ss_cold and 1.33 V at ff_hot, and the cells need about
+vlo_cm + 0.81 V at every corner.
+
+| Corner | vlo_cm (V) | vcas (V) | need (V) | vcas_margin_v (V) |
+|---|---:|---:|---:|---:|
+| tt | 1.325 | 2.148 | 2.138 | +0.010 |
+| ss_cold | 1.194 | 2.143 | 1.994 | +0.149 |
+| ss_hot | 1.205 | 2.083 | 2.016 | +0.067 |
+| ff_hot | 1.330 | 2.031 | 2.120 | -0.089 |
+
+The vcas generator (two hv diodes) tracks the hv threshold, which is high at ss and low at ff, while the need
+follows vlo_cm. The fix is a generator referenced to vlo_cm, about vlo_cm + 0.84 V, which would also keep vcas
+under vddo - 0.2 V at ss (2.04 V). At ss_cold vcas exceeds that ceiling now.
+
+## Ccs
+
+Ccs of a weight-8 cell was 49 fF against 45 fF, with 26 fF in the switch and bleed drains. The data switches are
+now 16 um (from 20 um) and the bleed unit 1.75u/1.4u (from 2.5u/2u, same W/L), which gives 42.7 to 43.7 fF over
+the four corners. The switch loses a fifth of its width, which raises its overdrive by roughly a tenth. The bleed unit has
+half the gate area, so its current mismatch rises by about 1.4 times; no mismatch run has checked it against the
+5 %/sqrt(weight) budget yet.
+
+## Bias settling after a release
+
+master_bias settles in 25 to 38 ns, but the quad gate bias takes 48 to 70 ns (tt 55, ss_cold 65, ss_hot 70,
+ff_hot 48 ns, master_bias bench with lo_buffer and the array's gates). vlo_cm itself takes 36 to 55 ns, because
+hbias, the vddo reference behind vlo_cm and vcas, charges the gates of 90 um of hv pMOS from 28.6 uA. The stage 2
+outputs then fall by I R / 2 as their tails start, which pulls the gates down by 0.3 V through the coupling
+capacitors. Holding vlo_cm at vdd in power-down brought the gates to 37 to 58 ns, but it left the quads on while
+the sources and bleeds leaked, 2.4 uA per weight-8 cell at ff_hot, so vlo_cm goes to ground in power-down again.
+A stronger hbias reference and a precharge of the gates at the release remain to be done.
 
 ## Source current set by the drain voltage
 
@@ -75,3 +124,8 @@ analysis for 164 ns in the sign-off run of commit a0ba852), and `.ci/run` took 4
 aim. The wakeup bench is the longest path: its release run covers 321 ns and took 25 minutes. The table of every
 run is in `runtimes.md`. The next steps are the benches' own: a shorter power-down time before the release, and a
 coarser step limit where the record allows it.
+
+## Operating point of the block benches
+
+With master_bias in the lo_buffer and mixing cell benches, gmin and source stepping failed at some corners with
+the same singular matrix as in the whole circuit. These benches now carry the 1 Tohm node shunt as well.
