@@ -129,3 +129,11 @@ coarser step limit where the record allows it.
 
 With master_bias in the lo_buffer and mixing cell benches, gmin and source stepping failed at some corners with
 the same singular matrix as in the whole circuit. These benches now carry the 1 Tohm node shunt as well.
+
+## Power-down leakage of the LO buffer tails
+
+The power_down bench at ff_hot reads 16.1 uA (schematic, commit a3c8b9c), against 4.6 uA for the first cut and a
+budget of 8 uA. The rise comes from vdd: the 1.4 mm of lo_buffer tail devices leak at 85 C while their pairs' gates
+sit near 0.3 V on the replica bias. Pulling the replica bias nodes to ground in power-down would stack the pairs on
+the tails and cut most of it. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves vbtail without
+its power-down, reads 11.1 mA in the same bench.
