@@ -31,7 +31,7 @@ tone: all
 
 # runs too long for CI, each recorded in doc/, failures too
 LONG := signoff/long/voutmixdac_long.toml
-CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 BLOCK_BENCHES := mixing_cell lo_buffer master_bias lo_divider clock_gate
 
 # the first cut's tone (18-sample lead-in, 5 ps step), the reference for every shorter run
