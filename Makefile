@@ -56,7 +56,7 @@ signoff: all
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 ARRAY_LEAVES := $(addprefix build/netlists/,source_array.spice mixing_cell_w8.spice mixing_cell_w4.spice mixing_cell_w2.spice mixing_cell_w1.spice)
 
-layout: build/layout/mixing_array.gds build/layout/mixing_array.spice
+layout: build/layout/mixing_array.gds build/layout/mixing_array.spice build/layout/mixing_array.merged.spice
 
 build/layout/mixing_array.gds: layout/mixing_array.tcl
 	@mkdir -p $(@D)
@@ -67,6 +67,11 @@ build/layout/mixing_array.gds: layout/mixing_array.tcl
 build/layout/mixing_array.spice: spice/mixing_array.spice $(ARRAY_LEAVES)
 	@mkdir -p $(@D)
 	{ cat spice/mixing_array.spice; grep -hv ' cparasitic ' $(ARRAY_LEAVES); } >$@
+
+# the whole circuit simulates this one: Magic's extraction with the fingers of each device merged
+build/layout/mixing_array.merged.spice: build/layout/mixing_array.gds build/layout/mixing_array.spice layout/merge_fingers.py
+	signoff extract signoff/mixing_array.toml mixing_array
+	python3 layout/merge_fingers.py build/extracted/mixing_array.spice build/layout/mixing_array.spice mixing_array $@
 
 doc/mixing_array.png: build/layout/mixing_array.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
