@@ -132,10 +132,25 @@ is open.
 
 ## Run time with the extracted array
 
-Magic extracts every finger as a transistor of its own, so the extracted mixing_array holds 1134 transistors and
-535 capacitors, where the schematic array has 57 devices with fingers. The power_down testbench at ff_hot took
-427 s of ngspice analysis time with it and 148 s with the schematic array, on the same machine within the hour,
-beside other runs. The whole-circuit runs hold most of the CPU budget, so a factor of about 2.9 there does not fit in it. A
-netlist of the project's own, with the fingers of each device merged, can replace Magic's through the extracted
-key, which signoff accepts when it matches the schematic and keeps at least half of Magic's capacitance.
+Magic extracts every finger as a transistor of its own, so its netlist of mixing_array holds 924 transistors
+(852 fingers and 72 shorted dummies) and 535 capacitors, where the flattened schematic has 116 devices. The
+power_down testbench at ff_hot took 427 s of ngspice analysis time with it and 148 s with the schematic array, on
+the same machine within the hour, beside other runs. The whole-circuit runs hold most of the CPU budget, so a
+factor of about 2.9 there does not fit in it.
 
+`layout/merge_fingers.py` now merges the fingers of each device of Magic's netlist, keeps every capacitor, and
+the whole circuit simulates the result through the `extracted` key (doc/layout.md). The same testbench took
+PD_TEXT. The extracted array then costs about as much as the schematic one, and the whole-circuit runs need
+no more of the budget than they did on the schematic.
+
+## Fingers merged with m
+
+The schematic gives each device its fingers with `ng`, but the merged netlist uses `m`. With the kit's PSP models a
+device with `ng` fingers is not the same as that many separate fingers: on a weight-8 quad device (8 x 1.4/0.13 um)
+the drain capacitance at 1 GHz read 6.27 fF with `ng=8` against 8.27 fF for Magic's eight fingers, and 51.50 fF
+against 49.23 fF on a cascode (12 x 10/0.45 um). With `m` the merged device gave exactly the fingers' figures, so
+the merged netlist keeps the Ccs that the array_ccs testbench measures on Magic's netlist. netgen counts `m` as a
+multiplier, and the merged netlist matches the schematic.
+
+The merge drops the dummy units of the source array ring, whose four terminals are all on vss, because such a
+device carries no current and LVS drops it too.

@@ -138,9 +138,9 @@ lon 52.6 fF, vbsrc 467 fF, vcas 216 fF, vbbleed 183 fF.
 ## Use in the whole circuit
 
 signoff/voutmixdac.toml lists mixing_array among its [library] cells with its layout key (the GDS, the LVS
-schematic above and `parasitics = "c"`), so the whole-circuit testbenches (tone, lo_feedthrough, wakeup and
-power_down) simulate the netlist that signoff extracts from `build/layout/mixing_array.gds`. The deck's own copy
-from `spice/mixing_array.spice` is dropped. source_array and the four mixing cells stay listed as schematics for
+schematic above, `parasitics = "c"` and the merged netlist as `extracted`), so the whole-circuit testbenches
+(tone, lo_feedthrough, wakeup and power_down) simulate the extracted array instead of the schematic one. The
+deck's own copy from `spice/mixing_array.spice` is dropped. source_array and the four mixing cells stay listed as schematics for
 the mixing_cell testbench, which instantiates them on their own and keeps their estimated wire loads. The
 extracted array is flat, so none of their netlists enters the whole circuit. `signoff sim ... --schematic` runs the
 whole circuit on the LVS schematic instead, which has no wire loads inside the array.
@@ -158,18 +158,67 @@ The leads from lo_buffer to the LO pins of the array and from the output comb to
 array leaves of the 100 fF and 150 fF budgets, taken against the heavier side and given to both sides, so that
 the difference between the sides is the layout's own.
 
-Inner nodes of the extracted array are flat: the quad drain xdut.xarr.xc0.xp of the schematic is
-xdut.xarr.xc0_xp. signoff renames a probe to the flat name only where it passes through an instance of the
-extracted cell at the top level of the deck, so probes that pass through xdut first, as the quad drain probes of
-the tone and wakeup testbenches do, are not renamed. measure/wakeup.py writes its own deck, in which the extracted
-mixing_array from $SIGNOFF_NETLIST comes first and ngspice ignores the second definition from
-`spice/mixing_array.spice`.
+The whole circuit does not simulate Magic's netlist as it is, but the merged netlist described below. Its inner
+nodes carry the schematic's hierarchical names (xc0.xp), so the quad drain probes of the tone and wakeup
+testbenches, such as v(xdut.xarr.xc0.xp), name the same node on the schematic and on the extracted array.
+measure/wakeup.py writes its own deck and drops from it every subcircuit that signoff's netlist defines, so the
+merged mixing_array replaces the copy from `spice/mixing_array.spice`.
 
-The extracted array has 1134 transistors, one for each finger, and 535 capacitors, where the schematic array has
-57 devices with fingers, so it slows every whole-circuit run. The power_down testbench at ff_hot (60 ns) took
-427 s of ngspice analysis time with the extracted array (commit 619a295), against 148 s with `--schematic` on the
-same machine within the hour, beside other runs. Its figure, 72.6 uA, is within 2 % of the schematic's
-73.9 uA.
+## Merged netlist
+
+Magic writes one transistor for every finger. On commit ca6cd61 its netlist holds 924 transistors (852 fingers
+and the 72 of the dummy ring, whose terminals are all on vss) and 535 capacitors, where the flattened schematic
+has 116 devices. Simulated as it is, this made the whole-circuit runs about three times slower than on the
+schematic. `make layout` therefore runs `signoff extract signoff/mixing_array.toml mixing_array` and then
+`layout/merge_fingers.py`, which writes `build/layout/mixing_array.merged.spice`. The mixing_array entry of
+signoff/voutmixdac.toml names this file in its `extracted` key, and signoff checks that it matches the schematic
+and holds at least half of Magic's capacitance before any testbench uses it.
+
+The script works on whatever the extraction holds, so it follows any change of the device sizes:
+
+- Transistors with the same model, gate, bulk, drain and source nets (in either order), finger width and other
+  parameters become one device with `m` set to the number of fingers.
+- Drain and source areas and perimeters are summed per net over the fingers and divided by `m`, so the device
+  keeps the total junction of its fingers.
+- Transistors with all four terminals on one net are dropped. LVS drops such dummies as well.
+- Every capacitor is kept as Magic wrote it.
+- Nets that Magic named after an instance of the top cell of the LVS schematic (xsrc and xc0 to xc9) get a dot in
+  place of the first underscore (xc0_xp becomes xc0.xp). ngspice accepts such names inside a subcircuit.
+
+The script stops on a line it can't read, a missing `.ends`, an element other than a four-terminal transistor, a
+capacitor or a resistor, and a finger that already has `m`. `tests/test_merge_fingers.py` covers these cases.
+
+The fingers are merged with `m` and not with `ng` as in the schematic, because the kit's PSP models treat the two
+differently. A hand-run ngspice comparison at tt (drain 0.6 V, gate 0.9 V, source 0.2 V, bulk 0 V) on devices of
+cell 0 of the extracted netlist gave the following drain capacitance, from the admittance at 1 GHz:
+
+| Device | Fingers as extracted | Merged with m | Merged with ng |
+|---|---:|---:|---:|
+| quad xc0 lop side, 8 x 1.4/0.13 um | 8.27 fF | 8.27 fF | 6.27 fF |
+| cascode xc0 outp side, 12 x 10/0.45 um | 49.23 fF | 49.23 fF | 51.50 fF |
+
+The drain currents of the three agree within 1e-8 in relative terms from 0.5 V of gate voltage up, and within
+4.4 fA with the gate at 0 V. With `ng` the model shares fringe and gate
+contacts between the fingers, which moves the capacitance of the common-source and quad drain nodes against
+Magic's netlist, whereas `m` reproduces it. netgen multiplies the width by `m`, so the merged netlist matches the
+schematic's `ng` devices.
+
+## Run time in the whole circuit
+
+The power_down testbench at ff_hot (60 ns, the bench before main's commit 3e7c44c) gave these ngspice analysis
+times, each run with `signoff sim signoff/voutmixdac.toml power_down --corner ff_hot`:
+
+| Array netlist | Analysis time | ipd_ua |
+|---|---:|---:|
+| schematic (`--schematic`) | PD_SCH | PD_SCH_UA |
+| Magic's, one transistor per finger | PD_PF | PD_PF_UA |
+| merged (`extracted` key) | 164.3 s | 72.607 |
+
+The three ran on commit a58d54c within the same hour, two at a time beside other runs, so the times compare only
+with each other. The earlier pair, 427 s with Magic's netlist (commit 619a295) and 148 s with the schematic, was
+taken the same way. The tone testbench at tt, stopped at 5 ns and run by hand from the deck that `signoff sim`
+writes, took 40.3 s with the merged array and 35.4 s with the schematic array, and all 20 quad drain probes
+resolved on both.
 
 ## Not covered
 
