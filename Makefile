@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test tone reference crossed mismatch signoff layout clean
+.PHONY: all netlists rtl cases test tone reference crossed mismatch signoff layout drawn clean
 
 all: netlists rtl layout
 
@@ -56,7 +56,10 @@ signoff: all
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 ARRAY_LEAVES := $(addprefix build/netlists/,source_array.spice mixing_cell_w8.spice mixing_cell_w4.spice mixing_cell_w2.spice mixing_cell_w1.spice)
 
-layout: build/layout/mixing_array.gds build/layout/mixing_array.spice build/layout/mixing_array.merged.spice
+layout: drawn build/layout/mixing_array.merged.spice
+
+# the layout and its LVS schematic alone, for the planted fault: signoff extract refuses a layout that fails LVS
+drawn: build/layout/mixing_array.gds build/layout/mixing_array.spice
 
 build/layout/mixing_array.gds: layout/mixing_array.tcl
 	@mkdir -p $(@D)

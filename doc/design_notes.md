@@ -139,9 +139,11 @@ the same machine within the hour, beside other runs. The whole-circuit runs hold
 factor of about 2.9 there does not fit in it.
 
 `layout/merge_fingers.py` now merges the fingers of each device of Magic's netlist, keeps every capacitor, and
-the whole circuit simulates the result through the `extracted` key (doc/layout.md). The same testbench took
-PD_TEXT. The extracted array then costs about as much as the schematic one, and the whole-circuit runs need
-no more of the budget than they did on the schematic.
+the whole circuit simulates the result through the `extracted` key (doc/layout.md). On commit a58d54c the same
+testbench took 164.3 s with the merged netlist, 439.0 s with Magic's and 184.5 s with the schematic array, and
+the merged and Magic's netlists gave the same 72.607 uA. The extracted array now costs about as much as the
+schematic one, so the whole-circuit runs need no more of the budget than they did on the schematic. Whether the
+whole `.ci/run` fits in 10,000 CPU-s is read from the next CI run's own table.
 
 ## Fingers merged with m
 

@@ -205,20 +205,25 @@ schematic's `ng` devices.
 
 ## Run time in the whole circuit
 
-The power_down testbench at ff_hot (60 ns, the bench before main's commit 3e7c44c) gave these ngspice analysis
-times, each run with `signoff sim signoff/voutmixdac.toml power_down --corner ff_hot`:
+The power_down testbench at ff_hot (60 ns, in its form before commit 3e7c44c, which raises pd from run at 8 ns)
+gave these ngspice analysis times with `signoff sim signoff/voutmixdac.toml power_down --corner ff_hot` on commit
+a58d54c. The runs took place within 20 minutes, two at a time beside other work on the machine, so the times
+compare only with each other:
 
 | Array netlist | Analysis time | ipd_ua |
 |---|---:|---:|
-| schematic (`--schematic`) | PD_SCH | PD_SCH_UA |
-| Magic's, one transistor per finger | PD_PF | PD_PF_UA |
+| schematic (`--schematic`) | 184.5 s | 74.821 |
+| Magic's, one transistor per finger (without the `extracted` key) | 439.0 s | 72.607 |
 | merged (`extracted` key) | 164.3 s | 72.607 |
 
-The three ran on commit a58d54c within the same hour, two at a time beside other runs, so the times compare only
-with each other. The earlier pair, 427 s with Magic's netlist (commit 619a295) and 148 s with the schematic, was
-taken the same way. The tone testbench at tt, stopped at 5 ns and run by hand from the deck that `signoff sim`
-writes, took 40.3 s with the merged array and 35.4 s with the schematic array, and all 20 quad drain probes
-resolved on both.
+A second run of the merged deck by hand, beside the one with Magic's netlist, took 177 s and gave the same
+figure. The earlier pair, 427 s with Magic's netlist and 148 s with the schematic (commit 619a295), was taken the
+same way. The merged array thus costs about as much as the schematic one, where Magic's netlist cost 2.4 to 2.9
+times as much.
+
+The tone testbench at tt, stopped at 5 ns and run by hand from the deck that `signoff sim` writes, took 40.3 s
+with the merged array and 35.4 s with the schematic array. All 20 quad drain probes resolved on both, with the
+drains between 1.05 and 1.29 V on the merged array and between 1.04 and 1.30 V on the schematic one.
 
 ## Not covered
 
