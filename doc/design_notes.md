@@ -150,8 +150,8 @@ whole `.ci/run` fits in 10,000 CPU-s is read from the next CI run's own table.
 The schematic gives each device its fingers with `ng`, but the merged netlist uses `m`. With the kit's PSP models a
 device with `ng` fingers is not the same as that many separate fingers: on a weight-8 quad device (8 x 1.4/0.13 um)
 the drain capacitance at 1 GHz read 6.27 fF with `ng=8` against 8.27 fF for Magic's eight fingers, and 51.50 fF
-against 49.23 fF on a cascode (12 x 10/0.45 um). With `m` the merged device gave exactly the fingers' figures, so
-the merged netlist keeps the Ccs that the array_ccs testbench measures on Magic's netlist. netgen counts `m` as a
+against 49.23 fF on a cascode (12 x 10/0.45 um). With `m` the merged device gave exactly the fingers' figures, and the
+array_ccs testbench at tt reads 65.3874 fF on both the merged netlist and Magic's. netgen counts `m` as a
 multiplier, and the merged netlist matches the schematic.
 
 The merge drops the dummy units of the source array ring, whose four terminals are all on vss, because such a

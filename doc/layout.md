@@ -201,7 +201,12 @@ The drain currents of the three agree within 1e-8 in relative terms from 0.5 V o
 4.4 fA with the gate at 0 V. With `ng` the model shares fringe and gate
 contacts between the fingers, which moves the capacitance of the common-source and quad drain nodes against
 Magic's netlist, whereas `m` reproduces it. netgen multiplies the width by `m`, so the merged netlist matches the
-schematic's `ng` devices.
+schematic's `ng` devices. The array_ccs testbench at tt, run by hand on the merged netlist, reads the same Ccs as
+on Magic's netlist (65.3874 fF for half b of the worst cell, with every cell's halves equal to 0.1 aF).
+
+signoff/mixing_array.toml keeps Magic's own netlist. Its array_ccs testbench instantiates the array at the top
+level, where signoff renames probes such as xdut.xc0.csa to Magic's flat names (xdut.xc0_csa), and these do not
+exist in the merged netlist.
 
 ## Run time in the whole circuit
 
