@@ -168,7 +168,7 @@ merged mixing_array replaces the copy from `spice/mixing_array.spice`.
 
 Magic writes one transistor for every finger. On commit ca6cd61 its netlist holds 924 transistors (852 fingers
 and the 72 of the dummy ring, whose terminals are all on vss) and 535 capacitors, where the flattened schematic
-has 116 devices. Simulated as it is, this made the whole-circuit runs about three times slower than on the
+has 116 devices. Simulated as it is, it made the power_down testbench 2.4 to 2.9 times slower than on the
 schematic. `make layout` therefore runs `signoff extract signoff/mixing_array.toml mixing_array` and then
 `layout/merge_fingers.py`, which writes `build/layout/mixing_array.merged.spice`. The mixing_array entry of
 signoff/voutmixdac.toml names this file in its `extracted` key, and signoff checks that it matches the schematic
