@@ -1,12 +1,12 @@
 # device sizes from the schematics: total width, length, fingers (um)
 # a cell's row holds the weight's switch, bleed, quad and cascode, and on the binary
-# cells the gate dummies that keep the switch gate load equal to a weight-8 cell
+# cells the gate dummies on the switch gates
 set unit {20 2 2}
 set sizes {
-    8 {switch {20 0.13 8}   bleed {20 2 8}   quad {11.2 0.13 8}  cascode {120 0.45 12}  dummy {}}
-    4 {switch {10 0.13 4}   bleed {10 2 4}   quad {5.6 0.13 4}   cascode {60 0.45 6}    dummy {10 0.13 4}}
-    2 {switch {5 0.13 2}    bleed {5 2 2}    quad {2.8 0.13 2}   cascode {30 0.45 3}    dummy {15 0.13 6}}
-    1 {switch {2.5 0.13 1}  bleed {2.5 2 1}  quad {1.4 0.13 1}   cascode {15 0.45 1}    dummy {17.5 0.13 7}}
+    8 {switch {16 0.13 8}   bleed {14 1.4 8}    quad {11.2 0.13 8}  cascode {120 0.45 12}  dummy {}}
+    4 {switch {8 0.13 4}    bleed {7 1.4 4}     quad {5.6 0.13 4}   cascode {60 0.45 6}    dummy {10 0.13 4}}
+    2 {switch {4 0.13 2}    bleed {3.5 1.4 2}   quad {2.8 0.13 2}   cascode {30 0.45 3}    dummy {15 0.13 6}}
+    1 {switch {2 0.13 1}    bleed {1.75 1.4 1}  quad {1.4 0.13 1}   cascode {15 0.45 1}    dummy {17.5 0.13 7}}
 }
 set weights {8 8 8 8 8 8 8 4 2 1}
 
@@ -91,13 +91,17 @@ proc device {type w l nf {gate top}} {
     save $cell
     load mixing_array
     set info [dict create cell $cell strips {} pads {}]
+    # Magic drops the magscale line when every coordinate of a cell lies on the 10 nm grid
+    # (a 1.75 um finger does), so the unit is read from the file and not assumed
     set fd [open $cell.mag]
     set layer ""
+    set scale 0.01
     set box {1e9 1e9 -1e9 -1e9}
     foreach line [split [read $fd] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} { set scale [expr {0.01 * $num / $den}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { continue }
-        lassign [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]] a b c d
+        lassign [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]] a b c d
         if {[regexp {^(hv)?n(diff|mos)$} $layer]} {
             lassign $box x1 y1 x2 y2
             set box [list [expr {min($x1, $a)}] [expr {min($y1, $b)}] [expr {max($x2, $c)}] [expr {max($y2, $d)}]]
@@ -222,14 +226,8 @@ set array_mid [expr {$array_x2 / 2.0}]
 # the cell pitch grows with the widest row of any weight
 set widest 0.0
 dict for {weight row} $sizes {
-    lassign [dict get $row switch] w l nf
-    set switch_finger [expr {double($w) / $nf}]
     set pair [expr {2 * (0.5 + [width_of sg13_lv_nmos [dict get $row switch]])}]
     if {[dict get $row dummy] ne {}} {
-        lassign [dict get $row dummy] w l nf
-        if {abs(double($w) / $nf - $switch_finger) > 0.001} {
-            error "weight $weight: the gate dummy needs the switch's finger width, $switch_finger um"
-        }
         set pair [expr {$pair + 2 * (0.7 + [width_of sg13_lv_nmos [dict get $row dummy]])}]
     }
     set widest [expr {max($widest, $pair,
@@ -309,21 +307,32 @@ set jog_y [expr {$channel_top + 1.0}]
 # ---------------------------------------------------------------- mixing cells
 
 # row heights follow the widest finger of any weight
-proc finger {device} {
+proc finger {devices} {
     set most 0.0
     dict for {weight row} $::sizes {
-        lassign [dict get $row $device] w l nf
-        set most [expr {max($most, double($w) / $nf)}]
+        foreach device $devices {
+            if {[dict get $row $device] eq {}} continue
+            lassign [dict get $row $device] w l nf
+            set most [expr {max($most, double($w) / $nf)}]
+        }
     }
     return $most
 }
 set row_base [expr {$channel_top + 2.5}]
-foreach {row device gap} {switch switch 1.1 bleed_a bleed 1.1 bleed_b bleed 1.1
-                          quad_a quad 1.1 quad_b quad 1.1 cascode cascode 1.6} {
+foreach {row devices gap} {switch {switch dummy} 1.1 bleed_a bleed 1.1 bleed_b bleed 1.1
+                           quad_a quad 1.1 quad_b quad 1.1 cascode cascode 1.6} {
     set base($row) $row_base
     set ydiff($row) [expr {$row_base + $gap}]
+    set ytop($row) [expr {$ydiff($row) + [finger $devices]}]
     lappend rails $row_base
-    set row_base [expr {$ydiff($row) + [finger $device] + 0.9}]
+    set row_base [expr {$ytop($row) + 0.9}]
+}
+
+# the switch and its gate dummies are top-aligned, so that one gate bar meets the gate
+# contacts of both even where their finger widths differ
+proc below_top {row size} {
+    lassign $size w l nf
+    return [expr {$::ytop($row) - double($w) / $nf}]
 }
 
 # vertical tracks inside a cell, from its centre
@@ -353,15 +362,17 @@ foreach k $cell_order {
     # data switch pair, with gate dummies outside on the binary cells
     set size [dict get $row switch]
     set w [width_of sg13_lv_nmos $size]
-    set swa [place sg13_lv_nmos $size [expr {$xc - 0.5 - $w}] $ydiff(switch)]
-    set swb [place sg13_lv_nmos $size [expr {$xc + 0.5}] $ydiff(switch)]
+    set y [below_top switch $size]
+    set swa [place sg13_lv_nmos $size [expr {$xc - 0.5 - $w}] $y]
+    set swb [place sg13_lv_nmos $size [expr {$xc + 0.5}] $y]
     set cover_a {}
     set cover_b {}
     set dummy [dict get $row dummy]
     if {$dummy ne {}} {
         set wd [width_of sg13_lv_nmos $dummy]
-        set dpa [place sg13_lv_nmos $dummy [expr {$xc - 0.5 - $w - 0.7 - $wd}] $ydiff(switch)]
-        set dpb [place sg13_lv_nmos $dummy [expr {$xc + 0.5 + $w + 0.7}] $ydiff(switch)]
+        set y [below_top switch $dummy]
+        set dpa [place sg13_lv_nmos $dummy [expr {$xc - 0.5 - $w - 0.7 - $wd}] $y]
+        set dpb [place sg13_lv_nmos $dummy [expr {$xc + 0.5 + $w + 0.7}] $y]
         tiedown $dpa -1 [expr {$base(switch) + 0.3}]
         tiedown $dpb -1 [expr {$base(switch) + 0.3}]
         set cover_a [dict get $dpa x1]
