@@ -155,6 +155,28 @@ generated devices, which the schematic's models do not hold. The weight-1 cell, 
 carries 3.3 fF of wiring on csa, so routing alone can't bring the figure under the budget. The row ccs_extracted
 stays open until the switch, bleed or quad drains shrink.
 
+With the narrower switches and bleeds of commit a3c8b9c, the sign-off run of commit 8f33134 reads 54.6 to 55.2 fF
+over the corners. The same bench on the schematic without wire loads now reads 42.5 fF at tt, under the budget,
+and the layout adds 12.6 fF, of which 10.9 fF (csa) and 11.8 fF (csb) of cell 0 is Magic's wiring and strip
+capacitance. The devices now leave 2.5 fF for the layout, less than the 3.0 fF that routing alone puts on csa of
+the weight-1 cell, so the row stays open until the coupling inside the cell shrinks as well.
+
+## Gate dummies wider than the narrowed switches
+
+With the switches narrowed to 2 um fingers on commit a3c8b9c, the gate dummies of the binary cells kept their
+2.5 um fingers (10/0.13 um on weight 4, 15/0.13 um on weight 2, 17.5/0.13 um on weight 1), and the layout script
+stopped, because it required a dummy to share its switch's finger width. The switch row now takes its height from
+the widest finger of either device, and both are placed with their tops aligned, so that one metal1 bar still meets
+the gate contacts of both. Note that the dummies no longer give the binary cells the dp load of a weight-8 cell
+(18 um of gate on weight 4 against 16 um), which is a matter for the schematics.
+
+## Magic's scale on the 1.75 um bleed finger
+
+The first build with the 1.75/1.4 um bleed unit failed LVS with vbbleed shorted to vss. Magic writes a generated
+cell at 10 nm units and leaves out the `magscale 1 2` line when every coordinate lies on that grid, which the
+1.75 um finger does. The script read every cell at 5 nm units, so it took the bleed devices at half their size and
+drew the gate bars and tie-downs in the wrong place. The unit is now read from each cell's own file.
+
 ## Controller clock edges counted twice
 
 With pd rising after time zero, the hold acted in the wakeup run at tt but ended two clock edges early: the first

@@ -6,9 +6,11 @@ Magic Tcl script, `layout/mixing_array.tcl`, from the kit's own device generator
 
 ![mixing_array](mixing_array.png)
 
+The picture is drawn by `make doc/mixing_array.png` from the GDS of commit 8f33134 (drawn layout).
+
 ## Floorplan
 
-The block is 246.0 um wide and 159.9 um high. From the bottom up it holds:
+The block is 246.0 um wide and 158.4 um high. From the bottom up it holds:
 
 | Part | Contents |
 |---|---|
@@ -75,13 +77,17 @@ Every device size is in the table `sizes` (and `unit` for the source unit) at th
 width, length and finger count from the schematics. When a mixing cell changes, the same numbers are entered
 there and `make layout` is run again. LVS compares the layout with the netlists that `make netlists` writes, so a
 size left behind fails the lvs check. The cell pitch (at least 24 um) and the row heights follow the widest device
-of any weight, so larger devices widen or heighten the block. A gate dummy must keep the finger width of its
-switch, because one gate bar joins both at one height, and the script stops if it does not. With the weight-8
+of any weight, so larger devices widen or heighten the block. The switch row is as high as the widest finger of a
+switch or gate dummy, and the two are placed with their tops aligned, because one gate bar joins their gate
+contacts. A dummy can therefore have wider fingers than its switch, as on the binary cells (2.5 um against
+2 um). With the weight-8
 switch at 30/0.13 um (12 fingers), quad 14/0.13 um (10), bleed 15/2 um (6) and cascode 160/0.45 um (16), the
 block grows to 312 um wide and stays DRC clean, and LVS lists each changed device against the schematic.
 
 Note that Magic's generator takes the width of one finger, so the script divides the schematic's width by the
-finger count.
+finger count. The script reads each generated cell back for its geometry and takes the unit from the cell's
+`magscale` line, because Magic leaves that line out (10 nm units) when every coordinate lies on the 10 nm grid, as
+with the 1.75 um bleed finger.
 
 ## LVS schematic
 
@@ -106,34 +112,36 @@ and dn on, and reports the capacitance as the imaginary part of the admittance a
 
 ## Results
 
-From `signoff run signoff/mixing_array.toml` on commit ca6cd61, extracted layout:
+From `signoff run -j 2 signoff/mixing_array.toml` on commit 8f33134, extracted layout:
 
 | Check or figure | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS | matched, 117 devices and 28 ports |
-| area | 39,345 um² (246.0 x 159.9 um) |
-| wiring capacitance, whole block | 2262 fF |
+| area | 38,976 um² (246.0 x 158.4 um) |
+| wiring capacitance, whole block | 2192 fF |
 | planted fault (layout_unit_swap) | caught by lvs: XMt1 160 um in the schematic, 140 um in the layout |
-| run time | 165 CPU-s (161 s user, 4 s system, 50 s wall on 8 shared cores) |
+| run time | 135 CPU-s (132 s user, 3 s system, 80 s wall on 2 cores) |
 
 Ccs of the weight-8 cells (array_ccs.ccs_ff, the larger half of the worst cell), against the 45 fF budget:
 
 | tt | ss_cold | ss_hot | ff_hot |
 |---:|---:|---:|---:|
-| 65.4 fF | 65.5 fF | 64.7 fF | 65.2 fF |
+| 55.2 fF | 55.2 fF | 54.6 fF | 55.0 fF |
 
-At tt, half a reads 64.4 fF and half b 65.4 fF in every weight-8 cell. The same bench on the schematic without
-wire loads gives 50.8 fF, so the layout adds 14.6 fF. In the extracted netlist (`signoff extract`, same commit),
-csa of cell 0 carries 12.2 fF of wiring capacitance and csb 13.1 fF. Placing the straps at the ends of the strips
+At tt, half a reads 54.2 fF and half b 55.2 fF in every weight-8 cell. The same bench on the schematic without
+wire loads (`signoff sim signoff/mixing_array.toml array_ccs --schematic --corner tt`) gives 42.5 fF, so the
+layout adds 12.6 fF. In the extracted netlist (`signoff extract`, same commit), csa of cell 0 carries 10.9 fF of
+wiring capacitance and csb 11.8 fF. Placing the straps at the ends of the strips
 took 0.9 fF off each, and 12.5 fF off each output bus, against commit 95aadbc. The weight-1 cell, whose tracks and
-straps reach as far as those of a weight-8 cell but whose devices have one finger, carries 3.3 fF on csa, which
+straps reach as far as those of a weight-8 cell but whose devices have one finger, carries 3.0 fF on csa, which
 bounds what routing adds. The rest lies inside the generated devices, between the metal1 contact strips of the
 common-source node and those of the source, quad drain and bleed gate beside them. The row stays open
-(signoff/pending), because the devices alone exceed 45 fF.
+(signoff/pending). The devices alone leave 2.5 fF of the 45 fF budget to the layout, less than routing alone adds
+in the weight-1 cell.
 
 Other extracted node capacitances, with device strips included: outp 122.3 fF, outn 116.9 fF, lop 55.9 fF,
-lon 52.6 fF, vbsrc 467 fF, vcas 216 fF, vbbleed 183 fF.
+lon 52.6 fF, vbsrc 467 fF, vcas 216 fF, vbbleed 126 fF.
 
 ## Use in the whole circuit
 
@@ -201,8 +209,8 @@ The drain currents of the three agree within 1e-8 in relative terms from 0.5 V o
 4.4 fA with the gate at 0 V. With `ng` the model shares fringe and gate
 contacts between the fingers, which moves the capacitance of the common-source and quad drain nodes against
 Magic's netlist, whereas `m` reproduces it. netgen multiplies the width by `m`, so the merged netlist matches the
-schematic's `ng` devices. The array_ccs testbench at tt, run by hand on the merged netlist, reads the same Ccs as
-on Magic's netlist (65.3874 fF for half b of the worst cell, with every cell's halves equal to 0.1 aF).
+schematic's `ng` devices. The array_ccs testbench at tt, run by hand on the merged netlist with the cell sizes
+before commit a3c8b9c, read the same Ccs as on Magic's netlist (65.3874 fF for half b of the worst cell, with every cell's halves equal to 0.1 aF).
 
 signoff/mixing_array.toml keeps Magic's own netlist. Its array_ccs testbench instantiates the array at the top
 level, where signoff renames probes such as xdut.xc0.csa to Magic's flat names (xdut.xc0_csa), and these do not
