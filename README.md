@@ -59,8 +59,16 @@ against -10.5 dBm) and the switch margin at ss_hot (23 ps against 30 ps). The sp
 On a fresh machine, from the project's root:
 
 ```
-make tone      # the full-scale tone at tt on the schematic, and its spectrum in doc/tone_spectrum_tt.png
-make test      # netlists, controller build and the measurement tests (pytest)
+make test      # netlists, controller build, layout and extraction, and the measurement tests (pytest)
+make tone      # the full-scale tone at tt, and its spectrum in doc/tone_spectrum_tt.png
+```
+
+Runs too long for CI are make targets whose results are recorded in `doc/`, failures too:
+
+```
+make reference # the tone with the first cut's 18-sample lead-in and 5 ps step, the reference for shorter runs
+make crossed   # every block bench at the crossings of the supply, temperature and passive ranges
+make mismatch  # lo_feedthrough's eight fixed-seed samples at ss_hot and ff_hot
 ```
 
 `bash .ci/run` runs everything that CI runs: the tests, then `signoff run` on each configuration in `signoff/`,
@@ -83,5 +91,5 @@ SG13G2 kit under `$PDK_ROOT`.
 | `benches/` | ngspice decks: block benches and whole-circuit benches |
 | `measure/` | measurement code: stimuli, spectra, switch timing, wake-up envelope |
 | `tests/` | pytest tests, the controller's Icarus testbench, planted faults, generated code records in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items; `signoff/long/` holds the benches and crossings of the make targets above |
 | `doc/` | datasheet, design review, design notes, run times |
