@@ -323,5 +323,4 @@ Once the retimer held the capture slack (lo_divider bench, 700 to 840 ps against
 step limit of the tone run went from 5 ps to 10 ps. At tt on the schematic with the retimers in place, the tone
 gave -9.0652 dBm, -53.637 dBc and an LO line of -83.3 dBc at 10 ps, against -9.0801 dBm, -53.588 dBc and -83.9 dBc
 at 5 ps, in 561 s of ngspice time against 920 s (signoff sim on the tree of commit 01b2b8c, with only the step of
-benches/tone.sp changed for the second run). The lo_feedthrough
-run takes the same step.
+benches/tone.sp changed for the second run). The lo_feedthrough run takes the same step.
