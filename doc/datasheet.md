@@ -5,7 +5,9 @@ stream and up-converts it in one step to a differential sideband around a 2.44 G
 cells (seven of weight 8, one each of weight 4, 2 and 1) has its own data switch pair, an nMOS quad behind it,
 a bleed sink on each quad half and two sg13_hv output cascodes. The outputs are open-drain currents into
 external 25 ohm loads to vddo. A burst controller decodes the codes, holds mid code during wake-up, and starts
-the LO divider whose output (lo8) retimes the codes in every cell.
+the LO divider. In every cell a CMOS latch takes the code on lo8 (LO/8), and a CML retimer clocked by ck2 (LO/2)
+turns the data switch pair over at one phase of the LO at every corner. The mixing array is drawn in Magic and
+simulated from its extracted netlist.
 
 ## Ports
 
@@ -27,9 +29,9 @@ the LO divider whose output (lo8) retimes the codes in every cell.
 | Mode | Condition | Output |
 |---|---|---|
 | run | pd low, after reset or after wake-up | the sideband of the code stream |
-| reset | rst_n low, pd low | the last code; the LO divider is held |
-| power-down | pd high | none; bias, LO tails and vcas generator off, controller clock stopped |
-| wake-up | WAKE_CYCLES = 16 clk cycles after the synchronised release of pd | mid code 32; the LO divider starts two cycles before the end |
+| reset | rst_n low, pd low | the last code; lo8 is held until run_enable |
+| power-down | pd high | none; bias, LO and retimer tails and the vcas generator off, controller clock stopped, latches preset to code 32 |
+| wake-up | WAKE_CYCLES = 16 clk cycles after the synchronised release of pd | mid code 32 (its +1 LSB LO line, about -38 dBm); lo8 starts two cycles before the end |
 
 ## Timing
 
@@ -38,7 +40,9 @@ the LO divider whose output (lo8) retimes the codes in every cell.
 | sample period | 3.279 ns (305 MHz) |
 | LO period | 409.8 ps, exactly 8 per sample, phase-locked to clk |
 | controller latency | two clk cycles from code to the latches' data inputs |
-| latch capture | rising lo8 edge, 1.6 +/- 0.5 ns after the controller's clk edge |
+| latch capture | falling lo8 edge, in the middle of the controller's valid data (capture slack at least 150 ps) |
+| retimer capture | falling ck2 edge (retimer slack at least 100 ps) |
+| switch transition | one LO phase, at least 30 ps from every LO crossing at the quad gates |
 | wake-up counter | 16 clk cycles; run_enable at 14 |
 
 ## Figures
