@@ -5,14 +5,22 @@ lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition a
 * trap, a 20 ps step limit and source stepping take about half the time of gear at 10 ps; the figures agree within 2 ps
 .option reltol=1e-3 klu method=trap gminsteps=0
 
-* supplies: the divider, latches and retimers on vdd; lo buffer, kit cells and bias on their own
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
+.option rshunt=1e12
+
+* supplies: the divider, latches and retimers on vdd; lo buffer, bias and kit cells on their own
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 vdrv vdrv 0 {vdd}
+vddo vddo 0 {vddo}
 vss vss 0 0
-ilo vbuf vblo 203u
-xmlo vblo vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-vcm vlo_cm 0 1.35
+
+* master_bias as built, running from the start: vbtail to the lo buffer, vblo to the divider and retimers,
+* vbsrc to the source array
+vref refsupply 0 {vdd}
+iref refsupply iref 100u
+xbpdbias biaspd vss vdrv vss sg13g2_buf_1
+xbias iref biaspd vbsrc vbbleed vblo vbtail vlo_cm vcas vbuf vddo vss master_bias
 
 * sample clock and lo as in the whole-circuit frame: the lo at the pins crosses 20 ps after clk at the pins.
 * In state 1 clk and data start two lo periods later, which leaves every phase as it is and gives run room
@@ -26,7 +34,7 @@ rsp srcp lo_p 50
 rsn srcn lo_n 50
 
 * lo buffer into the quad gates of the array, 176 um per phase, and their wire
-xbuf lo_p lo_n gp gn cp cn vblo vlo_cm vbuf vss lo_buffer
+xbuf lo_p lo_n gp gn cp cn vbtail vlo_cm vbuf vss lo_buffer
 xqp qd gp qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
 xqn qd gn qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
 vqd qd 0 0.95
@@ -92,13 +100,13 @@ xr9 l9 lb9 ck2p ck2n sp9 sn9 vdd vss retimer
 * data switch pairs of each weight as drawn in mixing_cell (dummy gates on the binary cells), their
 * sources from the source array, the quad common sources held at their level, 5 fF of wire per gate
 .subckt switch8 dp dn src vss
-xa cs dp src vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
-xb cs dn src vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+xa cs dp src vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xb cs dn src vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 vcs cs vss 0.65
 xwp dp vss cparasitic c=5f
 xwn dn vss cparasitic c=5f
 .ends
-.subckt switch_binary dp dn src vss w=10u ng=4 wd=10u ngd=4
+.subckt switch_binary dp dn src vss w=8u ng=4 wd=10u ngd=4
 xa cs dp src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
 xb cs dn src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
 xdp vss dp vss vss sg13_lv_nmos w={wd} l=0.13u ng={ngd} m=1
@@ -114,12 +122,10 @@ xs3 sp3 sn3 src3 vss switch8
 xs4 sp4 sn4 src4 vss switch8
 xs5 sp5 sn5 src5 vss switch8
 xs6 sp6 sn6 src6 vss switch8
-xs7 sp7 sn7 src7 vss switch_binary w=10u ng=4 wd=10u ngd=4
-xs8 sp8 sn8 src8 vss switch_binary w=5u ng=2 wd=15u ngd=6
-xs9 sp9 sn9 src9 vss switch_binary w=2.5u ng=1 wd=17.5u ngd=7
+xs7 sp7 sn7 src7 vss switch_binary w=8u ng=4 wd=10u ngd=4
+xs8 sp8 sn8 src8 vss switch_binary w=4u ng=2 wd=15u ngd=6
+xs9 sp9 sn9 src9 vss switch_binary w=2u ng=1 wd=17.5u ngd=7
 xsrc src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 vbsrc vss source_array
-isrc vdrv vbsrc 381u
-xmsrc vbsrc vbsrc vss vss sg13_lv_nmos w=20u l=2u ng=2 m=3
 
 * differential probes
 elo lod 0 gp gn 1
