@@ -2,8 +2,8 @@ lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition a
 
 .param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
 .param state=0 late=0 delay={2*state*tlo} trun={300p+state*tlo+2*late*tlo}
-* trap, a 20 ps step limit and source stepping take about half the time of gear at 10 ps; the figures agree within 2 ps
-.option reltol=1e-3 klu method=trap gminsteps=0
+* trap and a 20 ps step limit take about half the time of gear at 10 ps; the figures agree within 2 ps
+.option reltol=1e-3 klu method=trap
 
 * a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
 .option rshunt=1e12
@@ -53,6 +53,13 @@ xwlo8 lo8 vss cparasitic c=60f
 .ic v(xdut.ma_p)={vdd-0.33*state} v(xdut.ma_n)={vdd-0.33+0.33*state}
 + v(xdut.sl_p)={vdd-0.33*state} v(xdut.sl_n)={vdd-0.33+0.33*state}
 + v(xdut.kbp)={vdd-0.3} v(xdut.kbn)={vdd-0.3}
+
+* the synchroniser and the divide-by-4 start as power-down leaves them: every precharged node high, each
+* input node the inverse of its input, and the outputs where their bleeders hold them. With ck2 high at the
+* operating point these dynamic nodes would otherwise float to any level.
+.ic v(xdut.s1_a)={vdd} v(xdut.s2_a)=0 v(xdut.s3_a)={vdd} v(xdut.d1_a)={vdd} v(xdut.d2_a)=0
++ v(xdut.s1_b)={vdd} v(xdut.s2_b)={vdd} v(xdut.s3_b)={vdd} v(xdut.d1_b)={vdd} v(xdut.d2_b)={vdd}
++ v(xdut.run1_b)={vdd} v(xdut.run2)=0 v(xdut.run3_b)={vdd} v(xdut.x1)={vdd} v(xdut.x2)=0
 
 * run through a kit buffer, early and 820 ps later, so that ck2 samples it one cycle apart. The early run comes
 * 0.29 ns after clk (state 0) or 0.12 ns before it (state 1), half-way between two sampling edges at tt and no

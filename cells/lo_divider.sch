@@ -13,7 +13,7 @@ C {opin.sym} -300 200 0 0 {name=p5 lab=lo8}
 C {ipin.sym} -300 240 0 0 {name=p6 lab=vblo}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p8 lab=vss}
-T {cml divide-by-2 master, transparent while cp is high, one tail unit, 0.33 V swing per side} -40 -30 0 0 0.25 0.25 {}
+T {cml divide-by-2 master, transparent while cp is high, one tail unit; the 9 um loads keep the hold pair regenerating with bcs resistors at ss, -20 C} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mmt l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ma_t}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=vblo}
@@ -49,10 +49,10 @@ C {lab_pin.sym} 1100 30 0 1 {name=l25 lab=ma_p}
 C {lab_pin.sym} 1060 60 0 0 {name=l26 lab=ma_n}
 C {lab_pin.sym} 1100 90 0 1 {name=l27 lab=ma_h}
 C {lab_pin.sym} 1100 60 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 1260 60 0 0 {name=Rmp w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 60 0 0 {name=Rmp w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1260 90 0 1 {name=l30 lab=ma_p}
-C {sg13g2_pr/rppd.sym} 1440 60 0 0 {name=Rmn w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 60 0 0 {name=Rmn w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1440 90 0 1 {name=l32 lab=ma_n}
 T {cml divide-by-2 slave, transparent while cn is high, same sizes} -40 230 0 0 0.25 0.25 {}
@@ -91,34 +91,34 @@ C {lab_pin.sym} 1100 290 0 1 {name=l57 lab=sl_p}
 C {lab_pin.sym} 1060 320 0 0 {name=l58 lab=sl_n}
 C {lab_pin.sym} 1100 350 0 1 {name=l59 lab=sl_h}
 C {lab_pin.sym} 1100 320 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/rppd.sym} 1260 320 0 0 {name=Rsp w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 320 0 0 {name=Rsp w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 290 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1260 350 0 1 {name=l62 lab=sl_p}
-C {sg13g2_pr/rppd.sym} 1440 320 0 0 {name=Rsn w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 320 0 0 {name=Rsn w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 290 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1440 350 0 1 {name=l64 lab=sl_n}
-T {lo/2 to cmos from the master latch, 205 ps ahead of the slave, so that the latch outputs reach the retimers between two capturing edges; one tail unit, long pull-up parks ck2 low while the tail is off; the inverter is skewed low, so the partial swing of cv_o at ss_hot still gives a full ck2} -40 490 0 0 0.25 0.25 {}
+T {lo/2 to cmos from the master latch, 205 ps ahead of the slave, so that the latch outputs reach the retimers between two capturing edges; one tail unit, long pull-up parks ck2 low while the tail is off. The 8 um pair switches fully on the master's smallest swing, and the wide mirror leaves it headroom at 1.08 V. The mirror gives 1.5 times its input, so a balanced or stalled master also parks ck2 low. The inverter is balanced for the 0.2 to 1.0 V swing of cv_o} -40 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=Mcvt l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l65 lab=cv_t}
 C {lab_pin.sym} -20 580 0 0 {name=l66 lab=vblo}
 C {lab_pin.sym} 20 610 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 580 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 580 0 0 {name=Mcva l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 580 0 0 {name=Mcva l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 550 0 1 {name=l69 lab=cv_d}
 C {lab_pin.sym} 160 580 0 0 {name=l70 lab=ma_n}
 C {lab_pin.sym} 200 610 0 1 {name=l71 lab=cv_t}
 C {lab_pin.sym} 200 580 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=Mcvb l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=Mcvb l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 550 0 1 {name=l73 lab=cv_o}
 C {lab_pin.sym} 340 580 0 0 {name=l74 lab=ma_p}
 C {lab_pin.sym} 380 610 0 1 {name=l75 lab=cv_t}
 C {lab_pin.sym} 380 580 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 580 0 0 {name=Mcvd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 580 0 0 {name=Mcvd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 550 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 520 580 0 0 {name=l78 lab=cv_d}
 C {lab_pin.sym} 560 610 0 1 {name=l79 lab=cv_d}
 C {lab_pin.sym} 560 580 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 580 0 0 {name=Mcvo l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 580 0 0 {name=Mcvo l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 550 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 700 580 0 0 {name=l82 lab=cv_d}
 C {lab_pin.sym} 740 610 0 1 {name=l83 lab=cv_o}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 920 550 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 880 580 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 920 610 0 1 {name=l87 lab=cv_o}
 C {lab_pin.sym} 920 580 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 580 0 0 {name=Mckp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 580 0 0 {name=Mckp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 550 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1060 580 0 0 {name=l90 lab=cv_o}
 C {lab_pin.sym} 1100 610 0 1 {name=l91 lab=ck2}
 C {lab_pin.sym} 1100 580 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 580 0 0 {name=Mckn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 580 0 0 {name=Mckn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 550 0 1 {name=l93 lab=ck2}
 C {lab_pin.sym} 1240 580 0 0 {name=l94 lab=cv_o}
 C {lab_pin.sym} 1280 610 0 1 {name=l95 lab=vss}
