@@ -2,8 +2,8 @@ lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition a
 
 .param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
 .param state=0 late=0 delay={2*state*tlo} trun={300p+state*tlo+2*late*tlo}
-* trap and a 20 ps step limit take about half the time of gear at 10 ps; the figures agree within 2 ps
-.option reltol=1e-3 klu method=trap
+* trap, a 20 ps step limit and a 0.1 pC charge tolerance take about a third of the time of gear at 10 ps
+.option reltol=1e-3 klu method=trap chgtol=1e-13
 
 * a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
 .option rshunt=1e12
@@ -94,15 +94,27 @@ xlc8 lo8 vdd vss latch_clock
 
 * retimers
 xr0 l0 lb0 ck2p ck2n sp0 sn0 vdd vss retimer
-xr1 vdd vss ck2p ck2n sp1 sn1 vdd vss retimer
-xr2 vdd vss ck2p ck2n sp2 sn2 vdd vss retimer
-xr3 vdd vss ck2p ck2n sp3 sn3 vdd vss retimer
-xr4 vss vdd ck2p ck2n sp4 sn4 vdd vss retimer
-xr5 vss vdd ck2p ck2n sp5 sn5 vdd vss retimer
-xr6 vss vdd ck2p ck2n sp6 sn6 vdd vss retimer
-xr7 vss vdd ck2p ck2n sp7 sn7 vdd vss retimer
-xr8 vss vdd ck2p ck2n sp8 sn8 vdd vss retimer
 xr9 l9 lb9 ck2p ck2n sp9 sn9 vdd vss retimer
+
+* retimers 1 to 8 hold their data, so only their clock devices are kept, as the load on ck2p and ck2n
+.subckt retimer_clock ckp ckn vss
+xmt mt ckp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xmh mh ckn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xst st ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsh sh ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+vmt mt vss 0.3
+vmh mh vss 0.3
+vst st vss 0.3
+vsh sh vss 0.3
+.ends
+xr1 ck2p ck2n vss retimer_clock
+xr2 ck2p ck2n vss retimer_clock
+xr3 ck2p ck2n vss retimer_clock
+xr4 ck2p ck2n vss retimer_clock
+xr5 ck2p ck2n vss retimer_clock
+xr6 ck2p ck2n vss retimer_clock
+xr7 ck2p ck2n vss retimer_clock
+xr8 ck2p ck2n vss retimer_clock
 
 * data switch pairs of each weight as drawn in mixing_cell (dummy gates on the binary cells), their
 * sources from the source array, the quad common sources held at their level, 5 fF of wire per gate
@@ -123,14 +135,6 @@ xwp dp vss cparasitic c=5f
 xwn dn vss cparasitic c=5f
 .ends
 xs0 sp0 sn0 src0 vss switch8
-xs1 sp1 sn1 src1 vss switch8
-xs2 sp2 sn2 src2 vss switch8
-xs3 sp3 sn3 src3 vss switch8
-xs4 sp4 sn4 src4 vss switch8
-xs5 sp5 sn5 src5 vss switch8
-xs6 sp6 sn6 src6 vss switch8
-xs7 sp7 sn7 src7 vss switch_binary w=8u ng=4 wd=10u ngd=4
-xs8 sp8 sn8 src8 vss switch_binary w=4u ng=2 wd=15u ngd=6
 xs9 sp9 sn9 src9 vss switch_binary w=2u ng=1 wd=17.5u ngd=7
 xsrc src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 vbsrc vss source_array
 
@@ -157,7 +161,7 @@ foreach st 0 1
     alterparam state=$st
     alterparam late=$lt
     reset
-    let tend = 7.4n + 2 * $st * 409.8p
+    let tend = 7.8n + 2 * $st * 409.8p
     tran 2p $&tend 0 20p
     let idd = -i(vdd)
     let mb0 = v(xl0.mb)

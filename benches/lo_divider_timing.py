@@ -109,7 +109,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     capture, retime, margins, delays, idd = [], [], [], [], []
     setup_latch, hold_latch, setup_retimer, hold_retimer = [], [], [], []
-    lo8_ok, preset_ok, starts, swing, cross_level, src_low = True, True, {}, [], [], []
+    lo8_ok, preset_ok, starts, swing, cross_level, src_low, src_dip = True, True, {}, [], [], [], []
     for case in CASES:
         w = waveform.read(folder / f"lo_divider_{case}", NAMES)
         t = w["time"]
@@ -138,7 +138,8 @@ def main():
             margins += m
             delays += d
 
-        # switch gate swing of cell 0 after its transition, and the level at which the pair crosses
+        # switch gate swing of cell 0 after its transition, the level at which the pair crosses, and how far
+        # the pair's common source falls from its level before the transition while both switches are partly off
         for switch in waveform.crossings(t, w["sw0"]):
             if switch > first:
                 cross_level.append(np.interp(switch, t, w["sp0"]))
@@ -146,6 +147,8 @@ def main():
                 swing.append(abs(np.mean(w["sw0"][after])))
                 near = (t > switch - 0.1e-9) & (t < switch + 0.2e-9)
                 src_low.append(np.min(w["src0"][near]))
+                before = (t > switch - 0.45e-9) & (t < switch - 0.15e-9)
+                src_dip.append(np.mean(w["src0"][before]) - np.min(w["src0"][near]))
         last = t > t[-1] - SAMPLE
         idd.append(np.mean(w["idd"][last]))
 
@@ -173,6 +176,7 @@ def main():
         "switch_swing_v": min(swing),
         "switch_cross_v": min(cross_level),
         "switch_source_min_v": min(src_low),
+        "switch_source_dip_v": max(src_dip),
         "lo8_start_cycles": min(starts.values()) / (2 * LO_PERIOD),
         "lo8_ok": int(lo8_ok),
         "preset_ok": int(preset_ok),
