@@ -2,7 +2,7 @@ lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition a
 
 .param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
 .param state=0 late=0 delay={2*state*tlo} trun={300p+state*tlo+2*late*tlo}
-* trap, a 20 ps step limit and a 0.1 pC charge tolerance take about a third of the time of gear at 10 ps
+* trap, a 30 ps step limit and a 0.1 pC charge tolerance; a 20 ps limit moves the switch crossings by 0.2 ps
 .option reltol=1e-3 klu method=trap chgtol=1e-13
 
 * a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
@@ -161,8 +161,8 @@ foreach st 0 1
     alterparam state=$st
     alterparam late=$lt
     reset
-    let tend = 7.8n + 2 * $st * 409.8p
-    tran 2p $&tend 0 20p
+    let tend = 7.3n + 0.8n * $lt + 2 * $st * 409.8p
+    tran 2p $&tend 0 30p
     let idd = -i(vdd)
     let mb0 = v(xl0.mb)
     let ckb0 = v(xl0.ckb)
