@@ -87,4 +87,4 @@ C {lab_pin.sym} 1080 790 0 1 {name=l54 lab=q}
 C {sg13g2_pr/rppd.sym} 1260 760 0 0 {name=Rsn w=1u l=8.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 730 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1260 790 0 1 {name=l56 lab=qb}
-T {slave loads: 0.7 V swing from vdd into the data switch gates, so the off switch sits 0.3 V under threshold; the clock crossing starves both clock devices, so q and qb cross in the upper third} -40 930 0 0 0.25 0.25 {}
+T {slave loads: 0.7 V swing from vdd into the data switch gates, so the off switch sits 0.3 V under threshold; q and qb cross near their midpoint, because the clock devices hand the current over without starving} -40 930 0 0 0.25 0.25 {}

@@ -225,9 +225,36 @@ A falling lo8 edge gave latch outputs whose differential crossing came 90 ps ear
 other, because the slave's strong pull-downs and weak pull-ups let q and qb change at different times. With the
 fast polarity, the retimer's hold slack was 107 ps at ff_hot and 85 ps with slow transistors at -20 C and 1.32 V (lo_divider bench on the schematic, the second figure from a crossed-corner run by hand).
 The latch's clock inverter pMOS and its output inverters are now smaller, which moves the outputs later: the hold
-slack is 135 ps at ff_hot and 155 ps at the crossing above. With fast transistors at 85 C against wcs resistors and
-capacitors it is still 43 ps, because the slower rppd loads delay the ck2 edge while the CMOS path stays fast. That
-crossing stays open; balancing the two latch output polarities would recover about 90 ps.
+slack was 135 ps at ff_hot and 155 ps at the crossing above, with 43 ps left with fast transistors at 85 C against
+wcs resistors and capacitors.
+
+With master_bias in the testbench, the faster converter to CMOS (see the note on CMOS ck2 below) moved every latch
+output earlier against the CML ck2, and the two polarities now differ by 7 ps at ff_hot and 22 ps at ss_hot. The
+latch outputs change 37 ps after the previous capturing edge at ff_hot and 634 ps after it at ss_hot, where
+the retimer's setup slack is 116 ps. The CMOS path from the master latch through the converter, the divide-by-4
+and the latch is about 600 ps slower at ss_hot than at ff_hot, and the 820 ps ck2 cycle less the two 100 ps
+limits and the retimer master's delay leaves about 560 ps for it. Capacitance on the converter output delays the
+CMOS path by nearly the same time at every corner. With 37 fF, and the latch's clock and output inverters back to
+twice their size, the hold slack at ff_hot_wcs rose from 9 to 165 ps, but at ss_hot lo8 no longer fell. With 24 fF
+it was 72 ps at ff_hot_wcs and the setup slack at ss_hot fell to 1 ps. The converter is therefore left without a
+load, and retimer_slack stays open at ff_hot and at the fast crossings.
+
+| Corner | retimer_setup_ps | retimer_hold_ps |
+|---|---:|---:|
+| tt | 326.2 | 164.8 |
+| ss_cold | 233.6 | 514.3 |
+| ss_hot | 116.0 | 633.9 |
+| ff_hot | 334.7 | 36.9 |
+| ss_cold_high | 318.2 | 105.5 |
+| ff_hot_low | 340.2 | 196.1 |
+| ss_cold_bcs | 201.9 | 554.0 |
+| ss_hot_bcs | 366.8 | 69.3 |
+| ff_hot_wcs | 315.6 | 8.9 |
+
+The figures come from `signoff sim` of lo_divider at commit f8ce46f on the schematic, the crossings from
+signoff/long/voutmixdac_long.toml. The two capacitor trials were runs of the testbench of commit 352a29a with the
+netlist edited. A retimer clocked from the CMOS ck2 path, or a latch output stage whose delay follows the CML clock, would
+take the spread out of the window.
 
 ## Run sampled on the same ck2 edge in both cases
 
@@ -239,17 +266,41 @@ the second state, so that each state gives two lo8 starts exactly one ck2 cycle 
 ## Block bench run time
 
 With gear integration and a 10 ps step limit the lo_divider bench took 71 to 106 s of ngspice time per corner.
-Trapezoidal integration, a 20 ps limit and source stepping for the operating point give the same figures within
-2 ps in about half the time (46 to 54 s in signoff sim runs on the schematic, with other simulations sharing the machine).
+It now runs trap with a 30 ps step limit and a 0.1 pC charge tolerance, and of the retimers of cells 1 to 8, which
+hold their data, it keeps only the clock devices as the load on ck2p and ck2n. A 20 ps limit moves the switch
+crossings by 0.2 ps. Against the bench with all ten retimers the slacks move by up to 6 ps (retimer setup at ss_hot
+118.9 against 116.0 ps). One start case takes 7.5 s on a quiet machine. The four cases took 58 to 68 s per corner
+in the signoff sim runs of commit f8ce46f (schematic), with two of them and four to six other simulations sharing
+the machine.
 
-## Switch pair crossing at the ss corners
+## Switch pair crossing
 
-The retimer's outputs cross at 0.85 V at tt and 0.95 V at ff_hot, but at 0.76 V at both ss corners (vdd 1.08 V,
-swing 0.61 to 0.65 V), close to their midpoint. At the crossing both data switches of a weight-8 cell run below the
-current that the source sinks, and the common source falls from about 0.3 V to 0.12 V at ss_cold (0.22 V at tt), so
-the source leaves saturation for part of each transition. The dip at the ck2 crossing is too short at 1.08 V to lift
-the crossing. It stays open; a pull-up on each slave output that acts only during the clock crossing, or a smaller
-swing with a higher low level, are the candidates.
+The retimer's outputs cross near the midpoint of their swing at every corner, 0.78 V at ss_cold and ss_hot
+(vdd 1.08 V) and 0.95 V at ff_hot. The slave's clock devices hand their current over without starving, because the
+ck2 clock at their gates is close to a sine of 0.16 V amplitude at ss_cold, and the switch gates then take about
+200 ps for a transition. While both switches run below the current that the source sinks, the common source of the
+weight-8 pair falls. The lo_divider bench prints that fall as switch_source_dip_v: the level of src0 in the 0.15
+to 0.45 ns before the transition, less its lowest point from 0.1 ns before to 0.2 ns after the crossing.
+
+| Corner | switch_cross_v (V) | switch_source_min_v (V) | switch_source_dip_v (V) |
+|---|---:|---:|---:|
+| tt | 0.864 | 0.211 | 0.122 |
+| ss_cold | 0.782 | 0.118 | 0.123 |
+| ss_hot | 0.779 | 0.157 | 0.112 |
+| ff_hot | 0.949 | 0.331 | 0.103 |
+| ss_cold_high | 0.962 | 0.220 | 0.171 |
+| ff_hot_low | 0.775 | 0.216 | 0.064 |
+| ss_cold_bcs | 0.810 | 0.132 | 0.111 |
+| ss_hot_bcs | 0.822 | 0.172 | 0.025 |
+| ff_hot_wcs | 0.930 | 0.312 | 0.127 |
+
+These come from the same signoff sim runs of commit f8ce46f as the retimer figures above (schematic). The 16 um
+switches run at a large overdrive, so each needs most of the on-gate level to carry half the current. At ff_hot the
+common source sits at about 0.44 V under a 1.32 V gate, and a crossing at 0.95 V still leaves a 0.10 V dip. A cross-coupled
+pMOS pair on the slave outputs (2 um and 4 um, single ss_cold and ff_hot runs of the netlist) shortened the
+transition to about 150 ps but left the crossing at 0.78 V at ss_cold, and at ff_hot it gave 0.96 V with a 0.13 V
+dip, so it was not kept. The crossing needs a driver whose falling edge is delayed against its rising one, or a
+clock with sharper edges at the slave.
 
 ## Latch output dip while lo8 is high
 
@@ -260,11 +311,29 @@ capture is lost, but the latch should precharge that node or hold it with the cl
 
 ## CMOS ck2 with slow transistors and low resistors
 
-With slow transistors at -20 C, vdd 1.08 V and bcs resistors and capacitors (a crossed corner run by hand on the
-schematic), lo8 never starts in the lo_divider bench. The divide-by-2's swing follows its rppd loads down, the
-converter to CMOS then reaches only 0.16 to 0.72 V, and ck2 after its skewed inverter stays above 0.28 V with a 36 %
-duty cycle. The run synchroniser glitches and the divide-by-4 never leaves its reset state. The converter needs more
-gain or a tail current that tracks the rppd loads; it stays open.
+With slow transistors at -20 C, vdd 1.08 V and bcs resistors and capacitors, lo8 never started in the lo_divider
+bench. With master_bias in the bench the same failure appeared at ss_hot. The converter's pMOS mirror (2 um) needed
+about 0.75 V at 1.08 V, which left the 4 um pair about 0.1 V between drain and source, so cv_o reached only 0.2 to 0.63 V and
+ck2 never fell below 0.52 V. At ss_cold with bcs resistors the divide-by-2 also fell from its preset state into
+balance and needed 2 ns to start, because its hold pair no longer regenerated on the lower load resistance.
+
+The converter now has an 8 um pair and a 4 um to 6 um mirror, and its inverter is balanced (3 um pMOS, 1.5 um nMOS).
+cv_o swings 0.2 to 1.0 V at ss_hot. The mirror gives 1.5 times its input, so a balanced or stalled divider leaves
+ck2 low, as power-down does. The divide-by-2 loads are 9 um long (from 7 um), which raises the swing by 28 % and lets
+the divider start from its preset state at every corner. lo8 now starts 3.7 to 4.1 ck2 cycles after run at all nine
+corners (lo8_ok and preset_ok are 1, signoff sim runs of commit f8ce46f, schematic). The faster converter moved the
+latch outputs earlier against the CML ck2, which is the cause of the hold misses in the note on the retimer hold.
+
+The testbench starts the synchroniser and the divide-by-4 in the state that power-down leaves them in. With ck2
+high at the operating point their dynamic nodes floated, and at ss_cold with bcs resistors lo8 sat high before run.
+
+## Biases of the lo_divider testbench
+
+The lo_divider bench fed lo_buffer's tail from a 4u/0.5u diode at 200 uA, the density of a vblo unit. lo_buffer
+now takes vbtail on a 16u/0.5u unit, so the bench ran its tails at about four times their current. The bench now
+takes vbtail, vblo, vbsrc and vlo_cm from master_bias as built (iref 100 uA, pd low), and its data switches are
+drawn at 16 um as in the weight-8 cell. This change is what exposed the converter failure at ss_hot described above.
+
 ## Operating point of the block benches
 
 With master_bias in the lo_buffer and mixing cell benches, gmin and source stepping failed at some corners with
