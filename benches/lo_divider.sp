@@ -2,17 +2,25 @@ lo_divider: lo8 capture at the latches, ck2 retiming and the switch transition a
 
 .param tlo=409.8p sample=3.2784n amp=0.6 edge=40p
 .param state=0 late=0 delay={2*state*tlo} trun={300p+state*tlo+2*late*tlo}
-* trap, a 20 ps step limit and source stepping take about half the time of gear at 10 ps; the figures agree within 2 ps
-.option reltol=1e-3 klu method=trap gminsteps=0
+* trap, a 30 ps step limit and a 0.1 pC charge tolerance; a 20 ps limit moves the switch crossings by 0.2 ps
+.option reltol=1e-3 klu method=trap chgtol=1e-13
 
-* supplies: the divider, latches and retimers on vdd; lo buffer, kit cells and bias on their own
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
+.option rshunt=1e12
+
+* supplies: the divider, latches and retimers on vdd; lo buffer, bias and kit cells on their own
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 vdrv vdrv 0 {vdd}
+vddo vddo 0 {vddo}
 vss vss 0 0
-ilo vbuf vblo 203u
-xmlo vblo vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-vcm vlo_cm 0 1.35
+
+* master_bias as built, running from the start: vbtail to the lo buffer, vblo to the divider and retimers,
+* vbsrc to the source array
+vref refsupply 0 {vdd}
+iref refsupply iref 100u
+xbpdbias biaspd vss vdrv vss sg13g2_buf_1
+xbias iref biaspd vbsrc vbbleed vblo vbtail vlo_cm vcas vbuf vddo vss master_bias
 
 * sample clock and lo as in the whole-circuit frame: the lo at the pins crosses 20 ps after clk at the pins.
 * In state 1 clk and data start two lo periods later, which leaves every phase as it is and gives run room
@@ -26,7 +34,7 @@ rsp srcp lo_p 50
 rsn srcn lo_n 50
 
 * lo buffer into the quad gates of the array, 176 um per phase, and their wire
-xbuf lo_p lo_n gp gn cp cn vblo vlo_cm vbuf vss lo_buffer
+xbuf lo_p lo_n gp gn cp cn vbtail vlo_cm vbuf vss lo_buffer
 xqp qd gp qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
 xqn qd gn qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
 vqd qd 0 0.95
@@ -45,6 +53,13 @@ xwlo8 lo8 vss cparasitic c=60f
 .ic v(xdut.ma_p)={vdd-0.33*state} v(xdut.ma_n)={vdd-0.33+0.33*state}
 + v(xdut.sl_p)={vdd-0.33*state} v(xdut.sl_n)={vdd-0.33+0.33*state}
 + v(xdut.kbp)={vdd-0.3} v(xdut.kbn)={vdd-0.3}
+
+* the synchroniser and the divide-by-4 start as power-down leaves them: every precharged node high, each
+* input node the inverse of its input, and the outputs where their bleeders hold them. With ck2 high at the
+* operating point these dynamic nodes would otherwise float to any level.
+.ic v(xdut.s1_a)={vdd} v(xdut.s2_a)=0 v(xdut.s3_a)={vdd} v(xdut.d1_a)={vdd} v(xdut.d2_a)=0
++ v(xdut.s1_b)={vdd} v(xdut.s2_b)={vdd} v(xdut.s3_b)={vdd} v(xdut.d1_b)={vdd} v(xdut.d2_b)={vdd}
++ v(xdut.run1_b)={vdd} v(xdut.run2)=0 v(xdut.run3_b)={vdd} v(xdut.x1)={vdd} v(xdut.x2)=0
 
 * run through a kit buffer, early and 820 ps later, so that ck2 samples it one cycle apart. The early run comes
 * 0.29 ns after clk (state 0) or 0.12 ns before it (state 1), half-way between two sampling edges at tt and no
@@ -79,26 +94,38 @@ xlc8 lo8 vdd vss latch_clock
 
 * retimers
 xr0 l0 lb0 ck2p ck2n sp0 sn0 vdd vss retimer
-xr1 vdd vss ck2p ck2n sp1 sn1 vdd vss retimer
-xr2 vdd vss ck2p ck2n sp2 sn2 vdd vss retimer
-xr3 vdd vss ck2p ck2n sp3 sn3 vdd vss retimer
-xr4 vss vdd ck2p ck2n sp4 sn4 vdd vss retimer
-xr5 vss vdd ck2p ck2n sp5 sn5 vdd vss retimer
-xr6 vss vdd ck2p ck2n sp6 sn6 vdd vss retimer
-xr7 vss vdd ck2p ck2n sp7 sn7 vdd vss retimer
-xr8 vss vdd ck2p ck2n sp8 sn8 vdd vss retimer
 xr9 l9 lb9 ck2p ck2n sp9 sn9 vdd vss retimer
+
+* retimers 1 to 8 hold their data, so only their clock devices are kept, as the load on ck2p and ck2n
+.subckt retimer_clock ckp ckn vss
+xmt mt ckp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xmh mh ckn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xst st ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsh sh ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+vmt mt vss 0.3
+vmh mh vss 0.3
+vst st vss 0.3
+vsh sh vss 0.3
+.ends
+xr1 ck2p ck2n vss retimer_clock
+xr2 ck2p ck2n vss retimer_clock
+xr3 ck2p ck2n vss retimer_clock
+xr4 ck2p ck2n vss retimer_clock
+xr5 ck2p ck2n vss retimer_clock
+xr6 ck2p ck2n vss retimer_clock
+xr7 ck2p ck2n vss retimer_clock
+xr8 ck2p ck2n vss retimer_clock
 
 * data switch pairs of each weight as drawn in mixing_cell (dummy gates on the binary cells), their
 * sources from the source array, the quad common sources held at their level, 5 fF of wire per gate
 .subckt switch8 dp dn src vss
-xa cs dp src vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
-xb cs dn src vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+xa cs dp src vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xb cs dn src vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 vcs cs vss 0.65
 xwp dp vss cparasitic c=5f
 xwn dn vss cparasitic c=5f
 .ends
-.subckt switch_binary dp dn src vss w=10u ng=4 wd=10u ngd=4
+.subckt switch_binary dp dn src vss w=8u ng=4 wd=10u ngd=4
 xa cs dp src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
 xb cs dn src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
 xdp vss dp vss vss sg13_lv_nmos w={wd} l=0.13u ng={ngd} m=1
@@ -108,18 +135,8 @@ xwp dp vss cparasitic c=5f
 xwn dn vss cparasitic c=5f
 .ends
 xs0 sp0 sn0 src0 vss switch8
-xs1 sp1 sn1 src1 vss switch8
-xs2 sp2 sn2 src2 vss switch8
-xs3 sp3 sn3 src3 vss switch8
-xs4 sp4 sn4 src4 vss switch8
-xs5 sp5 sn5 src5 vss switch8
-xs6 sp6 sn6 src6 vss switch8
-xs7 sp7 sn7 src7 vss switch_binary w=10u ng=4 wd=10u ngd=4
-xs8 sp8 sn8 src8 vss switch_binary w=5u ng=2 wd=15u ngd=6
-xs9 sp9 sn9 src9 vss switch_binary w=2.5u ng=1 wd=17.5u ngd=7
+xs9 sp9 sn9 src9 vss switch_binary w=2u ng=1 wd=17.5u ngd=7
 xsrc src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 vbsrc vss source_array
-isrc vdrv vbsrc 381u
-xmsrc vbsrc vbsrc vss vss sg13_lv_nmos w=20u l=2u ng=2 m=3
 
 * differential probes
 elo lod 0 gp gn 1
@@ -144,8 +161,8 @@ foreach st 0 1
     alterparam state=$st
     alterparam late=$lt
     reset
-    let tend = 7.4n + 2 * $st * 409.8p
-    tran 2p $&tend 0 20p
+    let tend = 7.3n + 0.8n * $lt + 2 * $st * 409.8p
+    tran 2p $&tend 0 30p
     let idd = -i(vdd)
     let mb0 = v(xl0.mb)
     let ckb0 = v(xl0.ckb)
