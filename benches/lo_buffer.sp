@@ -43,7 +43,7 @@ xwirep gp vss cparasitic c=100f
 xwiren gn vss cparasitic c=100f
 
 * lo_divider as built on cp and cn, running
-xdiv cp cn vdd lo8 vblo vdd vss lo_divider
+xdiv cp cn vdd ck2p ck2n lo8 vblo vdd vss lo_divider
 xlo8wire lo8 vss cparasitic c=60f
 
 .save v(gp) v(gn) i(vddbuffer) v(xdut.tail1) v(xdut.tail2) v(xdut.out_p) v(xdut.out_n) v(cp) v(cn)

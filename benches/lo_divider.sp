@@ -12,6 +12,8 @@ vdrv vdrv 0 {vdd}
 vss vss 0 0
 ilo vbuf vblo 203u
 xmlo vblo vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+ibt vbuf vbtail 200u
+xmbt vbtail vbtail vss vss sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 vcm vlo_cm 0 1.35
 
 * sample clock and lo as in the whole-circuit frame: the lo at the pins crosses 20 ps after clk at the pins.
@@ -26,7 +28,7 @@ rsp srcp lo_p 50
 rsn srcn lo_n 50
 
 * lo buffer into the quad gates of the array, 176 um per phase, and their wire
-xbuf lo_p lo_n gp gn cp cn vblo vlo_cm vbuf vss lo_buffer
+xbuf lo_p lo_n gp gn cp cn vbtail vlo_cm vbuf vss lo_buffer
 xqp qd gp qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
 xqn qd gn qs vss sg13_lv_nmos w=176u l=0.13u ng=64 m=1
 vqd qd 0 0.95

@@ -25,7 +25,9 @@ rlon lopin lo_n 50
 xbuffer lo_p lo_n gp gn cp cn vbtail vlo_cm vdd vss lo_buffer
 xwirep gp vss cparasitic c=100f
 xwiren gn vss cparasitic c=100f
-xdivider cp cn vss lo8 vblo vdd vss lo_divider
+xdivider cp cn vss ck2p ck2n lo8 vblo vdd vss lo_divider
+xwireck2p ck2p vss cparasitic c=60f
+xwireck2n ck2n vss cparasitic c=60f
 
 * quad gates of the array, whose common sources are held by the sources and bleeds on the bias buses
 xqap quaddrain gp csa vss sg13_lv_nmos w=88.2u l=0.13u ng=63 m=1
@@ -36,10 +38,6 @@ xsources csa vbsrc vss vss sg13_lv_nmos w=20u l=2u ng=2 m=64
 xsourcewire vbsrc vss cparasitic C=50f
 xbleeda csa vbbleed vss vss sg13_lv_nmos w=1.75u l=1.4u ng=1 m=63
 xbleedb csb vbbleed vss vss sg13_lv_nmos w=1.75u l=1.4u ng=1 m=63
-
-* retimer tails on vblo (ten flip-flops and the ck2 buffer), drains held
-vtaildrain taildrain 0 0.3
-xtails taildrain vblo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=30
 
 * output cascodes of the array on vcas
 vquaddrain quaddrain 0 1.1

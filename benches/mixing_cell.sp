@@ -26,7 +26,7 @@ vlocm locm 0 0.6
 rsp lsp lo_p 50
 rsn lsn lo_n 50
 xbuffer lo_p lo_n lop lon cp cn vbtail vlo_cm vdd 0 lo_buffer
-xdivider cp cn vdd lo8 vblo vdd 0 lo_divider
+xdivider cp cn vdd ck2p ck2n lo8 vblo vdd 0 lo_divider
 xwirep lop 0 cparasitic c=100f
 xwiren lon 0 cparasitic c=100f
 

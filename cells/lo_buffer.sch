@@ -151,3 +151,24 @@ C {lab_pin.sym} 440 1590 0 1 {name=l90 lab=gp}
 C {sg13g2_pr/rppd.sym} 660 1560 0 0 {name=Rgn w=0.5u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 1530 0 1 {name=l91 lab=vlo_cm}
 C {lab_pin.sym} 660 1590 0 1 {name=l92 lab=gn}
+T {power-down: vlo_cm sits at ground, so the pair gates go to ground and stack on the tails} -40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mpdp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=qMpdpd lab=vdd}
+C {lab_pin.sym} 20 1850 0 1 {name=qMpdps lab=pdl}
+C {lab_pin.sym} -20 1820 0 0 {name=qMpdpg lab=vlo_cm}
+C {lab_pin.sym} 20 1820 0 1 {name=qMpdpb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1820 0 0 {name=Mpdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1790 0 1 {name=qMpdnd lab=pdl}
+C {lab_pin.sym} 240 1850 0 1 {name=qMpdns lab=vss}
+C {lab_pin.sym} 200 1820 0 0 {name=qMpdng lab=vlo_cm}
+C {lab_pin.sym} 240 1820 0 1 {name=qMpdnb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1820 0 0 {name=Mpd1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1790 0 1 {name=qMpd1d lab=bias1}
+C {lab_pin.sym} 460 1850 0 1 {name=qMpd1s lab=vss}
+C {lab_pin.sym} 420 1820 0 0 {name=qMpd1g lab=pdl}
+C {lab_pin.sym} 460 1820 0 1 {name=qMpd1b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1820 0 0 {name=Mpd2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1790 0 1 {name=qMpd2d lab=bias2}
+C {lab_pin.sym} 680 1850 0 1 {name=qMpd2s lab=vss}
+C {lab_pin.sym} 640 1820 0 0 {name=qMpd2g lab=pdl}
+C {lab_pin.sym} 680 1820 0 1 {name=qMpd2b lab=vss}
