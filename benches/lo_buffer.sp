@@ -4,6 +4,8 @@ lo_buffer: amplitude, edge and tail headroom at the quad gates, full quad load
 
 * a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
 .option rshunt=1e12
+* source stepping finds the operating point at tt only from a start near the bias levels
+.nodeset v(vlo_cm)=1.23 v(vcas)=2.12
 .param period=409.8p amp=0.6 edge=40p
 
 * supplies, reference and bias from master_bias as built

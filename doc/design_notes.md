@@ -30,24 +30,53 @@ from the bench. The buffer draws twice its planned 8 mA at tt, which adds about 
 stage 2 tail at ss_hot is 4 mV short of its 0.15 V row. A CMOS last stage would need less current, but its delay
 would not track the CML retimers over the corners.
 
+## Stage 2 tail headroom at ss_hot
+
+The stage 2 tail dips at the LO crossings and reaches 0.146 V at ss_hot against the 0.15 V row. The
+replica resistor Rrep2 sets the tail's mean level, but the smallest LO amplitude, at ff_hot, falls as Rrep2 rises,
+and both rows sit within a few mV of their limits (lo_buffer bench, schematic, with this branch's benches).
+
+| Rrep2 length | Ct2 | lo_tail_vds_v at ss_hot (V) | lo_amp_v at ff_hot (V) |
+|---|---|---:|---:|
+| 7 um | 40 x 40 um | 0.146 | 0.304 |
+| 7 um | 56 x 56 um | 0.150 | 0.304 |
+| 7.5 um | 40 x 40 um | 0.148 | not run |
+| 8.5 um | 40 x 40 um | 0.152 | 0.298 |
+| 9 um | 40 x 40 um | 0.154 | not run |
+| 10 um | 40 x 40 um | 0.157 | 0.294 |
+
+Doubling the tail capacitor gains about 4 mV, so most of the dip is not the tail node's charge. Rrep2 stays
+at 7 um and the row stays open. A stage 2 with more gain at ff_hot, or a tail bias that rises with the supply, would
+let the mean level go up without the amplitude loss.
+
 ## vcas against the quad's saturation
 
-The mixing cell bench now takes vcas, vlo_cm and the source and bleed biases from master_bias, and the LO from
+The mixing cell bench takes vcas, vlo_cm and the source and bleed biases from master_bias, and the LO from
 lo_buffer, and prints vcas_margin_v: the smallest drain-source voltage of the on quad device within 10 % of its LO
-peak, less the model's own saturation voltage (vdss). The first cut asked the cell for 2.20 V with an ideal
-vlo_cm of 1.35 V, but master_bias delivers 1.19 V at ss_cold and 1.33 V at ff_hot, and the cells need about
-vlo_cm + 0.81 V at every corner.
+peak, less the model's own saturation voltage (vdss). The cells need about vlo_cm + 0.79 to 0.81 V at every corner.
+In the first cut vlo_cm came from two long lv diodes at 28.6 uA, which run in strong inversion, so vlo_cm was
+1.33 V at ff_hot as at tt while vcas, two hv diodes from ground, fell with the hv threshold. ff_hot missed by 89 mV.
 
-| Corner | vlo_cm (V) | vcas (V) | need (V) | vcas_margin_v (V) |
-|---|---:|---:|---:|---:|
-| tt | 1.325 | 2.148 | 2.138 | +0.010 |
-| ss_cold | 1.194 | 2.143 | 1.994 | +0.149 |
-| ss_hot | 1.205 | 2.083 | 2.016 | +0.067 |
-| ff_hot | 1.330 | 2.031 | 2.120 | -0.089 |
+A generator referenced to vlo_cm, about vlo_cm + 0.84 V, does not fit at ff_hot with that vlo_cm. The quad drain
+rises to vcas - 0.75 V at ff_hot when its cascode carries only the bleed, and the tone bench read 1.281 V there
+against the 1.32 V row with vcas at 2.031 V, so vcas must stay under about 2.07 V at ff_hot. That caps vlo_cm at
+ff_hot near 1.25 V whatever the generator. The vlo_cm replica is now one long diode (1u/2u) and one short diode
+(2u/0.5u) in series with a 9 um rppd, at 57 uA, and the follower's load repeats it. The short diode follows the lv
+threshold, which brings vlo_cm 30 mV below tt at ff_hot. The vcas stack stays ground referenced, at twice its
+current. At the ss corners the replica runs out of room on vddo 2.25 V, as before, which holds vlo_cm at 1.10 to 1.15 V.
 
-The vcas generator (two hv diodes) tracks the hv threshold, which is high at ss and low at ff, while the need
-follows vlo_cm. The fix is a generator referenced to vlo_cm, about vlo_cm + 0.84 V, which would also keep vcas
-under vddo - 0.2 V at ss (2.04 V). At ss_cold vcas exceeds that ceiling now.
+| Corner | vlo_cm (V) | vcas (V) | need (V) | vcas_margin_v (V) | quad drain, cell bench (V) | vsrc (V) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 1.229 | 2.121 | 2.050 | +0.071 | 1.254 | 0.382 |
+| ss_cold | 1.145 | 2.098 | 1.942 | +0.155 | 1.155 | 0.236 |
+| ss_hot | 1.098 | 2.000 | 1.905 | +0.095 | 1.100 | 0.247 |
+| ff_hot | 1.197 | 2.031 | 2.011 | +0.020 | 1.257 | 0.483 |
+
+These come from `signoff sim` of the mixing_cell bench on the schematic at commit f57eb8b. Ccs reads 43.4 to
+44.7 fF over the corners, because the common-source node sits lower. vcas still exceeds vddo - 0.2 V at ss_cold
+(2.098 V against 2.05 V), where the pMOS source of the stack is in triode. The cascodes keep their 120 um per side
+on a weight-8 cell. Narrower cascodes would raise the output pole (C8 of the design review), but they widen the
+quad drain's swing between the bleed current and the full cell current, which the ff_hot window above can't take.
 
 ## Ccs
 
@@ -59,13 +88,29 @@ half the gate area, so its current mismatch rises by about 1.4 times; no mismatc
 
 ## Bias settling after a release
 
-master_bias settles in 25 to 38 ns, but the quad gate bias takes 48 to 70 ns (tt 55, ss_cold 65, ss_hot 70,
-ff_hot 48 ns, master_bias bench with lo_buffer and the array's gates). vlo_cm itself takes 36 to 55 ns, because
-hbias, the vddo reference behind vlo_cm and vcas, charges the gates of 90 um of hv pMOS from 28.6 uA. The stage 2
-outputs then fall by I R / 2 as their tails start, which pulls the gates down by 0.3 V through the coupling
-capacitors. Holding vlo_cm at vdd in power-down brought the gates to 37 to 58 ns, but it left the quads on while
-the sources and bleeds leaked, 2.4 uA per weight-8 cell at ff_hot, so vlo_cm goes to ground in power-down again.
-A stronger hbias reference and a precharge of the gates at the release remain to be done.
+The quad gate DC level is the slowest bias. vlo_cm waits for hbias, the vddo reference behind vlo_cm and vcas,
+and then drives the 3.7 pF gate couplers through the 2.4 kohm gate resistors. The stage 2 outputs also fall by
+I R / 2 as their tails start, which pulls the gates down by about 0.3 V through the same couplers. Holding vlo_cm
+at vdd in power-down brought the gates to 37 to 58 ns, but it left the quads on while the sources and bleeds
+leaked, 2.4 uA per weight-8 cell at ff_hot, so vlo_cm goes to ground in power-down.
+
+The vddo reference now runs at 57 uA (from 28.6 uA) into the same hv pMOS gates. That took vcas from 29 to 16 ns
+at tt, but vlo_cm and the gates barely moved, so the gate network itself sets the time.
+
+| Bias | tt (ns) | ss_cold (ns) | ss_hot (ns) | ff_hot (ns) |
+|---|---:|---:|---:|---:|
+| vbsrc | 25.6 | 26.5 | 34.5 | 25.1 |
+| vbbleed | 12.8 | 12.3 | 15.8 | 12.3 |
+| vblo | 2.3 | 2.6 | 2.8 | 2.1 |
+| vbtail | 12.4 | 13.0 | 15.1 | 11.8 |
+| vlo_cm | 38.7 | 46.7 | 56.2 | 35.0 |
+| vcas | 16.4 | 21.2 | 25.6 | 14.0 |
+| quad gates | 54.1 | 64.3 | 70.6 | 47.2 |
+
+These are the 6 % settling times after the release in `signoff sim` of the master_bias bench on the schematic at
+commit f57eb8b. The row needs 45 ns. A precharge of the gates to vlo_cm through a low-resistance switch for the
+first 20 ns after the release would remove the coupler time constant, but the switch must pass 1.1 to 1.25 V with
+vdd at 1.08 V, so it needs a vddo-level gate and adds diffusion to the LO nodes. It is not built.
 
 ## Source current set by the drain voltage
 
@@ -272,8 +317,15 @@ the same singular matrix as in the whole circuit. These benches now carry the 1 
 
 ## Power-down leakage of the LO buffer tails
 
-The power_down bench at ff_hot reads 16.1 uA (schematic, commit a3c8b9c), against 4.6 uA for the first cut and a
-budget of 8 uA. The rise comes from vdd: the 1.4 mm of lo_buffer tail devices leak at 85 C while their pairs' gates
-sit near 0.3 V on the replica bias. Pulling the replica bias nodes to ground in power-down would stack the pairs on
-the tails and cut most of it. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves vbtail without
-its power-down, reads 11.1 mA in the same bench.
+The power_down bench at ff_hot read 16.1 uA (schematic, commit a3c8b9c), against 4.6 uA for the first cut and a
+budget of 8 uA. The rise came from vdd: the 1.4 mm of lo_buffer tail devices leak at 85 C while their pairs' gates
+sat near 0.3 V on the replica bias. lo_buffer now grounds both replica bias nodes in power-down. It has no pd pin,
+so a small inverter on vlo_cm, which master_bias holds at ground in power-down, drives the two pull-downs. The
+bench then reads 13.0 uA at ff_hot (schematic, commit f57eb8b).
+
+Most of what remains is stage 1 conducting on the LO at the pins. The input couplers still pass the LO to the pair
+gates, which swing 0.28 V above ground, and the 416 um of stage 1 tails leak under them: the lo_buffer bench at
+ff_hot with pd high reads 15.5 uA from the buffer's supply with the LO running and 2.0 uA without it. Shunting
+the pair gates in power-down would need switches well under the couplers' 160 ohm at the LO, whose drains would
+load the LO input in run, so it is not done. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves
+vbtail without its power-down, reads 1.14 mA in the same bench.
