@@ -329,3 +329,12 @@ ff_hot with pd high reads 15.5 uA from the buffer's supply with the LO running a
 the pair gates in power-down would need switches well under the couplers' 160 ohm at the LO, whose drains would
 load the LO input in run, so it is not done. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves
 vbtail without its power-down, reads 1.14 mA in the same bench.
+
+## lo_divider at ss_hot on the LO buffer's own tail bias
+
+The lo_divider testbench fed lo_buffer's vbtail from the 4u/0.5u vblo diode at 203 uA, so the buffer's 16u/0.5u
+tail units ran at about four times their current. With vbtail from a 16u/0.5u diode at 200 uA, the tt value of
+master_bias, the bench meets every row at tt, ss_cold and ff_hot, but at ss_hot lo8 never falls and no row is
+measured. master_bias itself in that bench gives the same result at ss_hot and no operating point at ss_cold. The
+divider needs a larger clock from the buffer, or more gain of its own, at ss_hot. Each corner takes 60 to 77 s of
+ngspice time for the four start cases (`signoff sim` on the schematic, with other runs on the machine).
