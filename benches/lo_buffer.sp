@@ -4,6 +4,8 @@ lo_buffer: amplitude, edge and tail headroom at the quad gates, full quad load
 
 * a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
 .option rshunt=1e12
+* source stepping finds the operating point at tt only from a start near the bias levels
+.nodeset v(vlo_cm)=1.23 v(vcas)=2.12
 .param period=409.8p amp=0.6 edge=40p
 
 * supplies, reference and bias from master_bias as built
@@ -43,7 +45,7 @@ xwirep gp vss cparasitic c=100f
 xwiren gn vss cparasitic c=100f
 
 * lo_divider as built on cp and cn, running
-xdiv cp cn vdd lo8 vblo vdd vss lo_divider
+xdiv cp cn vdd ck2p ck2n lo8 vblo vdd vss lo_divider
 xlo8wire lo8 vss cparasitic c=60f
 
 .save v(gp) v(gn) i(vddbuffer) v(xdut.tail1) v(xdut.tail2) v(xdut.out_p) v(xdut.out_n) v(cp) v(cn)
