@@ -76,14 +76,17 @@ C {sg13g2_pr/cap_cpara.sym} 1140 200 0 0 {name=Cwb model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1140 170 0 1 {name=l53 lab=csb}
 C {lab_pin.sym} 1140 230 0 1 {name=l54 lab=vss}
 T {ccs wire load} 1180 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 400 0 0 {name=Mdump l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 400 0 0 {name=Mdump l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 370 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 780 430 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 780 400 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 740 400 0 0 {name=l58 lab=dp}
-T {dummy gate, dp load as weight 8} 850 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 400 0 0 {name=Mdumn l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy gate, 12u + 4u switch = 16u on dp
+as on weight 8, 2u fingers as the switch} 850 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 400 0 0 {name=Mdumn l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 370 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1160 430 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 1160 400 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1120 400 0 0 {name=l62 lab=dn}
+T {dummy gate, 12u + 4u switch = 16u on dn
+as on weight 8, 2u fingers as the switch} 1230 380 0 0 0.2 0.2 {}

@@ -4,9 +4,9 @@
 set unit {20 2 2}
 set sizes {
     8 {switch {16 0.13 8}   bleed {14 1.4 8}    quad {11.2 0.13 8}  cascode {120 0.45 12}  dummy {}}
-    4 {switch {8 0.13 4}    bleed {7 1.4 4}     quad {5.6 0.13 4}   cascode {60 0.45 6}    dummy {10 0.13 4}}
-    2 {switch {4 0.13 2}    bleed {3.5 1.4 2}   quad {2.8 0.13 2}   cascode {30 0.45 3}    dummy {15 0.13 6}}
-    1 {switch {2 0.13 1}    bleed {1.75 1.4 1}  quad {1.4 0.13 1}   cascode {15 0.45 1}    dummy {17.5 0.13 7}}
+    4 {switch {8 0.13 4}    bleed {7 1.4 4}     quad {5.6 0.13 4}   cascode {60 0.45 6}    dummy {8 0.13 4}}
+    2 {switch {4 0.13 2}    bleed {3.5 1.4 2}   quad {2.8 0.13 2}   cascode {30 0.45 3}    dummy {12 0.13 6}}
+    1 {switch {2 0.13 1}    bleed {1.75 1.4 1}  quad {1.4 0.13 1}   cascode {15 0.45 1}    dummy {14 0.13 7}}
 }
 set weights {8 8 8 8 8 8 8 4 2 1}
 
