@@ -6,11 +6,11 @@ Magic Tcl script, `layout/mixing_array.tcl`, from the kit's own device generator
 
 ![mixing_array](mixing_array.png)
 
-The picture is drawn by `make doc/mixing_array.png` from the GDS of commit 8f33134 (drawn layout).
+The picture is drawn by `make doc/mixing_array.png` from the GDS of commit b30c96e (drawn layout).
 
 ## Floorplan
 
-The block is 246.0 um wide and 158.4 um high. From the bottom up it holds:
+The block is 246.0 um wide and 157.9 um high. From the bottom up it holds:
 
 | Part | Contents |
 |---|---|
@@ -58,6 +58,20 @@ via stack, and the pins sit at the middle of each bus. The cells are ordered 0 2
 so the thermometer cells stand in pairs about the middle. The seven weight-8 cells give the same Ccs within
 0.01 fF in the extracted netlist.
 
+Every retimer drives the same gate load on its switch pair. On the binary cells a gate dummy outside each switch,
+with its drain, source and bulk on vss, makes the gate up to the 16 um of the weight-8 switch, with the same
+2 um finger:
+
+| Weight | Switch, each side | Dummy, each side | Gate on dp and on dn |
+|---|---|---|---|
+| 8 | 16/0.13 um, 8 fingers | none | 16 um |
+| 4 | 8/0.13 um, 4 fingers | 8/0.13 um, 4 fingers | 16 um |
+| 2 | 4/0.13 um, 2 fingers | 12/0.13 um, 6 fingers | 16 um |
+| 1 | 2/0.13 um, 1 finger | 14/0.13 um, 7 fingers | 16 um |
+
+The gate bar runs on to the dummies, so the binary cells carry 1.94 fF of wiring on sp and sn against 1.74 fF on
+the weight-8 cells (extracted, commit b30c96e).
+
 ## Ports
 
 The ports are labelled in the top cell, in the order of `spice/mixing_array.spice`:
@@ -79,10 +93,10 @@ there and `make layout` is run again. LVS compares the layout with the netlists 
 size left behind fails the lvs check. The cell pitch (at least 24 um) and the row heights follow the widest device
 of any weight, so larger devices widen or heighten the block. The switch row is as high as the widest finger of a
 switch or gate dummy, and the two are placed with their tops aligned, because one gate bar joins their gate
-contacts. A dummy can therefore have wider fingers than its switch, as on the binary cells (2.5 um against
-2 um). With the weight-8
-switch at 30/0.13 um (12 fingers), quad 14/0.13 um (10), bleed 15/2 um (6) and cascode 160/0.45 um (16), the
-block grows to 312 um wide and stays DRC clean, and LVS lists each changed device against the schematic.
+contacts. A dummy may therefore have wider fingers than its switch, but the binary cells use the switch's 2 um
+finger for both. With the weight-8 switch at 30/0.13 um (12 fingers), quad 14/0.13 um (10), bleed 15/2 um (6) and
+cascode 160/0.45 um (16), the block grows to 312 um wide and stays DRC clean, and LVS lists each changed device
+against the schematic.
 
 Note that Magic's generator takes the width of one finger, so the script divides the schematic's width by the
 finger count. The script reads each generated cell back for its geometry and takes the unit from the cell's
@@ -112,16 +126,16 @@ and dn on, and reports the capacitance as the imaginary part of the admittance a
 
 ## Results
 
-From `signoff run -j 2 signoff/mixing_array.toml` on commit 8f33134, extracted layout:
+From `signoff run -j 2 signoff/mixing_array.toml` on commit b30c96e, extracted layout:
 
 | Check or figure | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS | matched, 117 devices and 28 ports |
-| area | 38,976 um² (246.0 x 158.4 um) |
+| area | 38,853 um² (246.0 x 157.9 um) |
 | wiring capacitance, whole block | 2192 fF |
 | planted fault (layout_unit_swap) | caught by lvs: XMt1 160 um in the schematic, 140 um in the layout |
-| run time | 135 CPU-s (132 s user, 3 s system, 80 s wall on 2 cores) |
+| run time | 165 CPU-s (161 s user, 4 s system, 95 s wall on 2 cores) |
 
 Ccs of the weight-8 cells (array_ccs.ccs_ff, the larger half of the worst cell), against the 45 fF budget:
 
