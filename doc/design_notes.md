@@ -212,8 +212,14 @@ With the switches narrowed to 2 um fingers on commit a3c8b9c, the gate dummies o
 2.5 um fingers (10/0.13 um on weight 4, 15/0.13 um on weight 2, 17.5/0.13 um on weight 1), and the layout script
 stopped, because it required a dummy to share its switch's finger width. The switch row now takes its height from
 the widest finger of either device, and both are placed with their tops aligned, so that one metal1 bar still meets
-the gate contacts of both. Note that the dummies no longer give the binary cells the dp load of a weight-8 cell
-(18 um of gate on weight 4 against 16 um), which is a matter for the schematics.
+the gate contacts of both. The dummies then no longer gave the binary cells the dp load of a weight-8 cell
+(18 um of gate on weight 4, 19 um on weight 2 and 19.5 um on weight 1, against 16 um).
+
+On commit b30c96e the dummies take the switch's 2 um finger and make up the 16 um of the weight-8 switch on each
+side: 8/0.13 um (4 fingers) on weight 4, 12/0.13 um (6) on weight 2 and 14/0.13 um (7) on weight 1. The block
+loses 0.5 um of height with the shorter switch row, and Ccs of the weight-8 cells is unchanged (54.6 to 55.2 fF
+over the corners, extracted). Note that the switch_binary pairs of benches/lo_divider.sp still carry the old
+dummies (17.5/0.13 um on weight 1), so that bench loads its weight-1 retimer with 19.5 um of gate per side.
 
 ## Magic's scale on the 1.75 um bleed finger
 
