@@ -125,7 +125,7 @@ vcs cs vss 0.65
 xwp dp vss cparasitic c=5f
 xwn dn vss cparasitic c=5f
 .ends
-.subckt switch_binary dp dn src vss w=8u ng=4 wd=10u ngd=4
+.subckt switch_binary dp dn src vss w=8u ng=4 wd=8u ngd=4
 xa cs dp src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
 xb cs dn src vss sg13_lv_nmos w={w} l=0.13u ng={ng} m=1
 xdp vss dp vss vss sg13_lv_nmos w={wd} l=0.13u ng={ngd} m=1
@@ -135,7 +135,7 @@ xwp dp vss cparasitic c=5f
 xwn dn vss cparasitic c=5f
 .ends
 xs0 sp0 sn0 src0 vss switch8
-xs9 sp9 sn9 src9 vss switch_binary w=2u ng=1 wd=17.5u ngd=7
+xs9 sp9 sn9 src9 vss switch_binary w=2u ng=1 wd=14u ngd=7
 xsrc src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 vbsrc vss source_array
 
 * differential probes
