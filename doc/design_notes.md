@@ -218,8 +218,8 @@ the gate contacts of both. The dummies then no longer gave the binary cells the 
 On commit b30c96e the dummies take the switch's 2 um finger and make up the 16 um of the weight-8 switch on each
 side: 8/0.13 um (4 fingers) on weight 4, 12/0.13 um (6) on weight 2 and 14/0.13 um (7) on weight 1. The block
 loses 0.5 um of height with the shorter switch row, and Ccs of the weight-8 cells is unchanged (54.6 to 55.2 fF
-over the corners, extracted). Note that the switch_binary pairs of benches/lo_divider.sp still carry the old
-dummies (17.5/0.13 um on weight 1), so that bench loads its weight-1 retimer with 19.5 um of gate per side.
+over the corners, extracted). The switch_binary pairs of benches/lo_divider.sp
+carry the same dummies, 16 um of gate per side on the weight-1 retimer.
 
 ## Magic's scale on the 1.75 um bleed finger
 
