@@ -142,15 +142,17 @@ row or test named beside it. Figures for each row are in the README and the data
      - The data-to-LO phase moved the tone's LO line from -41 to -69 dBc at tt, and the CMOS delay spread
        put ss_hot at -36 dBc.
      - serious
-     - A CML retimer per cell on ck2 places the switch transition at one LO phase at every corner.
-     - Rows tone_lo_line, switch_margin, switch_delay_window.
+     - A CML retimer per cell on ck2 places the switch transition at one LO phase at every corner. Open: its
+       outputs cross near their midpoint, so the pair is briefly both under its current at every corner.
+     - Rows tone_lo_line, switch_margin, switch_delay_window, switch_source_dip (open).
    * - C4
      - The controller-to-latch handover was 50 ps from failing at tt, because the cosimulation's default
        output delay of 1 ns stood in for a flip-flop.
      - serious
      - The cosimulated controller's outputs change after the kit flip-flop's clk-to-output delay at each
-       corner, and the capture sits in the middle of the valid data.
-     - Row capture_slack.
+       corner, and the capture sits in the middle of the valid data. The retimer's own handover on ck2 is
+       open at ff_hot, where the CMOS path is fastest.
+     - Rows capture_slack, retimer_slack (open).
    * - C5
      - The divide-by-2 starts in either of two states, which moved the capture by 410 ps between runs.
      - serious
@@ -171,16 +173,18 @@ row or test named beside it. Figures for each row are in the README and the data
      - sb1 missed at ss_hot (-10.70 dBm): vcas stayed 60 to 90 mV short at the ss corners, and the wide hv
        cascodes with the output bus made a pole near 5.5 GHz.
      - serious
-     - The cascodes are sized for the output pole as well as for headroom, and vcas reaches its level at
-       vddo 2.25 V.
-     - Rows sideband (ss_hot), vcas_margin.
+     - vcas comes from a stack run at twice the current, and vlo_cm falls at ff_hot, so the need and the
+       supply meet at every corner. The cascodes keep their 120 um per side, because narrower ones widen the
+       quad drain's swing past what ff_hot allows.
+     - Rows sideband (ss_hot), vcas_margin, quad_drain.
    * - C9
      - Wake-up was set by the AC-coupled quad-gate bias, which took 95 ns to settle at tt and 119 ns at ss_hot
        and was not in bias_settling.
      - serious
-     - The quad-gate bias is held near its level in power-down, bias_settling includes it, and WAKE_CYCLES
-       is the shortest count that covers the slowest bias.
-     - Rows bias_settling, wakeup, wakeup_fast (stretch).
+     - bias_settling includes the quad-gate bias, and its vddo reference runs at twice the current. Open:
+       the quad gates still take 47 to 71 ns, longer than the 16 cycles that WAKE_CYCLES allows, because
+       their couplers charge through the gate resistors; a precharge at the release is the next step.
+     - Rows bias_settling (open), wakeup, wakeup_fast (stretch).
    * - C10
      - CI took 16,952 CPU-s, which a 2-core machine can't finish in CI's 120 minutes.
      - fatal
@@ -196,8 +200,9 @@ row or test named beside it. Figures for each row are in the README and the data
    * - C12
      - Ccs of a weight-8 cell was 49 fF against the 45 fF budget.
      - minor
-     - Smaller switch and bleed drains, and the figure taken from the extracted array.
-     - Rows ccs_budget (schematic) and ccs_extracted (extracted, ``signoff/mixing_array.toml``).
+     - Switches a fifth narrower and a bleed unit of half the area (same W/L). The schematic meets the budget;
+       the extracted array does not, because the drawn devices add coupling between their contact strips.
+     - Rows ccs_budget (schematic, met) and ccs_extracted (extracted, ``signoff/mixing_array.toml``, open).
 
 Review of the revised plan
 --------------------------
