@@ -172,3 +172,27 @@ C {lab_pin.sym} 680 1790 0 1 {name=qMpd2d lab=bias2}
 C {lab_pin.sym} 680 1850 0 1 {name=qMpd2s lab=vss}
 C {lab_pin.sym} 640 1820 0 0 {name=qMpd2g lab=pdl}
 C {lab_pin.sym} 680 1820 0 1 {name=qMpd2b lab=vss}
+T {gate precharge: after a release the switches tie the quad gates to vlo_cm until preb has charged to it} -40 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Mprp l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=qMprpd lab=gp}
+C {lab_pin.sym} 20 2110 0 1 {name=qMprps lab=vlo_cm}
+C {lab_pin.sym} -20 2080 0 0 {name=qMprpg lab=preb}
+C {lab_pin.sym} 20 2080 0 1 {name=qMprpb lab=vlo_cm}
+T {well on vlo_cm, so a gate at vlo_cm keeps it off through the lo swing} 60 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 2080 0 0 {name=Mprn l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 2050 0 1 {name=qMprnd lab=gn}
+C {lab_pin.sym} 240 2110 0 1 {name=qMprns lab=vlo_cm}
+C {lab_pin.sym} 200 2080 0 0 {name=qMprng lab=preb}
+C {lab_pin.sym} 240 2080 0 1 {name=qMprnb lab=vlo_cm}
+C {sg13g2_pr/rhigh.sym} 440 2080 0 0 {name=Rpre w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 2050 0 1 {name=qRprea lab=vlo_cm}
+C {lab_pin.sym} 440 2110 0 1 {name=qRpreb lab=preb}
+T {hold time, covers the stage 2 outputs falling as their tails start} 500 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 660 2080 0 0 {name=Cpre model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 660 2050 0 1 {name=qCprea lab=preb}
+C {lab_pin.sym} 660 2110 0 1 {name=qCpreb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 2080 0 0 {name=Mpre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2050 0 1 {name=qMpred lab=preb}
+C {lab_pin.sym} 900 2110 0 1 {name=qMpres lab=vss}
+C {lab_pin.sym} 860 2080 0 0 {name=qMpreg lab=pdl}
+C {lab_pin.sym} 900 2080 0 1 {name=qMpreb lab=vss}

@@ -301,23 +301,23 @@ C {lab_pin.sym} 900 2570 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 900 2630 0 1 {name=l218 lab=vcas}
 C {lab_pin.sym} 860 2600 0 0 {name=l219 lab=clamph}
 C {lab_pin.sym} 900 2600 0 1 {name=l220 lab=vss}
-T {vlo_cm replica: 57 uA, a long and a short lv diode on rppd, about 1.30 V at tt and 1.20 V at ff_hot} -40 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=M56 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {vlo_cm replica: 114 uA, a long and a short lv diode on rppd, about 1.23 V at tt and 1.20 V at ff_hot} -40 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=M56 l=1u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 1 {name=l221 lab=vddo}
 C {lab_pin.sym} 20 2890 0 1 {name=l222 lab=follow}
 C {lab_pin.sym} -20 2860 0 0 {name=l223 lab=hbias}
 C {lab_pin.sym} 20 2860 0 1 {name=l224 lab=vddo}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 2860 0 0 {name=M57 l=0.5u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 2860 0 0 {name=M57 l=0.5u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 2830 0 1 {name=l225 lab=follow}
 C {lab_pin.sym} 240 2890 0 1 {name=l226 lab=rep2}
 C {lab_pin.sym} 200 2860 0 0 {name=l227 lab=follow}
 C {lab_pin.sym} 240 2860 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 2860 0 0 {name=M58 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2860 0 0 {name=M58 l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 2830 0 1 {name=l229 lab=rep2}
 C {lab_pin.sym} 460 2890 0 1 {name=l230 lab=rep1}
 C {lab_pin.sym} 420 2860 0 0 {name=l231 lab=rep2}
 C {lab_pin.sym} 460 2860 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2860 0 0 {name=M59 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2860 0 0 {name=M59 l=2u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2830 0 1 {name=l233 lab=rep1}
 C {lab_pin.sym} 680 2890 0 1 {name=l234 lab=rep0}
 C {lab_pin.sym} 640 2860 0 0 {name=l235 lab=rep1}
@@ -327,18 +327,18 @@ C {lab_pin.sym} 900 2830 0 1 {name=l237 lab=follow}
 C {lab_pin.sym} 900 2890 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 860 2860 0 0 {name=l239 lab=pdi}
 C {lab_pin.sym} 900 2860 0 1 {name=l240 lab=vss}
-T {vlo_cm follower: same current as the replica, sources the charge of the quad gate bias} -40 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=M61 l=0.5u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+T {vlo_cm follower: four replica units, 228 uA, for a low output resistance into the quad gate load} -40 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=M61 l=0.5u w=2u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 1 {name=l241 lab=vddo}
 C {lab_pin.sym} 20 3150 0 1 {name=l242 lab=vlo_cm}
 C {lab_pin.sym} -20 3120 0 0 {name=l243 lab=follow}
 C {lab_pin.sym} 20 3120 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 3120 0 0 {name=M62 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3120 0 0 {name=M62 l=0.5u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 3090 0 1 {name=l245 lab=vlo_cm}
 C {lab_pin.sym} 240 3150 0 1 {name=l246 lab=lo1}
 C {lab_pin.sym} 200 3120 0 0 {name=l247 lab=vlo_cm}
 C {lab_pin.sym} 240 3120 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 3120 0 0 {name=M63 l=2u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 3120 0 0 {name=M63 l=2u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 3090 0 1 {name=l249 lab=lo1}
 C {lab_pin.sym} 460 3150 0 1 {name=l250 lab=lo0}
 C {lab_pin.sym} 420 3120 0 0 {name=l251 lab=lo1}
@@ -399,10 +399,10 @@ C {lab_pin.sym} 1120 3630 0 1 {name=t31 lab=vdd}
 C {lab_pin.sym} 1120 3690 0 1 {name=t32 lab=vbtail}
 C {lab_pin.sym} 1080 3660 0 0 {name=t33 lab=ptrack}
 C {lab_pin.sym} 1120 3660 0 1 {name=t34 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1100 2860 0 0 {name=R2 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 2860 0 0 {name=R2 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1100 2830 0 1 {name=qR2a lab=rep0}
 C {lab_pin.sym} 1100 2890 0 1 {name=qR2b lab=vss}
 T {sets the level at tt} 1160 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 3120 0 0 {name=R3 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 3120 0 0 {name=R3 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1100 3090 0 1 {name=qR3a lab=lo0}
 C {lab_pin.sym} 1100 3150 0 1 {name=qR3b lab=vss}

@@ -88,29 +88,36 @@ half the gate area, so its current mismatch rises by about 1.4 times; no mismatc
 
 ## Bias settling after a release
 
-The quad gate DC level is the slowest bias. vlo_cm waits for hbias, the vddo reference behind vlo_cm and vcas,
-and then drives the 3.7 pF gate couplers through the 2.4 kohm gate resistors. The stage 2 outputs also fall by
-I R / 2 as their tails start, which pulls the gates down by about 0.3 V through the same couplers. Holding vlo_cm
-at vdd in power-down brought the gates to 37 to 58 ns, but it left the quads on while the sources and bleeds
-leaked, 2.4 uA per weight-8 cell at ff_hot, so vlo_cm goes to ground in power-down.
+The quad gate DC level used to be the slowest bias. The gates charge from vlo_cm through the 2.4 kohm gate
+resistors into the 3.7 pF couplers, and the follower that drives vlo_cm had about 1 kohm of output resistance at
+57 uA, so the gate current held vlo_cm itself low and the two time constants added. The stage 2 outputs also fall
+by I R / 2 as their tails start, which pulls the gates down by about 0.3 V through the couplers.
 
-The vddo reference now runs at 57 uA (from 28.6 uA) into the same hv pMOS gates. That took vcas from 29 to 16 ns
-at tt, but vlo_cm and the gates barely moved, so the gate network itself sets the time.
+Two changes bring every bias inside 45 ns. The follower now runs at 228 uA on four times the devices, and its
+replica at 114 uA, so the vlo_cm level is unchanged and the follower's output resistance is a quarter. In
+lo_buffer, a 16 um lv pMOS switch across each gate resistor ties the gate to vlo_cm after a release. Its gate
+(preb) is held at ground in power-down and charges to vlo_cm through a 18 um rhigh into 0.6 pF, so the switches
+open about 20 ns after vlo_cm rises, past the fall of the stage 2 outputs. The switch wells sit on vlo_cm, so no
+vddo-level gate is needed. In operation preb equals vlo_cm and the switch sees at most the LO amplitude as
+source-gate voltage. L is 0.2 um to keep it off there; at 0.13 um the held-LO operating point of the mixing_cell
+bench did not converge at tt.
 
 | Bias | tt (ns) | ss_cold (ns) | ss_hot (ns) | ff_hot (ns) |
 |---|---:|---:|---:|---:|
-| vbsrc | 25.6 | 26.5 | 34.5 | 25.1 |
-| vbbleed | 12.8 | 12.3 | 15.8 | 12.3 |
+| vbsrc | 20.9 | 19.9 | 26.2 | 25.3 |
+| vbbleed | 15.8 | 21.2 | 26.1 | 10.7 |
 | vblo | 2.3 | 2.6 | 2.8 | 2.1 |
-| vbtail | 12.4 | 13.0 | 15.1 | 11.8 |
-| vlo_cm | 38.7 | 46.7 | 56.2 | 35.0 |
-| vcas | 16.4 | 21.2 | 25.6 | 14.0 |
-| quad gates | 54.1 | 64.3 | 70.6 | 47.2 |
+| vbtail | 12.7 | 13.1 | 15.1 | 12.1 |
+| vlo_cm | 18.1 | 23.7 | 33.6 | 19.2 |
+| vcas | 17.5 | 22.8 | 27.4 | 15.3 |
+| quad gates | 26.4 | 33.6 | 40.3 | 23.2 |
 
-These are the 6 % settling times after the release in `signoff sim` of the master_bias bench on the schematic at
-commit f57eb8b. The row needs 45 ns. A precharge of the gates to vlo_cm through a low-resistance switch for the
-first 20 ns after the release would remove the coupler time constant, but the switch must pass 1.1 to 1.25 V with
-vdd at 1.08 V, so it needs a vddo-level gate and adds diffusion to the LO nodes. It is not built.
+These are the 6 % settling times after the release in `signoff sim` of the master_bias bench on the schematic
+(`--schematic`, all four corners). At ss_hot preb is still about 0.3 V under vlo_cm 100 ns after the release, so
+the switches are not fully open there yet. The tone and wakeup benches have not been run with the switches, so
+their effect on the first codes of a burst is not known. The extra follower and replica current costs 0.17 to
+0.22 mA from vddo. Power-down current at ff_hot is 13.0 uA (power_down bench, schematic, with the switches at
+0.13 um). lo_tail_headroom is unchanged at 0.146 V at ss_hot and lo_amplitude at ff_hot is 0.303 V.
 
 ## Source current set by the drain voltage
 
