@@ -116,13 +116,16 @@ def figures(folder):
     if len(falls) != 1:
         raise waveform.WaveformError(f"pd falls {len(falls)} times in the release run, not once")
     release = falls[0]
+    rises = waveform.crossings(time, wake["pd"], (np.max(wake["pd"]) + np.min(wake["pd"])) / 2, rising=True)
+    if len(rises) != 1 or rises[0] > release:
+        raise waveform.WaveformError(f"pd rises {len(rises)} times in the release run, not once before its fall")
     ends, amplitudes = envelope.windows(time, wake["outd"], release, short)
     hold_cycles, change = hold(time, wake, release)
     periods = int(np.floor((change - release) / conditions.SAMPLE_PERIOD))
     if periods < 1:
         raise waveform.WaveformError("no whole sample period between the release and the first code")
     held = [lo_level(time, wake["outd"], release + k * conditions.SAMPLE_PERIOD) for k in range(periods)]
-    after = time >= release
+    after = time >= rises[0]
     return {
         "wake_ns": envelope.wake_time(ends, amplitudes, settled, release) * 1e9,
         "settled_dbm": spectrum.dbm(settled),

@@ -239,6 +239,7 @@ def clock(time):
 
 
 RELEASE = 20.05e-9
+PD_RISE = 13.0e-9
 
 
 def first_code_time(hold_cycles):
@@ -264,10 +265,12 @@ def wake_files(folder, tau, hold_cycles=16, lo_bursts=()):
         start = RELEASE + period * conditions.SAMPLE_PERIOD
         inside = (time >= start) & (time < start + conditions.SAMPLE_PERIOD)
         outd += np.where(inside, amplitude_of(level), 0.0) * sine(time, conditions.LO_FREQUENCY, 1.0)
-    columns = {"time": time, "outd": outd, "pd": np.where(time < RELEASE, 1.2, 0.0), "clk_g": clock(time)}
+    columns = {"time": time, "outd": outd, "pd": np.where((time > PD_RISE) & (time < RELEASE), 1.2, 0.0), "clk_g": clock(time)}
     mid = wakeup_module().MID_CODE
     columns |= {name: np.where(time < change, 1.2 * level, 1.2 * (1 - level)) for name, level in mid.items()}
     columns |= {f"qd{index}": np.full_like(time, 1.0 + 0.01 * index) for index in range(20)}
+    # a drain peak in power-down counts, one before pd rises does not
+    columns["qd4"] = np.where((time > 15e-9) & (time < 16e-9), 1.35, np.where(time < 5e-9, 1.5, columns["qd4"]))
     write(folder / "release.txt", columns)
 
 
@@ -295,7 +298,7 @@ def test_wakeup_figures(tmp_path):
     assert found["release_ns"] == pytest.approx(20.05, abs=0.01)
     assert found["hold_cycles"] == 16
     assert found["hold_lo_dbm"] == pytest.approx(-38.0, abs=0.1)
-    assert found["quad_drain_max_v"] == pytest.approx(1.19)
+    assert found["quad_drain_max_v"] == pytest.approx(1.35)
 
 
 def test_hold_length_counts_edges_after_the_synchroniser(tmp_path):
