@@ -472,3 +472,11 @@ master_bias, the bench meets every row at tt, ss_cold and ff_hot, but at ss_hot 
 measured. master_bias itself in that bench gives the same result at ss_hot and no operating point at ss_cold. The
 divider needs a larger clock from the buffer, or more gain of its own, at ss_hot. Each corner takes 60 to 77 s of
 ngspice time for the four start cases (`signoff sim` on the schematic, with other runs on the machine).
+
+## Quad drains at power-down entry
+
+The wakeup testbench enters power-down from run with a full-scale code at the switches. About 2 ns after pd rises,
+as the cell currents stop, the highest lv quad drain reaches 1.388 V at tt and 1.395 V at ff_hot (1.291 V at
+ss_cold, 1.220 V at ss_hot), above the 1.32 V that the lv oxide allows, while after the release every drain stays
+within 1.32 V (wakeup release runs of commit d63a0d8, extracted array). vcas is not probed in that run. Clamping
+vcas before the sources and bleeds stop is the likely fix and is not built, so the row quad_drain_wakeup is open.
