@@ -1,12 +1,12 @@
 voutmixdac wakeup: a burst's end, power-down and the short tone from the release (run by measure/wakeup.py)
 
 * The command sets release_run and includes the code record of each run: the release run enters power-down
-* from run with a full-scale code at the switches and releases it 7 ns later; the steady run gives the
+* from run with a full-scale code at the switches and releases it 6.6 ns later; the steady run gives the
 * settled level of the same short tone.
 .param trst={2*tsample} pd_start=0
-.param tpd={release_run > 0.5 ? 20n : 1u}
-.param trelease={release_run > 0.5 ? 27n : 2u}
-.param tstop={release_run > 0.5 ? 130n : trecord_stop+0.2n}
+.param tpd={release_run > 0.5 ? 16.4n : 1u}
+.param trelease={release_run > 0.5 ? 23n : 2u}
+.param tstop={release_run > 0.5 ? 118n : trecord_stop+0.2n}
 .include $ROOT/benches/frame.sp
 
 .save v(outp) v(outn) v(pd) v(xdut.clk_g) v(xdut.lo8)

@@ -140,9 +140,9 @@ def figures(folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     body = inline(DECK)
-    runs = [start(folder, "steady", deck(body, folder, steady=True)), start(folder, "release", deck(body, folder, steady=False))]
-    for name, process in runs:
-        finish(folder, name, process)
+    # one after the other, so that the bench takes one core as signoff assumes
+    for steady, name in ((True, "steady"), (False, "release")):
+        finish(folder, *start(folder, name, deck(body, folder, steady=steady)))
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 
