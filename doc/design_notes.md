@@ -480,3 +480,14 @@ as the cell currents stop, the highest lv quad drain reaches 1.388 V at tt and 1
 ss_cold, 1.220 V at ss_hot), above the 1.32 V that the lv oxide allows, while after the release every drain stays
 within 1.32 V (wakeup release runs of commit d63a0d8, extracted array). vcas is not probed in that run. Clamping
 vcas before the sources and bleeds stop is the likely fix and is not built, so the row quad_drain_wakeup is open.
+
+## CPU budget with the retimers and the extracted array
+
+The retimers and the extracted array made each whole-circuit run slower: the sign-off run of commit 0af7eba took
+10,749 CPU-s for the whole of `.ci/run` (its own `times`), over the 10,000 CPU-s budget, with the tone at 750 to
+903 s a corner and the wakeup bench at 1272 to 1394 s. Three cuts followed. The wakeup release run raises pd at
+16.4 ns and releases it at 23 ns, and it ends 95 ns after the release, where the wake-up figure is 85 ns (a shorter
+run is a stricter check, because the bench fails whenever its last window is not settled). The wakeup bench runs
+its steady and release runs one after the other, so that it holds one core, as signoff assumes for every bench.
+power_down averages from 15 to 40 ns, since it starts in power-down from a settled operating point. A 20 ps step
+limit was tried on the tone at tt and refused: sb1 moved by 0.14 dB and sb3 by 1.7 dB against the 10 ps step.
