@@ -6,7 +6,7 @@ voutmixdac wakeup: a burst's end, power-down and the short tone from the release
 .param trst={2*tsample} pd_start=0
 .param tpd={release_run > 0.5 ? 16.4n : 1u}
 .param trelease={release_run > 0.5 ? 23n : 2u}
-.param tstop={release_run > 0.5 ? 118n : trecord_stop+0.2n}
+.param tstop={release_run > 0.5 ? 115n : trecord_stop+0.2n}
 .include $ROOT/benches/frame.sp
 
 .save v(outp) v(outn) v(pd) v(xdut.clk_g) v(xdut.lo8)

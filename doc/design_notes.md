@@ -486,8 +486,8 @@ vcas before the sources and bleeds stop is the likely fix and is not built, so t
 The retimers and the extracted array made each whole-circuit run slower: the sign-off run of commit 0af7eba took
 10,749 CPU-s for the whole of `.ci/run` (its own `times`), over the 10,000 CPU-s budget, with the tone at 750 to
 903 s a corner and the wakeup bench at 1272 to 1394 s. Three cuts followed. The wakeup release run raises pd at
-16.4 ns and releases it at 23 ns, and it ends 95 ns after the release, where the wake-up figure is 85 ns (a shorter
+16.4 ns and releases it at 23 ns, and it ends 92 ns after the release, where the wake-up figure is 85 ns (a shorter
 run is a stricter check, because the bench fails whenever its last window is not settled). The wakeup bench runs
 its steady and release runs one after the other, so that it holds one core, as signoff assumes for every bench.
-power_down averages from 15 to 40 ns, since it starts in power-down from a settled operating point. A 20 ps step
+power_down averages from 10 to 30 ns, since it starts in power-down from a settled operating point. A 20 ps step
 limit was tried on the tone at tt and refused: sb1 moved by 0.14 dB and sb3 by 1.7 dB against the 10 ps step.
