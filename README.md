@@ -20,37 +20,54 @@ divided from the LO (lo8), so every data transition falls between two LO crossin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run of commit a0ba852
-(`bash .ci/run` on a clean clone, 43 minutes on 8 cores). The whole circuit runs in ngspice with every analog
-block at transistor level and the burst controller's RTL cosimulated in Icarus. The table was written by
-`python3 -m measure.results build/signoff/voutmixdac/spec/values.csv` from that run; lo_feedthrough gives the
-worst of its eight fixed-seed mismatch samples at tt. Rows below the controller's are the project's own.
+Figures from the sign-off run of commit da816e9 (`bash .ci/run` on a clean clone, 32 minutes and 10059 CPU-s
+on 8 cores). The whole circuit runs in ngspice with every analog block at transistor level, the burst
+controller's RTL cosimulated in Icarus, and mixing_array taken from its extracted layout (capacitance only, with
+the fingers of each device merged). The other blocks are simulated from their schematics, which is why signoff
+names the whole-circuit rows "schematic" in the last column. The block benches (lo_edge to latch_preset) run on
+schematics, and ccs_extracted runs on the extracted array alone (`signoff/mixing_array.toml`). The table was
+written by `python3 -m measure.results` from that run's values; lo_feedthrough gives the worst of its eight
+fixed-seed mismatch samples at tt. Rows below controller_bench are the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---:|---:|---:|---:|---|
-| sideband_typical | -9.5 to -7.5 dBm | -9.363 |  |  |  | schematic |
-| sideband | -10.5 to -7 dBm | -9.363 | -10.28 | -10.7 | -9.111 | schematic |
-| third_sideband | at most -42 dBc | -53.59 | -52.39 | -53.62 | -53.57 | schematic |
-| lo_feedthrough | at most -35 dBc | -49.54 |  |  |  | schematic |
-| wakeup | at most 250 ns | 144.3 | 72.13 | 62.3 | 190.2 | schematic |
-| wakeup_fast | at most 100 ns (stretch) | 144.3 | 72.13 | 62.3 | 190.2 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 4.613 | schematic |
-| active_power | at most 60 mW | 38.91 |  |  |  | schematic |
+| sideband_typical | -9.5 to -7.5 dBm | -8.956 |  |  |  | schematic |
+| sideband | -10.5 to -7 dBm | -8.956 | -10.03 | -10.3 | -8.303 | schematic |
+| third_sideband | at most -42 dBc | -54.5 | -61.34 | -58.17 | -53.19 | schematic |
+| lo_feedthrough | at most -35 dBc | -44.54 |  |  |  | schematic |
+| wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
+| wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
+| power_down_current | at most 20 uA |  |  |  | 13.01 | schematic |
+| active_power | at most 60 mW | 55.3 |  |  |  | schematic |
 | controller_bench | at most 0 | 0 |  |  |  | configured |
-| switch_margin | at least 30 ps | 42.86 | 66.47 | 23.36 | 35.16 | schematic |
-| capture_phase | 1.1 to 2.1 ns | 1.541 | 2.104 | 1.707 | 1.93 | schematic |
-| quad_drain | at most 1.32 V | 1.275 | 1.211 | 1.181 | 1.281 | schematic |
-| lo_edge | at most 40 ps | 37.27 | 39.78 | 40.09 | 34.57 | schematic |
-| lo_tail_headroom | at least 0.15 V | 0.3038 | 0.1716 | 0.2116 | 0.4711 | schematic |
-| bias_settling | at most 45 ns | 27.14 | 31.34 | 37.1 | 28.79 | schematic |
-| ccs_budget | at most 45 fF | 48.91 | 49.28 | 49.33 | 49.46 | schematic |
-| lo8_delay_window | 645 to 790 ps | 758.3 | 1098 | 1095 | 685.1 | schematic |
+| switch_margin | at least 30 ps | 94.99 | 67.88 | 62.72 | 81.54 | schematic |
+| tone_lo_line | at most -45 dBc | -47.57 | -46.51 | -46.84 | -48.26 | schematic |
+| hold_lo_level | at most -35 dBm | -37.36 | -38.27 | -38.66 | -37.1 | schematic |
+| hold_length | at least 16 | 16 | 16 | 16 | 16 | schematic |
+| quad_drain | at most 1.32 V | 1.26 | 1.177 | 1.123 | 1.261 | schematic |
+| quad_drain_wakeup | at most 1.32 V | 1.394 | 1.291 | 1.223 | 1.402 | schematic |
+| lo_edge | at most 40 ps | 35.3 | 37.92 | 37.91 | 33.58 | schematic |
+| lo_amplitude | at least 0.3 V | 0.3266 | 0.322 | 0.3085 | 0.3028 | schematic |
+| lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1667 | 0.1464 | 0.3096 | schematic |
+| bias_settling | at most 45 ns | 26.38 | 33.65 | 40.28 | 25.31 | schematic |
+| vcas_margin | at least 0 V | 0.07352 | 0.1549 | 0.09538 | 0.02743 | schematic |
+| ccs_budget | at most 45 fF | 43.41 | 44.01 | 44.69 | 44.24 | schematic |
+| capture_slack | at least 150 ps | 832.7 | 733.5 | 614.1 | 841.2 | schematic |
+| retimer_slack | at least 100 ps | 168.7 | 233.6 | 115.9 | 36.66 | schematic |
+| switch_delay_window | at least 30 ps | 83.16 | 57.95 | 52.79 | 83.52 | schematic |
+| retimed_switch_margin | at least 30 ps | 83.13 | 57.92 | 52.76 | 82.88 | schematic |
+| switch_source_dip | at most 0.05 V | 0.1219 | 0.1233 | 0.1124 | 0.1033 | schematic |
+| lo8_start | at least 1 | 1 | 1 | 1 | 1 | schematic |
+| latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
+| ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted |
 
-The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the same spectrum. The model, agreement and flow rows
-of the specification have no bench yet. Every row that is not met, and every part that is not built, is listed
-with its figure and reason in `signoff/pending`; the main misses are the wanted sideband at ss_hot (-10.70 dBm
-against -10.5 dBm) and the switch margin at ss_hot (23 ps against 30 ps). The spectrum of the tone at tt is in
-`doc/tone_spectrum_tt.png`.
+The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the same spectrum. Every row that is not met, and
+every part that is not built, stands in `signoff/pending` with its figure and reason. The rows still missed are the
+retimer's hold slack at ff_hot, the dip of the switch pair's common source during a transition (every corner), the
+LO buffer's tail headroom at ss_hot (4 mV short), the quad drain peak when pd rises from run (tt and ff_hot), and
+Ccs of the extracted array. The model, agreement and flow rows of the specification have no bench yet. That run
+took 10,059 CPU-s, 59 s over the 10,000 CPU-s budget; the runs were shortened once more after it. The spectrum of the
+tone at tt is in `doc/tone_spectrum_tt.png`.
 
 ![tone at tt](doc/tone_spectrum_tt.png)
 

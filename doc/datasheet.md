@@ -47,45 +47,58 @@ simulated from its extracted netlist.
 
 ## Figures
 
-From the schematic, in the sign-off run of commit a0ba852; the table was written by `python3 -m measure.results`
-from that run's values. Corners: tt (1.2 V, vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives),
-ss_hot (1.08 V, 2.25 V, 85 C, wcs), ff_hot (1.32 V, 2.75 V, 85 C, bcs).
+From the sign-off run of commit da816e9 (`bash .ci/run` on a clean clone), written by `python3 -m measure.results`
+from that run's values. The whole-circuit rows (sideband to hold_length, quad_drain and quad_drain_wakeup) come
+from the whole circuit with mixing_array extracted from its layout and every other block from its schematic. The
+block-bench rows come from the schematics, and ccs_extracted from the extracted array alone. Corners: tt (1.2 V,
+vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V, 2.25 V, 85 C, wcs), ff_hot
+(1.32 V, 2.75 V, 85 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---:|---:|---:|---:|---|
-| sideband_typical | -9.5 to -7.5 dBm | -9.363 |  |  |  | schematic |
-| sideband | -10.5 to -7 dBm | -9.363 | -10.28 | -10.7 | -9.111 | schematic |
-| third_sideband | at most -42 dBc | -53.59 | -52.39 | -53.62 | -53.57 | schematic |
-| lo_feedthrough | at most -35 dBc | -49.54 |  |  |  | schematic |
-| wakeup | at most 250 ns | 144.3 | 72.13 | 62.3 | 190.2 | schematic |
-| wakeup_fast | at most 100 ns (stretch) | 144.3 | 72.13 | 62.3 | 190.2 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 4.613 | schematic |
-| active_power | at most 60 mW | 38.91 |  |  |  | schematic |
+| sideband_typical | -9.5 to -7.5 dBm | -8.956 |  |  |  | schematic |
+| sideband | -10.5 to -7 dBm | -8.956 | -10.03 | -10.3 | -8.303 | schematic |
+| third_sideband | at most -42 dBc | -54.5 | -61.34 | -58.17 | -53.19 | schematic |
+| lo_feedthrough | at most -35 dBc | -44.54 |  |  |  | schematic |
+| wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
+| wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
+| power_down_current | at most 20 uA |  |  |  | 13.01 | schematic |
+| active_power | at most 60 mW | 55.3 |  |  |  | schematic |
 | controller_bench | at most 0 | 0 |  |  |  | configured |
-| switch_margin | at least 30 ps | 42.86 | 66.47 | 23.36 | 35.16 | schematic |
-| capture_phase | 1.1 to 2.1 ns | 1.541 | 2.104 | 1.707 | 1.93 | schematic |
-| quad_drain | at most 1.32 V | 1.275 | 1.211 | 1.181 | 1.281 | schematic |
-| lo_edge | at most 40 ps | 37.27 | 39.78 | 40.09 | 34.57 | schematic |
-| lo_tail_headroom | at least 0.15 V | 0.3038 | 0.1716 | 0.2116 | 0.4711 | schematic |
-| bias_settling | at most 45 ns | 27.14 | 31.34 | 37.1 | 28.79 | schematic |
-| ccs_budget | at most 45 fF | 48.91 | 49.28 | 49.33 | 49.46 | schematic |
-| lo8_delay_window | 645 to 790 ps | 758.3 | 1098 | 1095 | 685.1 | schematic |
+| switch_margin | at least 30 ps | 94.99 | 67.88 | 62.72 | 81.54 | schematic |
+| tone_lo_line | at most -45 dBc | -47.57 | -46.51 | -46.84 | -48.26 | schematic |
+| hold_lo_level | at most -35 dBm | -37.36 | -38.27 | -38.66 | -37.1 | schematic |
+| hold_length | at least 16 | 16 | 16 | 16 | 16 | schematic |
+| quad_drain | at most 1.32 V | 1.26 | 1.177 | 1.123 | 1.261 | schematic |
+| quad_drain_wakeup | at most 1.32 V | 1.394 | 1.291 | 1.223 | 1.402 | schematic |
+| lo_edge | at most 40 ps | 35.3 | 37.92 | 37.91 | 33.58 | schematic |
+| lo_amplitude | at least 0.3 V | 0.3266 | 0.322 | 0.3085 | 0.3028 | schematic |
+| lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1667 | 0.1464 | 0.3096 | schematic |
+| bias_settling | at most 45 ns | 26.38 | 33.65 | 40.28 | 25.31 | schematic |
+| vcas_margin | at least 0 V | 0.07352 | 0.1549 | 0.09538 | 0.02743 | schematic |
+| ccs_budget | at most 45 fF | 43.41 | 44.01 | 44.69 | 44.24 | schematic |
+| capture_slack | at least 150 ps | 832.7 | 733.5 | 614.1 | 841.2 | schematic |
+| retimer_slack | at least 100 ps | 168.7 | 233.6 | 115.9 | 36.66 | schematic |
+| switch_delay_window | at least 30 ps | 83.16 | 57.95 | 52.79 | 83.52 | schematic |
+| retimed_switch_margin | at least 30 ps | 83.13 | 57.92 | 52.76 | 82.88 | schematic |
+| switch_source_dip | at most 0.05 V | 0.1219 | 0.1233 | 0.1124 | 0.1033 | schematic |
+| lo8_start | at least 1 | 1 | 1 | 1 | 1 | schematic |
+| latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
+| ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted |
 
-Further figures of that run, from the schematic:
+Further figures of that run:
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---:|---:|---:|---:|
-| LO line, full-scale tone (dBc) | -52.0 | -52.1 | -36.4 | -55.2 |
-| switch delay after the capturing lo8 edge (ps) | 254 | 406 | 490 | 169 |
-| LO amplitude per side at the quad gates, lo_buffer bench (V) | 0.283 | 0.305 | 0.270 | 0.241 |
-| weight-8 cell current, mixing_cell bench (uA, nominal 1016) | 1007 | 954 | 963 | 1043 |
-| capture phase in a steady run (ns) | 1.95 | 2.11 | 1.71 | 1.52 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---:|---:|---:|---:|---|
+| settled short-tone sideband, wakeup steady run (dBm) | -8.89 | -9.95 | -10.23 | -8.24 | extracted array |
+| mixing_array area (um2) | 38,853 | | | | layout |
 
-The power-down current counts both rails, but not the controller's own cells, which run in Icarus and draw no
-supply current in the simulation.
+The wake-up time is 85.2 ns at every corner because the mid-code hold (2 synchroniser and 16 counter cycles)
+and one 26.2 ns window set it, not the biases. The power-down current counts both rails, but not the
+controller's own cells, which run in Icarus and draw no supply current in the simulation.
 
 ## Not yet characterised
 
-The real-number model and its two-tone IMD3, the model's agreement with the transistors, the controller's
-routed netlist and its timing, and the layout of mixing_array with its extracted figures do not exist yet.
-They stand in `signoff/pending`.
+The real-number model and its two-tone IMD3, the model's agreement with the transistors, and the controller's
+routed netlist and its timing do not exist yet. They stand in `signoff/pending`, with every row that is still
+missed.

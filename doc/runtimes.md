@@ -1,44 +1,49 @@
+Run times of the sign-off run of commit da816e9 (`bash .ci/run` on a clean clone, 8 cores).
+
 Written by `python3 -m measure.runtimes` from the ngspice logs of one `signoff run`. Every run is one
-ngspice thread; signoff runs them side by side on the machine's cores.
+ngspice thread; signoff runs them side by side on the machine's cores. A run's CPU time is ngspice's
+analysis time where its log gives one, and its wall time otherwise (the block benches).
 
-The whole of `.ci/run` took 43 minutes of wall time.
+The whole of `.ci/run` took 32 minutes of wall time and 10059 CPU-s, which the 'all' row gives.
 
-| configuration | bench | corner or sample | analysis s | wall s |
+| configuration | bench | corner or sample | CPU s | wall s |
 |---|---|---|---:|---:|
-| voutmixdac | controller | tt | - | 0 |
-| voutmixdac | lo_buffer | ff_hot | - | 7 |
-| voutmixdac | lo_buffer | ss_cold | - | 5 |
-| voutmixdac | lo_buffer | ss_hot | - | 8 |
-| voutmixdac | lo_buffer | tt | - | 5 |
-| voutmixdac | lo_divider | ff_hot | - | 279 |
-| voutmixdac | lo_divider | ss_cold | - | 347 |
-| voutmixdac | lo_divider | ss_hot | - | 345 |
-| voutmixdac | lo_divider | tt | - | 376 |
-| voutmixdac | lo_feedthrough | tt_sample_1 | 562 | 564 |
-| voutmixdac | lo_feedthrough | tt_sample_2 | 581 | 583 |
-| voutmixdac | lo_feedthrough | tt_sample_3 | 542 | 545 |
-| voutmixdac | lo_feedthrough | tt_sample_4 | 558 | 561 |
-| voutmixdac | lo_feedthrough | tt_sample_5 | 609 | 613 |
-| voutmixdac | lo_feedthrough | tt_sample_6 | 596 | 599 |
-| voutmixdac | lo_feedthrough | tt_sample_7 | 593 | 596 |
-| voutmixdac | lo_feedthrough | tt_sample_8 | 585 | 588 |
-| voutmixdac | master_bias | ff_hot | - | 12 |
-| voutmixdac | master_bias | ss_cold | - | 11 |
-| voutmixdac | master_bias | ss_hot | - | 10 |
-| voutmixdac | master_bias | tt | - | 18 |
-| voutmixdac | mixing_cell | ff_hot | - | 11 |
-| voutmixdac | mixing_cell | ss_cold | - | 17 |
-| voutmixdac | mixing_cell | ss_hot | - | 9 |
-| voutmixdac | mixing_cell | tt | - | 12 |
-| voutmixdac | power_down | ff_hot | 271 | 274 |
-| voutmixdac | tone | ff_hot | 1009 | 1012 |
-| voutmixdac | tone | ss_cold | 1079 | 1083 |
-| voutmixdac | tone | ss_hot | 1011 | 1014 |
-| voutmixdac | tone | tt | 1117 | 1121 |
-| voutmixdac | wakeup | ff_hot | 1907 | 1429 |
-| voutmixdac | wakeup | ss_cold | 1975 | 1479 |
-| voutmixdac | wakeup | ss_hot | 1937 | 1439 |
-| voutmixdac | wakeup | tt | 2020 | 1490 |
-| all | | 34 runs | 16952 | 16464 |
-
-A dash marks a deck that prints no analysis time (the block benches).
+| mixing_array | array_ccs | ff_hot | 27 | 27 |
+| mixing_array | array_ccs | ss_cold | 26 | 26 |
+| mixing_array | array_ccs | ss_hot | 26 | 26 |
+| mixing_array | array_ccs | tt | 27 | 27 |
+| voutmixdac | controller | tt | 0 | 0 |
+| voutmixdac | lo_buffer | ff_hot | 33 | 33 |
+| voutmixdac | lo_buffer | ss_cold | 31 | 31 |
+| voutmixdac | lo_buffer | ss_hot | 39 | 39 |
+| voutmixdac | lo_buffer | tt | 26 | 26 |
+| voutmixdac | lo_divider | ff_hot | 61 | 69 |
+| voutmixdac | lo_divider | ss_cold | 70 | 79 |
+| voutmixdac | lo_divider | ss_hot | 63 | 71 |
+| voutmixdac | lo_divider | tt | 70 | 79 |
+| voutmixdac | lo_feedthrough | tt_sample_1 | 311 | 315 |
+| voutmixdac | lo_feedthrough | tt_sample_2 | 309 | 314 |
+| voutmixdac | lo_feedthrough | tt_sample_3 | 311 | 315 |
+| voutmixdac | lo_feedthrough | tt_sample_4 | 307 | 311 |
+| voutmixdac | lo_feedthrough | tt_sample_5 | 308 | 312 |
+| voutmixdac | lo_feedthrough | tt_sample_6 | 307 | 310 |
+| voutmixdac | lo_feedthrough | tt_sample_7 | 294 | 297 |
+| voutmixdac | lo_feedthrough | tt_sample_8 | 307 | 311 |
+| voutmixdac | master_bias | ff_hot | 18 | 18 |
+| voutmixdac | master_bias | ss_cold | 20 | 20 |
+| voutmixdac | master_bias | ss_hot | 25 | 25 |
+| voutmixdac | master_bias | tt | 31 | 31 |
+| voutmixdac | mixing_cell | ff_hot | 58 | 58 |
+| voutmixdac | mixing_cell | ss_cold | 59 | 59 |
+| voutmixdac | mixing_cell | ss_hot | 97 | 97 |
+| voutmixdac | mixing_cell | tt | 54 | 54 |
+| voutmixdac | power_down | ff_hot | 170 | 173 |
+| voutmixdac | tone | ff_hot | 686 | 690 |
+| voutmixdac | tone | ss_cold | 708 | 712 |
+| voutmixdac | tone | ss_hot | 700 | 705 |
+| voutmixdac | tone | tt | 749 | 753 |
+| voutmixdac | wakeup | ff_hot | 865 | 874 |
+| voutmixdac | wakeup | ss_cold | 907 | 916 |
+| voutmixdac | wakeup | ss_hot | 914 | 924 |
+| voutmixdac | wakeup | tt | 949 | 959 |
+| all | | 38 runs | 10059 | 10084 |
