@@ -181,10 +181,10 @@ row or test named beside it. Figures for each row are in the README and the data
      - Wake-up was set by the AC-coupled quad-gate bias, which took 95 ns to settle at tt and 119 ns at ss_hot
        and was not in bias_settling.
      - serious
-     - bias_settling includes the quad-gate bias, and its vddo reference runs at twice the current. Open:
-       the quad gates still take 47 to 71 ns, longer than the 16 cycles that WAKE_CYCLES allows, because
-       their couplers charge through the gate resistors; a precharge at the release is the next step.
-     - Rows bias_settling (open), wakeup, wakeup_fast (stretch).
+     - bias_settling includes the quad-gate bias. A pMOS switch across each gate resistor ties the quad
+       gates to vlo_cm for about 20 ns after the release, and the vlo_cm follower runs at four times its
+       current, so every bias settles in 25 to 40 ns. The wake-up then rests on the 16-cycle hold.
+     - Rows bias_settling, wakeup, wakeup_fast (stretch).
    * - C10
      - CI took 16,952 CPU-s, which a 2-core machine can't finish in CI's 120 minutes.
      - fatal
