@@ -20,7 +20,7 @@ divided from the LO (lo8), so every data transition falls between two LO crossin
 
 ## Results
 
-Figures from the sign-off run of commit da816e9 (`bash .ci/run` on a clean clone, 32 minutes and 10059 CPU-s
+Figures from the sign-off run of commit b2bd779 (`bash .ci/run` on a clean clone, 32 minutes and 10202 CPU-s
 on 8 cores). The whole circuit runs in ngspice with every analog block at transistor level, the burst
 controller's RTL cosimulated in Icarus, and mixing_array taken from its extracted layout (capacitance only, with
 the fingers of each device merged). The other blocks are simulated from their schematics, which is why signoff
@@ -37,7 +37,7 @@ fixed-seed mismatch samples at tt. Rows below controller_bench are the project's
 | lo_feedthrough | at most -35 dBc | -44.54 |  |  |  | schematic |
 | wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
 | wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 13.01 | schematic |
+| power_down_current | at most 20 uA |  |  |  | 13.15 | schematic |
 | active_power | at most 60 mW | 55.3 |  |  |  | schematic |
 | controller_bench | at most 0 | 0 |  |  |  | configured |
 | switch_margin | at least 30 ps | 94.99 | 67.88 | 62.72 | 81.54 | schematic |
@@ -66,8 +66,8 @@ every part that is not built, stands in `signoff/pending` with its figure and re
 retimer's hold slack at ff_hot, the dip of the switch pair's common source during a transition (every corner), the
 LO buffer's tail headroom at ss_hot (4 mV short), the quad drain peak when pd rises from run (tt and ff_hot), and
 Ccs of the extracted array. The model, agreement and flow rows of the specification have no bench yet. That run
-took 10,059 CPU-s, 59 s over the 10,000 CPU-s budget; the runs were shortened once more after it. The spectrum of the
-tone at tt is in `doc/tone_spectrum_tt.png`.
+took 10202 CPU-s against the 10,000 CPU-s budget, which it misses. The spectrum of the tone at tt, from the run of
+commit da816e9, is in `doc/tone_spectrum_tt.png`.
 
 ![tone at tt](doc/tone_spectrum_tt.png)
 

@@ -47,7 +47,7 @@ simulated from its extracted netlist.
 
 ## Figures
 
-From the sign-off run of commit da816e9 (`bash .ci/run` on a clean clone), written by `python3 -m measure.results`
+From the sign-off run of commit b2bd779 (`bash .ci/run` on a clean clone), written by `python3 -m measure.results`
 from that run's values. The whole-circuit rows (sideband to hold_length, quad_drain and quad_drain_wakeup) come
 from the whole circuit with mixing_array extracted from its layout and every other block from its schematic. The
 block-bench rows come from the schematics, and ccs_extracted from the extracted array alone. Corners: tt (1.2 V,
@@ -62,7 +62,7 @@ vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V
 | lo_feedthrough | at most -35 dBc | -44.54 |  |  |  | schematic |
 | wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
 | wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 13.01 | schematic |
+| power_down_current | at most 20 uA |  |  |  | 13.15 | schematic |
 | active_power | at most 60 mW | 55.3 |  |  |  | schematic |
 | controller_bench | at most 0 | 0 |  |  |  | configured |
 | switch_margin | at least 30 ps | 94.99 | 67.88 | 62.72 | 81.54 | schematic |
@@ -86,7 +86,7 @@ vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V
 | latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
 | ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted |
 
-Further figures of that run:
+Further figures of the run of commit da816e9:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---:|---:|---:|---:|---|
