@@ -491,3 +491,5 @@ run is a stricter check, because the bench fails whenever its last window is not
 its steady and release runs one after the other, so that it holds one core, as signoff assumes for every bench.
 power_down averages from 10 to 30 ns, since it starts in power-down from a settled operating point. A 20 ps step
 limit was tried on the tone at tt and refused: sb1 moved by 0.14 dB and sb3 by 1.7 dB against the 10 ps step.
+After these cuts the sign-off run of commit b2bd779 took 10,202 CPU-s, still over the budget, as the run-to-run
+spread is as large as the cuts; the miss stands in `signoff/pending`.
