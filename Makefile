@@ -39,7 +39,7 @@ reference: all
 	signoff sim $(LONG) tone_reference --corner tt -j 1 --out build/reference
 
 crossed: all
-	-signoff sim $(LONG) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossed
+	-signoff sim $(LONG) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossed
 	{ echo "Written by \`make crossed\` from build/crossed/spec/table.md (schematic)."; echo; \
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
 
