@@ -493,3 +493,89 @@ power_down averages from 10 to 30 ns, since it starts in power-down from a settl
 limit was tried on the tone at tt and refused: sb1 moved by 0.14 dB and sb3 by 1.7 dB against the 10 ps step.
 After these cuts the sign-off run of commit b2bd779 took 10,202 CPU-s, still over the budget, as the run-to-run
 spread is as large as the cuts; the miss stands in `signoff/pending`.
+
+## Crossed corners
+
+The block benches ran once at the five crossings of `signoff/long/voutmixdac_long.toml` (`make crossed` on the tree
+of commit b5629b4, schematic). doc/crossed_corners.md holds the table it writes. Every block works at every
+crossing. Each bench found its operating point, the LO buffer and the divider switch on every cycle, lo8 starts 3.7
+to 4.1 ck2 cycles after run in all four start cases, master_bias brings every bias to its level within 39.7 ns of a
+release, and clock_gate passes the clock in run and holds it low in power-down. No schematic was changed. Five rows
+are missed, and each stands in `signoff/pending` under a key that starts with crossed.
+
+| Figure | ss_cold_high | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs | Limit |
+|---|---:|---:|---:|---:|---:|---|
+| lo_amp_v (V) | 0.368 | 0.265 | 0.282 | 0.263 | 0.322 | at least 0.3 |
+| lo_tail_vds_v (V) | 0.309 | 0.178 | 0.160 | 0.141 | 0.303 | at least 0.15 |
+| lo_edge_ps | 38.2 | 33.1 | 33.5 | 33.8 | 38.6 | at most 40 |
+| settle_ns | 26.3 | 28.2 | 30.6 | 39.7 | 26.7 | at most 45 |
+| vcas_margin_v (V) | 0.064 | 0.086 | 0.196 | 0.147 | -0.018 | at least 0 |
+| ccs_ff | 43.7 | 43.7 | 43.1 | 43.8 | 44.97 | at most 45 |
+| capture_slack_ps | 839 | 808 | 741 | 395 | 835 | at least 150 |
+| retimer_slack_ps | 106.7 | 196.2 | 201.9 | 69.7 | 9.4 | at least 100 |
+| switch_margin_ps | 62.6 | 85.2 | 85.6 | 80.0 | 58.4 | at least 30 |
+| switch_source_dip_v (V) | 0.171 | 0.064 | 0.111 | 0.025 | 0.127 | at most 0.05 |
+
+### LO amplitude
+
+The LO buffer's outputs are square at every crossing, but the amplitude follows the rppd corner and vdd. From wcs
+to bcs resistors at ss_hot the buffer's current rises by 3 % (14.2 to 14.6 mA) while its loads fall by 18 %,
+because vbtail hardly follows the resistor corner. With fast transistors at 85 C the off device of the stage 2 pair
+still carries 10 to 14 % of the tail current, so the outputs top out 0.064 V under vdd at ff_hot_low and 0.11 V
+under it at ff_hot_wcs, and the low supply cuts the buffer's current to 16.7 mA against 19.5 mA at ff_hot. The four
+locked corners hold the row (0.303 V at ff_hot), but the three crossings with bcs resistors and vdd at 1.08 V miss
+it. The ss_hot and ff_hot figures here come from `signoff sim signoff/voutmixdac.toml lo_buffer lo_divider --corner
+ss_hot` and `signoff sim signoff/voutmixdac.toml lo_buffer mixing_cell --corner ff_hot` on the same tree.
+
+| Change in lo_buffer | lo_amp_v ss_hot_bcs | lo_amp_v ff_hot_low | lo_amp_v ff_hot | lo_tail_vds_v ss_hot_bcs | vcas_margin_v ff_hot |
+|---|---:|---:|---:|---:|---:|
+| none (62 stage 2 tail units, 52 um pair) | 0.263 | 0.265 | 0.303 | 0.141 | 0.027 |
+| 70 stage 2 tail units | 0.271 | 0.270 | 0.309 | 0.125 | 0.015 |
+| 64 um stage 2 pair | 0.278 | 0.272 | 0.308 | 0.163 | 0.021 |
+
+The two trials are ngspice runs of the netlists that these runs and `make crossed` wrote, with the one line of
+lo_buffer edited. Eight more tail units add only 4 % of current at ss_hot_bcs, since the replica bias holds the
+pair's common mode and the tails sit in their knee, so the tail node falls instead. The wider pair gains most at
+ss_hot_bcs, and it also raises the stage 2 tail to 0.166 V at ss_hot (lo_amp_v 0.319 V, lo_edge_ps 38.5), which
+would meet lo_tail_headroom at that locked corner. It is not kept, because the whole-circuit benches have not run
+with it.
+
+No swing that scales with a device size can meet both rows at 85 C with fast transistors. ff_hot_low needs 0.3 V of
+LO amplitude, the mixing cell already leaves saturation at ff_hot_wcs with 0.327 V of LO swing, and the amplitude
+at ff_hot_wcs is 1.21 times that at ff_hot_low. The spread has to come out of the bias. A vbtail whose current
+follows the rppd loads, set so that a replica of the stage 2 load drops a fixed voltage, would hold the amplitude
+over the resistor corner. It belongs to master_bias, together with the vcas change below.
+
+### vcas at ff_hot_wcs
+
+vcas_margin_v is -0.018 V at ff_hot_wcs against 0.027 V at ff_hot. vcas is 2.031 V at both, but vlo_cm rises from
+1.197 V to 1.232 V and the LO swing from 0.309 V to 0.327 V, so the cell needs 2.050 V instead of 2.004 V. The
+vlo_cm replica carries a fixed current through rppd, so vlo_cm follows the resistor corner, while the vcas stack of
+hv diodes does not. An rppd in the vcas stack with the same drop as the replica's, in place of an equal share of
+the diode drop, would move vcas with vlo_cm over the resistor corner and keep it at its ff_hot level. At ff_hot_wcs
+it would raise vcas and the quad drains by about 30 mV. The tone reads 1.261 V of quad drain at ff_hot against the
+1.32 V limit, and no tone has run at the crossings. ccs_ff reaches 44.97 fF at ff_hot_wcs, within the 45 fF budget.
+
+### Retimer hold with low resistors
+
+At ss_hot_bcs lo8 falls 173 ps later than at ss_hot and takes 394 ps from 90 to 10 % against 243 ps. The divider's
+master latch swings 0.244 V against 0.299 V on the lower rppd loads, and the CMOS ck2 from the converter peaks at
+0.99 V against 1.04 V. In one ck2 pulse the divide-by-4's output stage pulls x2 down only to 0.43 to 0.48 V (0.37
+to 0.43 V at ss_hot), near the threshold of the lo8 buffer, so lo8 falls in two steps and completes on the next
+pulse. These figures come from start case 00 rerun with the divider's nodes saved, on the netlists of the crossed
+run and of the ss_hot run above. The latch outputs then change 97 ps after a capturing ck2 edge in start case 00,
+where at ss_hot they change 165 ps before the next one. The retimer master, clocked by a ck2 close to a sine, is
+still partly open at that time. In every start case the weight-8 switch gates fall from 0.59 V to 0.31 V and stay
+there for the half cycle before the full transition, so the pair carries part of its new code one LO period early.
+The bench's switch_source_dip_v of 0.025 V at ss_hot_bcs takes its reference level inside that step, and measured
+from before it, src0 falls by 0.10 V (0.271 to 0.172 V). At ff_hot_wcs the latch outputs change 9 to 21 ps after
+the edge, but the faster master holds, and the switch gates dip by about 0.09 V and recover.
+
+Doubling the width of x2's pull-down pair (0.7 um to 1.4 um, all four start cases, netlists of the crossed run with
+that line edited) lets lo8 fall in one step at ss_hot_bcs, 367 ps earlier, and retimer_slack_ps reads 283 there. At
+ff_hot_wcs the same change moves the latch outputs to 25 to 28 ps before the capturing edge. The master follows
+them halfway and drops them, and the switch gates dip by 0.25 V, while the bench reads 317 ps, because it measures
+setup from the master's output crossing and the master does not cross on that edge. The change only moves the
+window, so it is not kept. Both misses have the cause given under "Retimer hold at the high supply", which leaves
+the row open at ff_hot. switch_source_dip is missed at every other crossing as at the locked corners (see "Switch
+pair crossing"), by most at ss_cold_high, where the pair crosses at 0.962 V and src0 falls 0.171 V.
