@@ -420,19 +420,26 @@ the same singular matrix as in the whole circuit. These benches now carry the 1 
 
 ## Power-down leakage of the LO buffer tails
 
-The power_down bench at ff_hot reads 16.1 uA (schematic, commit a3c8b9c), against 4.6 uA for the first cut and a
-budget of 8 uA. The rise comes from vdd: the 1.4 mm of lo_buffer tail devices leak at 85 C while their pairs' gates
-sit near 0.3 V on the replica bias. Pulling the replica bias nodes to ground in power-down would stack the pairs on
-the tails and cut most of it. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves vbtail without
-its power-down, reads 11.1 mA in the same bench.
+The power_down bench at ff_hot read 16.1 uA (schematic, commit a3c8b9c), against 4.6 uA for the first cut and a
+budget of 8 uA. The rise came from vdd: the 1.4 mm of lo_buffer tail devices leak at 85 C while their pairs' gates
+sat near 0.3 V on the replica bias. lo_buffer now grounds both replica bias nodes in power-down. It has no pd pin,
+so a small inverter on vlo_cm, which master_bias holds at ground in power-down, drives the two pull-downs. The
+bench then reads 13.0 uA at ff_hot (schematic, commit f57eb8b).
+
+Most of what remains is stage 1 conducting on the LO at the pins. The input couplers still pass the LO to the pair
+gates, which swing 0.28 V above ground, and the 416 um of stage 1 tails leak under them: the lo_buffer bench at
+ff_hot with pd high reads 15.5 uA from the buffer's supply with the LO running and 2.0 uA without it. Shunting
+the pair gates in power-down would need switches well under the couplers' 160 ohm at the LO, whose drains would
+load the LO input in run, so it is not done. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves
+vbtail without its power-down, reads 1.14 mA in the same bench.
+
+## Fingers merged with m
+
 `layout/merge_fingers.py` now merges the fingers of each device of Magic's netlist, keeps every capacitor, and
 the whole circuit simulates the result through the `extracted` key (doc/layout.md). On commit a58d54c the same
 testbench took 164.3 s with the merged netlist, 439.0 s with Magic's and 184.5 s with the schematic array, and
 the merged and Magic's netlists gave the same 72.607 uA. The extracted array now costs about as much as the
-schematic one, so the whole-circuit runs need no more of the budget than they did on the schematic. Whether the
-whole `.ci/run` fits in 10,000 CPU-s is read from the next CI run's own table.
-
-## Fingers merged with m
+schematic one, so the whole-circuit runs need no more of the budget than they did on the schematic.
 
 The schematic gives each device its fingers with `ng`, but the merged netlist uses `m`. With the kit's PSP models a
 device with `ng` fingers is not the same as that many separate fingers: on a weight-8 quad device (8 x 1.4/0.13 um)
@@ -451,18 +458,6 @@ step limit of the tone run went from 5 ps to 10 ps. At tt on the schematic with 
 gave -9.0652 dBm, -53.637 dBc and an LO line of -83.3 dBc at 10 ps, against -9.0801 dBm, -53.588 dBc and -83.9 dBc
 at 5 ps, in 561 s of ngspice time against 920 s (signoff sim on the tree of commit 01b2b8c, with only the step of
 benches/tone.sp changed for the second run). The lo_feedthrough run takes the same step.
-The power_down bench at ff_hot read 16.1 uA (schematic, commit a3c8b9c), against 4.6 uA for the first cut and a
-budget of 8 uA. The rise came from vdd: the 1.4 mm of lo_buffer tail devices leak at 85 C while their pairs' gates
-sat near 0.3 V on the replica bias. lo_buffer now grounds both replica bias nodes in power-down. It has no pd pin,
-so a small inverter on vlo_cm, which master_bias holds at ground in power-down, drives the two pull-downs. The
-bench then reads 13.0 uA at ff_hot (schematic, commit f57eb8b).
-
-Most of what remains is stage 1 conducting on the LO at the pins. The input couplers still pass the LO to the pair
-gates, which swing 0.28 V above ground, and the 416 um of stage 1 tails leak under them: the lo_buffer bench at
-ff_hot with pd high reads 15.5 uA from the buffer's supply with the LO running and 2.0 uA without it. Shunting
-the pair gates in power-down would need switches well under the couplers' 160 ohm at the LO, whose drains would
-load the LO input in run, so it is not done. The planted fault tests/faults/lo_tail_clamp_off.patch, which leaves
-vbtail without its power-down, reads 1.14 mA in the same bench.
 
 ## lo_divider at ss_hot on the LO buffer's own tail bias
 
