@@ -16,13 +16,14 @@ vvref vref 0 {vddo}
 iiref vref iref 100u
 vvdrv vdrv 0 {vdd}
 
-* sample clock and LO, phase-locked: lo_p rises 25 ps after every clk rise, 0.3 V per side at the pins.
-* Edges of two sources at one instant would give breakpoints a rounding error apart, which ngspice can't step.
+* sample clock and LO, phase-locked: lo_p rises 25 ps after every clk rise, 0.3 V per side at the pins
 .param tlo={tsample/8}
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {tsample/2-50p} {tsample})
 xbclk clk clk_src vdrv 0 sg13g2_buf_4
-vlop lo_p_src 0 pulse(-0.6 0.6 25p 40p 40p {tlo/2-40p} {tlo})
-vlon lo_n_src 0 pulse(0.6 -0.6 25p 40p 40p {tlo/2-40p} {tlo})
+* The LO trapezoid (40 ps edges) is written as a function of time. A pulse source would set a breakpoint at
+* each of its four corners in every LO period, and ngspice cuts the steps after each breakpoint.
+blop lo_p_src 0 v=-0.6+1.2*min(1, max(0, min((time-25p-{tlo}*floor((time-25p)/{tlo}))/40p, ({tlo/2+40p}-(time-25p-{tlo}*floor((time-25p)/{tlo})))/40p)))
+blon lo_n_src 0 v=0.6-1.2*min(1, max(0, min((time-25p-{tlo}*floor((time-25p)/{tlo}))/40p, ({tlo/2+40p}-(time-25p-{tlo}*floor((time-25p)/{tlo})))/40p)))
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

@@ -3,7 +3,7 @@ voutmixdac wakeup: a burst's end, power-down and the short tone from the release
 * The command sets release_run and includes the code record of each run: the release run enters power-down
 * from run with a full-scale code at the switches and releases it 6.6 ns later; the steady run gives the
 * settled level of the same short tone.
-.param trst={2*tsample} pd_start=0
+.param trst={2*tsample} pd_start=0 tstep=15p
 .param tpd={release_run > 0.5 ? 16.4n : 1u}
 .param trelease={release_run > 0.5 ? 23n : 2u}
 .param tstop={release_run > 0.5 ? 115n : trecord_stop+0.2n}
@@ -18,13 +18,14 @@ voutmixdac wakeup: a burst's end, power-down and the short tone from the release
 .save v(xdut.xarr.xc6.xp) v(xdut.xarr.xc6.xn) v(xdut.xarr.xc7.xp) v(xdut.xarr.xc7.xn)
 .save v(xdut.xarr.xc8.xp) v(xdut.xarr.xc8.xn) v(xdut.xarr.xc9.xp) v(xdut.xarr.xc9.xn)
 .csparam tstop={tstop}
+.csparam tstep={tstep}
 
 .control
 * The bridges of the cosimulated controller would cut trtol to 1, and with it every analog step.
 set xtrtol=7
 * Should gmin stepping fail all the same, the transient fallback ramps in 50 ps steps over 20 ns.
 optran 1 1 1 50p 20n 0
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 let outd = v(outp) - v(outn)
 let pd = v(pd)
 let clk_g = v(xdut.clk_g)

@@ -188,8 +188,9 @@ row or test named beside it. Figures for each row are in the README and the data
    * - C10
      - CI took 16,952 CPU-s, which a 2-core machine can't finish in CI's 120 minutes.
      - fatal
-     - 8-sample lead-ins (the first cut's tone is kept as ``make reference``), a shorter wakeup release run,
-       block benches of at most 60 s a corner, and a CPU budget of 10,000 CPU-s read from the CI run.
+     - 5-sample lead-ins, a testbench LO without breakpoints and a 15 ps step limit, each checked against
+       the first cut's tone (kept as ``make reference``), a shorter wakeup release run, block benches of at
+       most 60 s a corner, and a CPU budget of 10,000 CPU-s read from the CI run.
      - The 'all' row of the CI run's runtimes table (``doc/runtimes.md``).
    * - C11
      - power_down_current stood in the pending list although it was met.

@@ -9,11 +9,11 @@ from pathlib import Path
 from . import conditions
 
 EDGE = 50e-12
-# Code edges sit a quarter LO period after the clk fall. A code edge on an LO edge puts two source
+# Code edges sit a quarter LO period after the clk fall. A code edge on a clk edge puts two source
 # breakpoints a rounding error apart, and ngspice then stops with a time step too small.
 CODE_DELAY = 0.25 / conditions.LO_FREQUENCY
-# two samples in reset, then six in run: the pipeline from the code pins to the switches takes three
-LEAD_IN_SAMPLES = 8
+# two samples in reset, then three in run, which the pipeline from the code pins to the switches takes
+LEAD_IN_SAMPLES = 5
 # the first cut's lead-in, kept for the reference tone that every shortening is compared with
 REFERENCE_LEAD_IN_SAMPLES = 18
 # the wakeup release run starts from a burst's last code, full scale, before the short tone

@@ -246,10 +246,11 @@ band. The bridge now has one threshold at vdd/2, and the same run counts every e
 
 ## Shorter lead-in
 
-Two samples in reset and six in run cover the pipeline from the code pins to the switches. The tone at tt with this
-8-sample lead-in gave -9.3631 dBm, -53.589 dBc and an LO line of -52.421 dBc, against -9.3631 dBm, -53.590 dBc and
--52.434 dBc with the first cut's 18 samples, in 629 s of ngspice time against 761 s. Both ran on the schematic of
-the first cut's circuit, with the benches of commit f2e8b42 before its one-threshold bridge and a 5 ps step.
+Two samples in reset and three in run cover the pipeline from the code pins to the switches: the first switch
+transition comes 3.9 samples after the start, and lo8 starts at 3.1 samples. The first cut's 18-sample lead-in came
+down to 8 samples in an earlier run (-9.3631 dBm, -53.589 dBc and an LO line of -52.421 dBc against -9.3631 dBm,
+-53.590 dBc and -52.434 dBc on the first cut's circuit, commit f2e8b42), and then to 5 samples, with the figures in
+"Step limit of the tone and feedthrough runs".
 
 ## Power-down current after entering from run
 
@@ -457,7 +458,28 @@ Once the retimer held the capture slack (lo_divider bench, 700 to 840 ps against
 step limit of the tone run went from 5 ps to 10 ps. At tt on the schematic with the retimers in place, the tone
 gave -9.0652 dBm, -53.637 dBc and an LO line of -83.3 dBc at 10 ps, against -9.0801 dBm, -53.588 dBc and -83.9 dBc
 at 5 ps, in 561 s of ngspice time against 920 s (signoff sim on the tree of commit 01b2b8c, with only the step of
-benches/tone.sp changed for the second run). The lo_feedthrough run takes the same step.
+benches/tone.sp changed for the second run). A 20 ps limit moved sb1 by 0.14 dB and sb3 by 1.7 dB, and was refused.
+
+At 10 ps most steps were still set by the LO sources, not by the limit. A pulse source puts a breakpoint at each of
+its four corners in every LO period, and ngspice shortens the steps that follow a breakpoint, so the tone averaged
+one point per 6.8 ps. The testbench LO is now the same 40 ps trapezoid written as a function of time, which sets no
+breakpoints. With it the lead-in went to 5 samples and the step limit to 15 ps. The tone at tt, each run by
+`signoff sim` on the tree of commit a401afa with the extracted array and six to eight other runs on the machine:
+
+| Run | sb1 (dBm) | sb3 (dBc) | LO line (dBc) | ngspice time (s) |
+|---|---:|---:|---:|---:|
+| reference: 18-sample lead-in, 5 ps, pulse LO (`make reference`) | -8.9724 | -54.480 | -47.523 | 1734 |
+| 8-sample lead-in, 10 ps, pulse LO (sign-off run of commit b2bd779) | -8.956 | -54.50 | -47.57 | 810 |
+| 5-sample lead-in, 10 ps, pulse LO | -8.9560 | -54.523 | -47.555 | 801 |
+| 5-sample lead-in, 10 ps, LO as a function of time | -8.9744 | -54.511 | -47.546 | 733 |
+| 5-sample lead-in, 15 ps, LO as a function of time | -8.9206 | -54.537 | -47.437 | 531 |
+
+The last row is within 0.06 dB of the reference on sb1 and sb3 and within 0.09 dB on the LO line. The same settings
+gave -44.402 dBc of LO feedthrough on mismatch sample 1 at tt, against -44.541 dBc with an 8-sample lead-in, a 10 ps
+step and the pulse LO, and the wakeup bench at tt gave the same wake-up time (85.25 ns), hold LO level (-37.31 dBm
+against -37.37 dBm) and quad drain peak (1.393 V) as with a 10 ps step, in 716 s against 820 s. The tone,
+lo_feedthrough and wakeup benches all take the 15 ps limit, the 5-sample lead-in and the LO written as a function of
+time. The reference keeps its 18 samples and 5 ps.
 
 ## lo_divider at ss_hot on the LO buffer's own tail bias
 
