@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test tone reference crossed mismatch signoff layout drawn clean
+.PHONY: all netlists rtl cases test tone reference crossed mismatch phase_sweep signoff layout drawn clean
 
 all: netlists rtl layout
 
@@ -47,6 +47,17 @@ mismatch: all
 	-signoff sim $(LONG) lo_feedthrough --corner ss_hot,ff_hot --samples 8 -j 8 --out build/mismatch
 	{ echo "Written by \`make mismatch\` from build/mismatch/spec/table.md (schematic, seeds 1 to 8)."; echo; \
 	  cat build/mismatch/spec/table.md; } > doc/mismatch.md
+
+# the switch transition moved over one LO period in eighths, at tt; build/spice holds the IP with the divider
+# clocked from its own pins
+SWEPT := build/spice/voutmixdac_swept.spice
+
+phase_sweep: all $(SWEPT)
+	-signoff sim $(LONG) phase_sweep --corner tt --at phase=0,1,2,3,4,5,6,7 -j 2 --out build/phase_sweep
+	python3 -m measure.phase_sweep build/phase_sweep doc/phase_sweep.md doc/phase_sweep.png
+
+$(SWEPT): spice/voutmixdac.spice benches/phase_sweep_netlist.py
+	python3 benches/phase_sweep_netlist.py $< $@
 
 signoff: all
 	signoff run signoff/voutmixdac.toml
