@@ -53,8 +53,9 @@ mismatch: all
 SWEPT := build/spice/voutmixdac_swept.spice
 
 phase_sweep: all $(SWEPT)
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . ':(exclude)doc'; } >build/phase_sweep_tree.txt
 	-signoff sim $(LONG) phase_sweep --corner tt --at phase=0,1,2,3,4,5,6,7 -j 2 --out build/phase_sweep
-	python3 -m measure.phase_sweep build/phase_sweep doc/phase_sweep.md doc/phase_sweep.png
+	python3 -m measure.phase_sweep build/phase_sweep build/phase_sweep_tree.txt doc/phase_sweep.md doc/phase_sweep.png
 
 $(SWEPT): spice/voutmixdac.spice benches/phase_sweep_netlist.py
 	python3 benches/phase_sweep_netlist.py $< $@

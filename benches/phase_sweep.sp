@@ -8,8 +8,7 @@ voutmixdac phase_sweep: the full-scale tone with lo_divider clocked phase eighth
 
 * LO path of the divider
 * A second lo_buffer, on a master_bias of its own, drives lo_divider from a copy of the LO that starts later.
-* Each lo_buffer then carries the loads of the product, the product's master_bias drives its own blocks only,
-* and the delay is exact.
+* Each lo_buffer then carries the loads of the product, and the delay is exact.
 vlop_late lo_p_late_src 0 pulse(-0.6 0.6 {25p+phase*tlo/8} 40p 40p {tlo/2-40p} {tlo})
 vlon_late lo_n_late_src 0 pulse(0.6 -0.6 {25p+phase*tlo/8} 40p 40p {tlo/2-40p} {tlo})
 rlop_late lo_p_late_src lo_p_late 50

@@ -64,7 +64,7 @@ and the item stands in ``signoff/pending``.
      - The latches capture on lo8, divided from the buffered LO and started a fixed number of LO cycles
        after run_enable.
      - Now: tone prints ``switch_margin_ps`` at every corner, and the project's row switch_margin holds it
-       to 30 ps. Later: a clk-to-LO phase sweep as a make target.
+       to 30 ps. The data-to-LO phase sweep is the make target phase_sweep (``doc/phase_sweep.md``).
    * - 7
      - The CPU budget used too low a rate per simulated ns and aimed faults at whole-circuit rows, so CI
        would have taken twice its 30 minutes.

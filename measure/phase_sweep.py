@@ -1,11 +1,13 @@
 """The phase sweep's page and curve, from the run folder of `make phase_sweep`.
 
-    python3 -m measure.phase_sweep RUN_FOLDER MARKDOWN PNG
+    python3 -m measure.phase_sweep RUN_FOLDER TREE MARKDOWN PNG
+
+TREE holds the commit that the runs simulated, then any file that differed from it (git status --porcelain).
 """
 
 import re
-import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -72,35 +74,41 @@ def distance(step):
 
 
 def findings(found):
-    """Sentences on the best steps and on step 0 against them."""
+    """Sentences on the spread of each figure over the period, its best step, and step 0 against it."""
     if 0 not in found:
         return "Step 0 gave no figures, so the product's phase can't be placed against the others."
-    best_line = min(found, key=lambda step: found[step]["loft_dbc"])
-    best_third = min(found, key=lambda step: found[step]["sb3_dbc"])
-    zero = found[0]
-    lines = []
-    for name, best, label in (("loft_dbc", best_line, "LO line"), ("sb3_dbc", best_third, "third sideband")):
-        where = "step 0 itself" if best == 0 else f"step {best} ({best * STEP_SECONDS * 1e12:.0f} ps)"
-        away = "" if best == 0 else (f", and step 0 reads {zero[name] - found[best][name]:.1f} dB above it, "
-                                     f"{distance(best)} step{'s' * (distance(best) > 1)} of the period away")
-        lines.append(f"The lowest {label}, {found[best][name]:.1f} dBc, comes at {where}{away}.")
-    missed = [step for step in sorted(found) if found[step]["loft_dbc"] > LO_LINE_LIMIT]
-    lines.append(f"The LO line stays within the tone_lo_line row's {LO_LINE_LIMIT:.0f} dBc at " + (
-        "every step." if not missed else f"every step but {', '.join(map(str, missed))}."))
-    missed = [step for step in sorted(found) if found[step]["sb3_dbc"] > THIRD_SIDEBAND_LIMIT]
-    lines.append(f"The third sideband stays within the third_sideband row's {THIRD_SIDEBAND_LIMIT:.0f} dBc at " + (
-        "every step." if not missed else f"every step but {', '.join(map(str, missed))}."))
+    zero, lines = found[0], []
+    for name, label, limit, row in (("loft_dbc", "LO line", LO_LINE_LIMIT, "tone_lo_line"),
+                                    ("sb3_dbc", "third sideband", THIRD_SIDEBAND_LIMIT, "third_sideband")):
+        values = {step: found[step][name] for step in found}
+        best, worst = min(values, key=values.get), max(values, key=values.get)
+        text = (f"The {label} lies between {values[best]:.1f} and {values[worst]:.1f} dBc over the period "
+                f"({values[worst] - values[best]:.1f} dB), lowest at ")
+        if best == 0:
+            text += "step 0 itself."
+        else:
+            away = distance(best)
+            text += (f"step {best} ({best * STEP_SECONDS * 1e12:.0f} ps), where step 0 reads {zero[name] - values[best]:.1f} dB "
+                     f"higher, {away} step{'s' * (away > 1)} away.")
+        missed = [str(step) for step in sorted(values) if values[step] > limit]
+        text += f" It meets the {row} row's {limit:.0f} dBc at " + (f"every step but {', '.join(missed)}." if missed else "every step.")
+        lines.append(text)
+    margins = {step: found[step]["switch_margin_ps"] for step in found}
+    widest = max(margins, key=margins.get)
+    lines.append(f"The switch margin is widest at step {widest} ({margins[widest]:.1f} ps), and step 0 has {margins[0]:.1f} ps.")
     spread = max(values["sb1_dbm"] for values in found.values()) - min(values["sb1_dbm"] for values in found.values())
     lines.append(f"sb1 moves by {spread:.2f} dB over the period.")
     return " ".join(lines)
 
 
-def tree():
-    """The commit of the tree, and whether anything but doc/ differs from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-    return f"commit {commit}" + " with uncommitted changes" * bool(changed)
+def tree(path):
+    """The tree that the runs simulated, from the file that make wrote before them."""
+    commit, *changed = Path(path).read_text().split("\n")
+    return f"commit {commit.strip()}" + " with uncommitted changes" * any(line.strip() for line in changed)
+
+
+def wrap(text):
+    return textwrap.fill(text, 115, break_long_words=False, break_on_hyphens=False)
 
 
 def page(found, source):
@@ -113,12 +121,13 @@ def page(found, source):
                         f"| {values['switch_margin_ps']:.1f} |")
         else:
             rows.append(f"| {step} | {delay} | failed | | | |")
-    run = (f"## Results\n\nWritten by `make phase_sweep`, which ran `{COMMAND}` at tt on the tree of {source}. The "
+    run = (f"Written by `make phase_sweep`, which ran `{COMMAND}` at tt on the tree of {source}. The "
            "whole circuit runs with its blocks from their schematics and mixing_array from its extracted layout "
            "(`build/layout/mixing_array.merged.spice`, capacitance only), as the CI tone does. The delay is that of "
            "the divider's LO against the quad gates' LO. The switch margin is the distance from a switch pair's "
-           "crossing to the nearest LO crossing at the quad gates (cells 0 and 9).\n")
-    return "\n".join([METHOD.format(step_ps=STEP_SECONDS * 1e12), run, *rows, "", findings(found), "",
+           "crossing to the nearest LO crossing at the quad gates (cells 0 and 9). The ideal 6-bit mixing DAC gives "
+           "-8.43 dBm and -53.9 dBc on the same spectrum, and no LO line.")
+    return "\n".join([METHOD.format(step_ps=STEP_SECONDS * 1e12), "## Results", "", wrap(run), "", *rows, "", wrap(findings(found)), "",
                       "![LO line and third sideband against the delay](phase_sweep.png)", ""])
 
 
@@ -130,7 +139,7 @@ def curve(found, png):
     axes.set_xlim(-20, STEPS * STEP_SECONDS * 1e12)
     axes.set_xlabel("divider delay against the quad LO (ps)")
     axes.set_ylabel("level against sb1 (dBc)")
-    axes.set_title("phase sweep at tt, extracted mixing_array (step 0 as built)", fontsize=10)
+    axes.set_title("phase sweep at tt: schematic blocks, extracted mixing_array", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(loc="best", fontsize=8)
     figure.tight_layout()
@@ -138,13 +147,13 @@ def curve(found, png):
 
 
 def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: python3 -m measure.phase_sweep RUN_FOLDER MARKDOWN PNG")
-    folder, markdown, png = sys.argv[1:]
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: python3 -m measure.phase_sweep RUN_FOLDER TREE MARKDOWN PNG")
+    folder, source, markdown, png = sys.argv[1:]
     found = steps(folder)
     if not found:
         raise SystemExit(f"{folder}: no step of the phase sweep printed its figures")
-    Path(markdown).write_text(page(found, tree()))
+    Path(markdown).write_text(page(found, tree(source)))
     curve(found, png)
     if len(found) < STEPS:
         raise SystemExit(f"{folder}: {STEPS - len(found)} of {STEPS} steps printed no figures; see their run.log")

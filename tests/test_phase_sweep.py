@@ -48,9 +48,10 @@ def test_findings_name_the_best_steps_against_step_0():
     found = {step: figures(-47.0, -54.0) for step in range(phase_sweep.STEPS)}
     found[6] = figures(-60.0, -55.5)
     text = phase_sweep.findings(found)
-    assert "The lowest LO line, -60.0 dBc, comes at step 6 (307 ps)" in text
-    assert "step 0 reads 13.0 dB above it, 2 steps of the period away" in text
-    assert "-45 dBc at every step." in text
+    assert "The LO line lies between -60.0 and -47.0 dBc over the period (13.0 dB), lowest at step 6 (307 ps)" in text
+    assert "where step 0 reads 13.0 dB higher, 2 steps away." in text
+    assert "tone_lo_line row's -45 dBc at every step." in text
+    assert "The switch margin is widest at step 0 (90.0 ps)" in text
 
 
 def test_page_marks_a_failed_step():
@@ -58,3 +59,10 @@ def test_page_marks_a_failed_step():
     text = phase_sweep.page(found, "commit 0000000")
     assert "| 2 | 102.5 | failed | | | |" in text
     assert "| 0 | 0.0 | -8.950 | -54.00 | -47.00 | 90.0 |" in text
+
+
+def test_tree_names_its_commit_and_any_change(tmp_path):
+    (tmp_path / "clean.txt").write_text("2a2a10f\n")
+    (tmp_path / "changed.txt").write_text("2a2a10f\n M benches/phase_sweep.sp\n")
+    assert phase_sweep.tree(tmp_path / "clean.txt") == "commit 2a2a10f"
+    assert phase_sweep.tree(tmp_path / "changed.txt") == "commit 2a2a10f with uncommitted changes"

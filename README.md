@@ -83,9 +83,10 @@ make tone      # the full-scale tone at tt, and its spectrum in doc/tone_spectru
 Runs too long for CI are make targets whose results are recorded in `doc/`, failures too:
 
 ```
-make reference # the tone with the first cut's 18-sample lead-in and 5 ps step, the reference for shorter runs
-make crossed   # every block bench at the crossings of the supply, temperature and passive ranges
-make mismatch  # lo_feedthrough's eight fixed-seed samples at ss_hot and ff_hot
+make reference   # the tone with the first cut's 18-sample lead-in and 5 ps step, the reference for shorter runs
+make crossed     # every block bench at the crossings of the supply, temperature and passive ranges
+make mismatch    # lo_feedthrough's eight fixed-seed samples at ss_hot and ff_hot
+make phase_sweep # the tone at tt with the switch transition moved over one LO period in eighths
 ```
 
 `bash .ci/run` runs everything that CI runs: the tests, then `signoff run` on each configuration in `signoff/`,

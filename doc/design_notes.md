@@ -493,3 +493,30 @@ power_down averages from 10 to 30 ns, since it starts in power-down from a settl
 limit was tried on the tone at tt and refused: sb1 moved by 0.14 dB and sb3 by 1.7 dB against the 10 ps step.
 After these cuts the sign-off run of commit b2bd779 took 10,202 CPU-s, still over the budget, as the run-to-run
 spread is as large as the cuts; the miss stands in `signoff/pending`.
+
+## Data-to-LO phase sweep
+
+The phase sweep (`make phase_sweep`, `doc/phase_sweep.md`) clocks lo_divider from a second LO path that starts
+later by eighths of an LO period. Before its eight tone runs, steps 0 and 4 ran to 20 ns at tt with more nodes
+saved, from a copy of the deck with tstop at 20 ns. That was the bench of commit 2a2a10f before it was committed,
+with the dummy quad gates at 1.1 V drain and 0.7 V source. At step 0 the second buffer's clock to the divider (ckp, ckn) crossed within 0.1 ps of the
+product buffer's cp and cn, and its gp and gn within 0.5 ps of the quad gates' LO. At step 4 lo8 moved by 204 to
+205 ps and the crossings of cell 9's switch pair by 204.3 and 204.5 ps, against a delay of 204.9 ps. The same run
+gave the mean levels at which the dummy quad gates now sit: 1.15 V on the quad drains, and 0.60 V and 0.85 V on
+the data and bleed halves' common sources of cell 0, 0.73 V on average.
+
+Step 0 of the sweep reads -8.953 dBm, -54.52 dBc, an LO line of -47.56 dBc and a switch margin of 94.7 ps, where
+the CI tone at tt gave -8.956 dBm, -54.5 dBc, -47.57 dBc and 94.99 ps in the sign-off run of commit b2bd779, on
+the same circuit. In the tone waveform of step 0, the switch pair of cell 0 crosses 105 to 107 ps after an LO
+crossing at the quad gates, in the half period where gn is high. Its differential gate voltage takes about
+300 ps from +0.75 V to -0.75 V, so the ends of the swing reach past both neighbouring LO crossings, while the
+part in which the pair steers lies inside them. At step 2 the pair crosses 1 to 4 ps after an LO crossing, both
+quad drains of cell 0 rise together at that instant (to 1.27 V and 1.21 V), and the output shows no extra step.
+
+Over the period the LO line moves by 0.6 dB and sb1 by 0.07 dB, so the data transition no longer sets the LO
+line at tt, as it did in the first cut (-41 to -69 dBc, review finding C3), and every capture on lo8 held at
+every step. What sets the -47.5 dBc line is not traced here. sb3 repeats every half LO period: -56.7 dBc at
+steps 1, 2, 5 and 6, and -54.2 to -54.5 dBc at the other four, within 3 dB of the ideal 6-bit level at every
+step. The product keeps its phase. Step 0 gives the widest switch margin at tt, which the slow and fast corners
+draw on (62.7 ps at ss_hot in the tone), and the 2.2 dB of sb3 that another phase would gain lie 12 dB inside
+the third_sideband row.
