@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import waveform  # noqa: E402
+from measure import timing, waveform  # noqa: E402
 
 LO_PERIOD = 409.8e-12
 SAMPLE = 8 * LO_PERIOD
@@ -139,7 +139,10 @@ def main():
             delays += d
 
         # switch gate swing of cell 0 after its transition, the level at which the pair crosses, and how far
-        # the pair's common source falls from its level before the transition while both switches are partly off
+        # the pair's common source falls while both switches are partly off. The fall is taken from the settled
+        # level before the latch output changes, since the gates can already move in the half-period before the
+        # transition and a level taken there understates the fall.
+        launches = waveform.crossings(t, w["ld0"])
         for switch in waveform.crossings(t, w["sw0"]):
             if switch > first:
                 cross_level.append(np.interp(switch, t, w["sp0"]))
@@ -147,8 +150,10 @@ def main():
                 swing.append(abs(np.mean(w["sw0"][after])))
                 near = (t > switch - 0.1e-9) & (t < switch + 0.2e-9)
                 src_low.append(np.min(w["src0"][near]))
-                before = (t > switch - 0.45e-9) & (t < switch - 0.15e-9)
-                src_dip.append(np.mean(w["src0"][before]) - np.min(w["src0"][near]))
+                launch = last_before(launches, switch)
+                if launch is None:
+                    raise waveform.WaveformError(f"case {case}: no latch output change before the switch crossing at {switch * 1e9:.3f} ns")
+                src_dip.append(timing.source_dip(t, w["src0"], launch, switch, 2 * LO_PERIOD))
         last = t > t[-1] - SAMPLE
         idd.append(np.mean(w["idd"][last]))
 

@@ -127,6 +127,24 @@ def test_switch_margin_fails_without_crossings():
         timing.switch_margin(time, np.sin(2 * np.pi * 2.44e9 * time), np.ones_like(time))
 
 
+def test_source_dip_is_taken_from_the_level_before_an_early_step():
+    time = np.arange(0, 6e-9, 1e-12)
+    cycle = 2 / conditions.LO_FREQUENCY
+    launch, step, crossing = 3.0e-9, 3.4e-9, 3.9e-9
+    source = 0.40 + 0.01 * np.sin(2 * np.pi * time / cycle)
+    source = np.where(time > step, source - 0.04, source)
+    source = source - 0.06 * np.exp(-(((time - crossing - 50e-12) / 60e-12) ** 2))
+    low = np.min(source[time > step])
+    assert timing.source_dip(time, source, launch, crossing, cycle) == pytest.approx(0.40 - low, abs=1e-3)
+    assert timing.source_dip(time, source, launch, crossing, cycle) == pytest.approx(0.10, abs=0.012)
+
+
+def test_source_dip_fails_without_a_settled_level():
+    time = np.arange(1e-9, 3e-9, 1e-12)
+    with pytest.raises(waveform.WaveformError):
+        timing.source_dip(time, np.ones_like(time), 0.5e-9, 2e-9, 0.82e-9)
+
+
 # the tone bench's figures
 
 def tone_file(path, drains):
