@@ -96,15 +96,12 @@ xlc8 lo8 vdd vss latch_clock
 xr0 l0 lb0 ck2p ck2n sp0 sn0 vdd vss retimer
 xr9 l9 lb9 ck2p ck2n sp9 sn9 vdd vss retimer
 
-* retimers 1 to 8 hold their data, so only their clock devices and the hold tail's lattice are kept, as the
-* load on ck2p and ck2n
+* retimers 1 to 8 hold their data, so only their clock devices are kept, as the load on ck2p and ck2n
 .subckt retimer_clock ckp ckn vss
 xmt mt ckp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xmh mh ckn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xst st ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xsh sh ckh vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xchl ckp ckh cap_cmim w=5.2u l=5.2u m=1
-xrhl ckn ckh vss rppd w=0.5u l=31u m=1 b=0
+xsh sh ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 vmt mt vss 0.3
 vmh mh vss 0.3
 vst st vss 0.3

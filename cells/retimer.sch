@@ -58,7 +58,7 @@ C {lab_pin.sym} 20 790 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 760 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 760 0 0 {name=Msch l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 730 0 1 {name=l33 lab=sh}
-C {lab_pin.sym} 160 760 0 0 {name=l34 lab=ckh}
+C {lab_pin.sym} 160 760 0 0 {name=l34 lab=ckp}
 C {lab_pin.sym} 200 790 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 200 760 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 760 0 0 {name=Msdp l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -81,17 +81,10 @@ C {lab_pin.sym} 920 730 0 1 {name=l49 lab=q}
 C {lab_pin.sym} 880 760 0 0 {name=l50 lab=qb}
 C {lab_pin.sym} 920 790 0 1 {name=l51 lab=sh}
 C {lab_pin.sym} 920 760 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Rsp w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Rsp w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 730 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1080 790 0 1 {name=l54 lab=q}
-C {sg13g2_pr/rppd.sym} 1260 760 0 0 {name=Rsn w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 760 0 0 {name=Rsn w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 730 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1260 790 0 1 {name=l56 lab=qb}
-T {slave loads 7 um long: about 0.55 V swing from vdd into the data switch gates, which keeps the off switch under 0.5 % of the cell current at the four corners} -40 930 0 0 0.25 0.25 {}
-T {the hold tail takes ckp through a lattice (40 fF from ckp, 16 kohm from ckn) that passes its amplitude and leads it by about 20 degrees, so the hold pair lets go before the data pair takes the current and the switch gates cross nearer the top} -40 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 760 0 0 {name=Chl model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 730 0 1 {name=l57 lab=ckp}
-C {lab_pin.sym} 1440 790 0 1 {name=l58 lab=ckh}
-C {sg13g2_pr/rppd.sym} 1620 760 0 0 {name=Rhl w=0.5u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1620 730 0 1 {name=l59 lab=ckn}
-C {lab_pin.sym} 1620 790 0 1 {name=l60 lab=ckh}
+T {slave loads 6 um long: about 0.5 V swing from vdd into the data switch gates, which keeps the off switch under 0.5 % of the cell current at the four corners while the pair crosses closer to the top} -40 930 0 0 0.25 0.25 {}
