@@ -81,10 +81,10 @@ C {lab_pin.sym} 920 730 0 1 {name=l49 lab=q}
 C {lab_pin.sym} 880 760 0 0 {name=l50 lab=qb}
 C {lab_pin.sym} 920 790 0 1 {name=l51 lab=sh}
 C {lab_pin.sym} 920 760 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Rsp w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Rsp w=1u l=8.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 730 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1080 790 0 1 {name=l54 lab=q}
-C {sg13g2_pr/rppd.sym} 1260 760 0 0 {name=Rsn w=1u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 760 0 0 {name=Rsn w=1u l=8.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 730 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1260 790 0 1 {name=l56 lab=qb}
-T {slave loads 6 um long: about 0.5 V swing from vdd into the data switch gates, which keeps the off switch under 0.5 % of the cell current at the four corners while the pair crosses closer to the top} -40 930 0 0 0.25 0.25 {}
+T {slave loads: 0.7 V swing from vdd into the data switch gates, so the off switch sits 0.3 V under threshold; q and qb cross near their midpoint, because the clock devices hand the current over without starving} -40 930 0 0 0.25 0.25 {}
