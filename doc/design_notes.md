@@ -354,32 +354,87 @@ the machine.
 
 ## Switch pair crossing
 
-The retimer's outputs cross near the midpoint of their swing at every corner, 0.78 V at ss_cold and ss_hot
-(vdd 1.08 V) and 0.95 V at ff_hot. The slave's clock devices hand their current over without starving, because the
-ck2 clock at their gates is close to a sine of 0.16 V amplitude at ss_cold, and the switch gates then take about
-200 ps for a transition. While both switches run below the current that the source sinks, the common source of the
-weight-8 pair falls. The lo_divider bench prints that fall as switch_source_dip_v: the level of src0 in the 0.15
-to 0.45 ns before the transition, less its lowest point from 0.1 ns before to 0.2 ns after the crossing.
+The common source of a switch pair (src0 for weight 8) falls during a data transition while both switches carry
+less than the source current. The lo_divider testbench prints that fall as switch_source_dip_v, which is the mean
+of src0 over the ck2 cycle before the latch output changes, less its lowest point from that change to 0.2 ns after
+the switch crossing. The row switch_source_dip allows 0.05 V.
 
-| Corner | switch_cross_v (V) | switch_source_min_v (V) | switch_source_dip_v (V) |
-|---|---:|---:|---:|
-| tt | 0.864 | 0.211 | 0.122 |
-| ss_cold | 0.782 | 0.118 | 0.123 |
-| ss_hot | 0.779 | 0.157 | 0.112 |
-| ff_hot | 0.949 | 0.331 | 0.103 |
-| ss_cold_high | 0.962 | 0.220 | 0.171 |
-| ff_hot_low | 0.775 | 0.216 | 0.064 |
-| ss_cold_bcs | 0.810 | 0.132 | 0.111 |
-| ss_hot_bcs | 0.822 | 0.172 | 0.025 |
-| ff_hot_wcs | 0.930 | 0.312 | 0.127 |
+The bench first took its reference level 0.15 to 0.45 ns before the crossing. That window lies inside an early
+movement of the gates, which is seen at every corner. When the retimer's master takes the new data, the slave's
+data pair draws charge from the high switch gate into its tail node, and the gate sags by about 0.1 V at tt and
+ff_hot. At ss_hot_bcs the gates move in a step half a ck2 cycle early (see the note on the retimer hold with low
+resistors). Measured from the settled level, the fall is larger at every corner.
 
-These come from the same signoff sim runs of commit f8ce46f as the retimer figures above (schematic). The 16 um
-switches run at a large overdrive, so each needs most of the on-gate level to carry half the current. At ff_hot the
-common source sits at about 0.44 V under a 1.32 V gate, and a crossing at 0.95 V still leaves a 0.10 V dip. A cross-coupled
-pMOS pair on the slave outputs (2 um and 4 um, single ss_cold and ff_hot runs of the netlist) shortened the
-transition to about 150 ps but left the crossing at 0.78 V at ss_cold, and at ff_hot it gave 0.96 V with a 0.13 V
-dip, so it was not kept. The crossing needs a driver whose falling edge is delayed against its rising one, or a
-clock with sharper edges at the slave.
+| Corner | Level 0.15 to 0.45 ns before (V) | Settled level (V) |
+|---|---:|---:|
+| tt | 0.122 | 0.176 |
+| ss_cold | 0.123 | 0.133 |
+| ss_hot | 0.112 | 0.116 |
+| ff_hot | 0.103 | 0.161 |
+| ss_cold_high | 0.171 | 0.209 |
+| ff_hot_low | 0.064 | 0.131 |
+| ss_cold_bcs | 0.111 | 0.118 |
+| ss_hot_bcs | 0.025 | 0.098 |
+| ff_hot_wcs | 0.127 | 0.180 |
+
+The settled-level figures come from `signoff sim` of lo_divider on commit fa40428 (schematic), the crossings from
+signoff/long/voutmixdac_long.toml. The circuit is that of commit a401afa, whose runs gave the first column at the
+four corners. The crossings in that column are those of the crossed-corner table.
+
+The slave is a CML latch with rppd loads, and its tail current changes little through the handover, so the common
+mode of q and qb stays near vdd less half the swing. The gates cross 0.21 to 0.28 V under their top (0.78 V under
+1.00 V at ss_cold, 0.87 V under 1.12 V at tt). Near the crossing both switches conduct and src0 settles where they
+share the current. It falls by about the depth of the crossing under the top, less the difference between the
+gate-source voltages at the full and at half the current (about 0.1 V at ss_cold). A sharper ck2 shortens the
+handover but moves the crossing toward the midpoint, since the dip in the sum of the two tail currents at the ck2
+crossing is what lifts it now. In hand runs of start case 00 on the netlists of those runs, edited, a ck2 buffer
+at twice the current with half the load resistance gave 0.136 V at ss_cold and 0.168 V at ff_hot, and an ideal
+sharp clock at the slave's tails gave 0.198 V at tt.
+
+Three changes were tried, and none is kept.
+
+| Change | tt (V) | ss_cold (V) | ss_hot (V) | ff_hot (V) |
+|---|---:|---:|---:|---:|
+| none (8.5 um slave loads) | 0.176 | 0.133 | 0.116 | 0.161 |
+| 6 um slave loads | 0.105 | 0.089 | 0.074 | 0.080 |
+| hold tail on a phase-led clock, 7 um slave loads | 0.102 | 0.094 | 0.081 | 0.074 |
+
+A cross-coupled pMOS pair on the slave outputs (2 um and 4 um, single ss_cold and ff_hot runs of the netlist,
+earlier measure) shortened the transition to about 150 ps but left the crossing at 0.78 V at ss_cold, and at ff_hot
+it gave 0.96 V with a 0.13 V fall.
+
+Shorter slave loads (6 um instead of 8.5 um) lower the swing at the switch gates, so the same midpoint crossing
+lies nearer the top. The swing became 0.57, 0.51, 0.48 and 0.60 V at tt, ss_cold, ss_hot and ff_hot, and the
+crossing 0.97, 0.87, 0.87 and 1.07 V. At its worst point in the ck2 cycle the off switch carried 0.09, 0.01, 0.12
+and 0.41 % of the on switch's current, against 0.00 % with the 8.5 um loads (hand runs of start case 00 with the
+device currents saved). The transition came 21 to 27 ps earlier, and every other row was met at the four corners.
+retimer_slack read 168.2, 235.0, 117.8 and 36.62 ps against 168.7, 233.6, 115.9 and 36.66 ps, since the ck2 edges
+moved by 0.4 ps under the changed slave. At ss_hot_bcs, however, the transition came 57 to 81 ps earlier, 213 ps
+after the launching LO crossing, and switch_delay_window and retimed_switch_margin fell from 80 ps to 8.5 and 7.9 ps.
+There the gates have already moved part of the way in the early step, which is a larger part of a smaller swing.
+The figures come from `signoff sim` of lo_divider on commit 1219433 (schematic), the crossings from
+signoff/long/voutmixdac_long.toml, where the fall was 0.115, 0.082, 0.076, 0.073 and 0.091 V at ss_cold_high,
+ff_hot_low, ss_cold_bcs, ss_hot_bcs and ff_hot_wcs.
+
+The third change gives the slave's hold tail a clock that leads ckp. Its gate takes ckp through 40 fF and ckn
+through 16 kohm of rppd, a lattice that keeps the clock's amplitude and by calculation leads it by about 20
+degrees. The hold pair then lets go before the data pair takes the current at the switching edge, and it holds
+earlier at the other edge, where the master opens. With the lattice on the two full retimers of the bench only
+(hand runs, ideal resistor and capacitor), the crossing at ss_cold rose from 0.78 to 0.83 V with the 8.5 um loads,
+and with 7 um loads the fall was 0.097, 0.087, 0.076 and 0.074 V with at most 0.25 % in the off switch, hardly
+better than the 6 um loads alone. With a lattice in every retimer (the bench's eight clock-only retimers carry
+theirs too), the ten 16 kohm resistors between ck2p and ck2n cut the ck2 amplitude at tt from 0.39 to 0.24 V
+(differential peak) and moved its edges 30 ps earlier. retimer_slack fell to 68.9 ps at ss_hot and 195.6 ps at
+ss_cold, and at ff_hot the transition came 9 ps from the edge of its window (`signoff sim` of lo_divider on commit
+7107691, schematic).
+
+Every change tried moves along one line, on which the crossing comes nearer the top only as the low level of the
+switch gates comes nearer the source. 4.5 um loads, for example, gave 0.044 V at ss_hot and 0.034 V at ff_hot, but
+the off switch then carried up to 1.8 and 5.3 % of the current (hand runs). The row needs the gates to cross
+within about 0.15 V of their top while the swing stays at 0.5 V or more. That takes a dead time at the slave's
+switching edge alone, which the near-sine ck2 does not give. The candidates are a lattice like the one above fed
+from a ck2 buffer with about twice its current, or a separate hold clock from lo_divider. A smaller swing also
+needs the early step at ss_hot_bcs removed first (crossed_retimer_slack in `signoff/pending`).
 
 ## Latch output dip while lo8 is high
 
@@ -567,8 +622,8 @@ run and of the ss_hot run above. The latch outputs then change 97 ps after a cap
 where at ss_hot they change 165 ps before the next one. The retimer master, clocked by a ck2 close to a sine, is
 still partly open at that time. In every start case the weight-8 switch gates fall from 0.59 V to 0.31 V and stay
 there for the half cycle before the full transition, so the pair carries part of its new code one LO period early.
-The bench's switch_source_dip_v of 0.025 V at ss_hot_bcs takes its reference level inside that step, and measured
-from before it, src0 falls by 0.10 V (0.271 to 0.172 V). At ff_hot_wcs the latch outputs change 9 to 21 ps after
+The bench's switch_source_dip_v of 0.025 V at ss_hot_bcs took its reference level inside that step, and measured
+from before it, src0 falls by 0.10 V (0.271 to 0.172 V). The bench now takes the settled level (0.098 V). At ff_hot_wcs the latch outputs change 9 to 21 ps after
 the edge, but the faster master holds, and the switch gates dip by about 0.09 V and recover.
 
 Doubling the width of x2's pull-down pair (0.7 um to 1.4 um, all four start cases, netlists of the crossed run with
