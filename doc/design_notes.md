@@ -213,6 +213,40 @@ and the layout adds 12.6 fF, of which 10.9 fF (csa) and 11.8 fF (csb) of cell 0 
 capacitance. The devices now leave 2.5 fF for the layout, less than the 3.0 fF that routing alone puts on csa of
 the weight-1 cell, so the row stays open until the coupling inside the cell shrinks as well.
 
+For the third attempt, Ccs of csa in cell 0 at tt (array_ccs, half a) was split by its source on commit c7bc1fe.
+A zero-volt source between csa and each device on it gives that device's share of the admittance, and the
+capacitors of Magic's netlist on csa, summed by the net at their other end, give the wiring:
+
+| Share of Ccs at tt | Schematic (fF) | Extracted (fF) |
+|---|---:|---:|
+| switch drain (Mswa) | 15.95 | 17.00 |
+| on quad source (Mqap) | 10.45 | 9.40 |
+| off quad source (Mqan) | 7.48 | 7.56 |
+| bleed drain (Mbla) | 8.63 | 9.38 |
+| wiring to src0 | | 2.53 |
+| wiring to xp and xn | | 1.98 each |
+| wiring to vss | | 1.46 |
+| wiring to vbbleed | | 1.31 |
+| wiring to csb, sp0, lop, lon | | 0.63, 0.39, 0.35, 0.29 |
+| total | 42.51 | 54.25 |
+
+The bleed was the largest share outside the signal path, so its unit went from 1.75u/1.4u to 0.875u/0.7u (same
+W/L, a quarter of the gate area) in the four schematics, the layout table and the bleed loads of the block
+benches. The sign-off run of `signoff/mixing_array.toml` on that tree (not committed) passed DRC, LVS and the
+planted fault, and read 49.7 fF at tt, 49.7 fF at ss_cold, 49.0 fF at ss_hot and 49.6 fF at ff_hot (extracted).
+vbbleed coupling fell from 1.31 to 0.78 fF. The mixing_cell bench at the four corners met ccs_budget (39.0 to
+40.0 fF) and vcas_margin (0.029 V at ff_hot), but the bleed current fell by 23 % at tt, 33 % at ss_cold, 23 % at
+ss_hot and 14 % at ff_hot, because the 0.7 um bleed no longer shares the threshold of the 2 um reference in
+master_bias. A lower bleed lets the quad drains of the off half rise (6 mV at ff_hot on that bench), against rows
+that the cell bench does not hold (quad_drain at 1.281 V against 1.32 V), so the change was not kept. Moving the lop
+jumper of Mqbp from 2.8 to 4.8 um right of the cell centre took only 0.13 fF off csb and was not kept either.
+
+Even with the smaller bleed, the row misses by 4.7 fF. The switch and quad shares (34 fF extracted) sit in the
+signal path, and a narrower switch needs more gate swing, which switch_source_dip can't give. The next step is a
+bleed of the same current at a shorter length, sized against the reference over the corners (about 1.1u/0.7u at tt,
+more at ss_cold), or a unit near 1.25u/1.0u with a smaller gain, together with a check of the whole-circuit quad
+drain rows.
+
 ## Gate dummies wider than the narrowed switches
 
 With the switches narrowed to 2 um fingers on commit a3c8b9c, the gate dummies of the binary cells kept their

@@ -154,6 +154,13 @@ common-source node and those of the source, quad drain and bleed gate beside the
 (signoff/pending). The devices alone leave 2.5 fF of the 45 fF budget to the layout, less than routing alone adds
 in the weight-1 cell.
 
+On csa of cell 0 at tt, Magic's capacitors sum to 10.9 fF: 2.5 fF to src0, 2.0 fF each to xp and xn, 1.5 fF to
+vss, 1.3 fF to vbbleed and 1.6 fF to csb and the gates. A bleed unit of 0.875u/0.7u in place of 1.75u/1.4u gave
+49.7, 49.7, 49.0 and 49.6 fF at tt, ss_cold, ss_hot and ff_hot (`signoff run -j 2 signoff/mixing_array.toml` on an
+uncommitted tree, DRC and LVS clean, 246.0 x 156.1 um). It was not kept because the shorter bleed carries 14 to
+33 % less current from the same vbbleed. The breakdown and that attempt are in doc/design_notes.md under "Ccs
+after extraction".
+
 Other extracted node capacitances, with device strips included: outp 122.3 fF, outn 116.9 fF, lop 55.9 fF,
 lon 52.6 fF, vbsrc 467 fF, vcas 216 fF, vbbleed 126 fF.
 
