@@ -239,7 +239,7 @@ C {lab_pin.sym} 3440 810 0 1 {name=l173 lab=run2}
 C {lab_pin.sym} 3400 840 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 3440 870 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 3440 840 0 1 {name=l176 lab=vss}
-T {divide-by-4, johnson pair, held at x1 high and x2 low} -40 1010 0 0 0.25 0.25 {}
+T {divide-by-4, johnson pair, held at x1 high and x2 low; 1 um output pull-downs, because with 0.7 um x2 took two ck2 pulses to fall at ss_hot with mismatch and the divider counted five} -40 1010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Md1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l178 lab=x2}
@@ -275,12 +275,12 @@ C {lab_pin.sym} 1100 1070 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 1060 1100 0 0 {name=l202 lab=d1_b}
 C {lab_pin.sym} 1100 1130 0 1 {name=l203 lab=x1}
 C {lab_pin.sym} 1100 1100 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=Md1h l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=Md1h l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l205 lab=x1}
 C {lab_pin.sym} 1240 1100 0 0 {name=l206 lab=ck2}
 C {lab_pin.sym} 1280 1130 0 1 {name=l207 lab=d1_z}
 C {lab_pin.sym} 1280 1100 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1100 0 0 {name=Md1i l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1100 0 0 {name=Md1i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1070 0 1 {name=l209 lab=d1_z}
 C {lab_pin.sym} 1420 1100 0 0 {name=l210 lab=d1_b}
 C {lab_pin.sym} 1460 1130 0 1 {name=l211 lab=vss}
@@ -325,12 +325,12 @@ C {lab_pin.sym} 2900 1070 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 2860 1100 0 0 {name=l242 lab=d2_b}
 C {lab_pin.sym} 2900 1130 0 1 {name=l243 lab=x2}
 C {lab_pin.sym} 2900 1100 0 1 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 1100 0 0 {name=Md2h l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 1100 0 0 {name=Md2h l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 1070 0 1 {name=l245 lab=x2}
 C {lab_pin.sym} 3040 1100 0 0 {name=l246 lab=ck2}
 C {lab_pin.sym} 3080 1130 0 1 {name=l247 lab=d2_z}
 C {lab_pin.sym} 3080 1100 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 1100 0 0 {name=Md2i l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 1100 0 0 {name=Md2i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3260 1070 0 1 {name=l249 lab=d2_z}
 C {lab_pin.sym} 3220 1100 0 0 {name=l250 lab=d2_b}
 C {lab_pin.sym} 3260 1130 0 1 {name=l251 lab=vss}
@@ -371,15 +371,15 @@ C {lab_pin.sym} 920 1330 0 1 {name=l277 lab=g_p}
 C {lab_pin.sym} 880 1360 0 0 {name=l278 lab=x2}
 C {lab_pin.sym} 920 1390 0 1 {name=l279 lab=g2}
 C {lab_pin.sym} 920 1360 0 1 {name=l280 lab=vdd}
-T {lo8 buffer, ten latch clocks and 60 fF of wire} -40 1530 0 0 0.25 0.25 {}
+T {lo8 buffer, ten latch clocks and 60 fF of wire; the slow 0.3 um first inverter keeps x2 lightly loaded and delays lo8 by about 70 ps at ff_hot and 95 ps at ss_hot, which puts the latch outputs at least 100 ps from both of the retimers' capturing edges} -40 1530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=Mbap l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l281 lab=vdd}
-C {lab_pin.sym} -20 1620 0 0 {name=l282 lab=x2}
+C {lab_pin.sym} -20 1620 0 0 {name=l282 lab=lo8_d2}
 C {lab_pin.sym} 20 1650 0 1 {name=l283 lab=lo8_b}
 C {lab_pin.sym} 20 1620 0 1 {name=l284 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1620 0 0 {name=Mban l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 1590 0 1 {name=l285 lab=lo8_b}
-C {lab_pin.sym} 160 1620 0 0 {name=l286 lab=x2}
+C {lab_pin.sym} 160 1620 0 0 {name=l286 lab=lo8_d2}
 C {lab_pin.sym} 200 1650 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 200 1620 0 1 {name=l288 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1620 0 0 {name=Mbbp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -531,3 +531,23 @@ C {lab_pin.sym} 540 2950 0 1 {name=l474 lab=kap}
 C {sg13g2_pr/rppd.sym} 720 2920 0 0 {name=Ran w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 2890 0 1 {name=l475 lab=vdd}
 C {lab_pin.sym} 720 2950 0 1 {name=l476 lab=kan}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1620 0 0 {name=Mdap l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1590 0 1 {name=lMdaps lab=vdd}
+C {lab_pin.sym} 700 1620 0 0 {name=lMdapg lab=x2}
+C {lab_pin.sym} 740 1650 0 1 {name=lMdapd lab=lo8_d1}
+C {lab_pin.sym} 740 1620 0 1 {name=lMdapb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1620 0 0 {name=Mdan l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1590 0 1 {name=lMdand lab=lo8_d1}
+C {lab_pin.sym} 880 1620 0 0 {name=lMdang lab=x2}
+C {lab_pin.sym} 920 1650 0 1 {name=lMdans lab=vss}
+C {lab_pin.sym} 920 1620 0 1 {name=lMdanb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1620 0 0 {name=Mdbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1590 0 1 {name=lMdbps lab=vdd}
+C {lab_pin.sym} 1060 1620 0 0 {name=lMdbpg lab=lo8_d1}
+C {lab_pin.sym} 1100 1650 0 1 {name=lMdbpd lab=lo8_d2}
+C {lab_pin.sym} 1100 1620 0 1 {name=lMdbpb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1620 0 0 {name=Mdbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1590 0 1 {name=lMdbnd lab=lo8_d2}
+C {lab_pin.sym} 1240 1620 0 0 {name=lMdbng lab=lo8_d1}
+C {lab_pin.sym} 1280 1650 0 1 {name=lMdbns lab=vss}
+C {lab_pin.sym} 1280 1620 0 1 {name=lMdbnb lab=vss}

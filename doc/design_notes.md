@@ -712,3 +712,32 @@ steps 1, 2, 5 and 6, and -54.2 to -54.5 dBc at the other four, within 3 dB of th
 step. The product keeps its phase. Step 0 gives the widest switch margin at tt, which the slow and fast corners
 draw on (62.7 ps at ss_hot in the tone), and the 2.2 dB of sb3 that another phase would gain lie 12 dB inside
 the third_sideband row.
+
+## Divide-by-4 under mismatch at ss_hot
+
+`make mismatch` on commit 02755a7 gave an LO line of -19.2 dBc on sample 8 at ss_hot, against -37.1 to -50.3 dBc
+on the other seven samples there. Rerun with the divider's nodes saved, that sample showed lo8 at a fifth of ck2
+instead of a quarter. The converter's mirror gives 1.5 times its input, so the CMOS ck2 is high for less than half
+of its period, 37 to 42 % at the four corners and 36 % in that sample. The divide-by-4's output stage pulls x2 down
+only while ck2 is high, through two 0.7 um devices in series, and x2 also drove the 6 um lo8 buffer. At ss_hot
+without mismatch x2 reached 0.36 V in its shortest pulse, and in the sample it stopped at 0.5 V and fell on the next
+pulse, so the divider counted five.
+
+| Change (lo_divider bench, four corners) | x2 lowest in one pulse, ss_hot (V) | retimer_slack tt / ss_cold / ss_hot / ff_hot (ps) |
+|---|---:|---|
+| none | 0.36 | 168.7 / 233.6 / 115.9 / 36.7 |
+| mirror 4 um to 5 um (duty 46 % at ss_hot) | 0.28 | 124.3 / 261.3 / 226.4 / 21.7 |
+| 1 um output pull-downs | 0.21 | 127.5 / 291.7 / 264.1 / 10.5 |
+| both | 0.10 | 101.2 / 301.1 / 284.9 / 3.5 |
+| 1 um pull-downs, lo8 buffer behind a 1u/0.5u and a 2u/1u inverter | 0.02 | 180.1 / 235.5 / 207.7 / 37.4 |
+| the same with the first inverter at 0.3 um length (kept) | | 246.6 / 162.0 / 113.4 / 104.2 |
+
+Each row is one `signoff sim signoff/voutmixdac.toml lo_divider` run at the four corners on the schematic, the first
+five with x2 and the CMOS ck2 also written out by a copy of the testbench, on the tree of commit c7bc1fe and the last on commit 0902239 with its change. A faster x2 moves lo8 and the latch
+outputs earlier, most at the ss corners, which took the hold slack at ff_hot down while the ss corners gained. The
+kept version keeps the 1.5 times mirror, widens the output pull-downs of both divide-by-4 stages to 1 um and puts
+two inverters between x2 and the lo8 buffer. The first of them, 1u/0.5u at 0.3 um length, is a light load on x2, and
+the pair delays lo8 by about 70 ps at ff_hot and 95 ps at ss_hot. Every lo_divider row but switch_source_dip is met
+at the four corners with it, and retimer_slack is met there for the first time. At the crossings (signoff/long,
+same commit) the retimer slack reads 64.4 ps at ss_hot_bcs and 68.9 ps at ff_hot_wcs, against 69.7 ps and 9.4 ps
+before, and at least 140 ps at the other three.
