@@ -44,7 +44,7 @@ crossed: all
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
 
 mismatch: all
-	-signoff sim $(LONG) lo_feedthrough --corner ss_hot,ff_hot --samples 8 -j 2 --out build/mismatch
+	-signoff sim $(LONG) lo_feedthrough --corner ss_hot,ff_hot --samples 8 -j 4 --out build/mismatch
 	{ echo "Written by \`make mismatch\` from build/mismatch/spec/table.md (seeds 1 to 8; the whole circuit with the extracted mixing_array, which signoff labels schematic)."; echo; \
 	  cat build/mismatch/spec/table.md; } > doc/mismatch.md
 

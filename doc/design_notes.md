@@ -741,3 +741,8 @@ the pair delays lo8 by about 70 ps at ff_hot and 95 ps at ss_hot. Every lo_divid
 at the four corners with it, and retimer_slack is met there for the first time. At the crossings (signoff/long,
 same commit) the retimer slack reads 64.4 ps at ss_hot_bcs and 68.9 ps at ff_hot_wcs, against 69.7 ps and 9.4 ps
 before, and at least 140 ps at the other three.
+
+`make mismatch` on commit 1b969b5 then gave -43.3 to -49.3 dBc of LO line at ss_hot and -45.6 to -51.7 dBc at ff_hot
+over the eight seeds (doc/mismatch.md). The new devices change the order of the mismatch draws, so that run's sample 8
+is not the draw that failed. The fix rests on x2 completing its fall within one ck2 pulse with margin at every
+corner, not on that one seed.
