@@ -150,9 +150,10 @@ row or test named beside it. Figures for each row are in the README and the data
        output delay of 1 ns stood in for a flip-flop.
      - serious
      - The cosimulated controller's outputs change after the kit flip-flop's clk-to-output delay at each
-       corner, and the capture sits in the middle of the valid data. The retimer's own handover on ck2 is
-       open at ff_hot, where the CMOS path is fastest.
-     - Rows capture_slack, retimer_slack (open).
+       corner, and the capture sits in the middle of the valid data. The retimer's own handover on ck2 holds
+       100 ps at the four corners since the divide-by-4 drives lo8 through a slow inverter pair, and is open
+       at two crossings.
+     - Rows capture_slack, retimer_slack; crossed_retimer_slack (open).
    * - C5
      - The divide-by-2 starts in either of two states, which moved the capture by 410 ps between runs.
      - serious

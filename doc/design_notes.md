@@ -351,7 +351,8 @@ limits and the retimer master's delay leaves about 560 ps for it. Capacitance on
 CMOS path by nearly the same time at every corner. With 37 fF, and the latch's clock and output inverters back to
 twice their size, the hold slack at ff_hot_wcs rose from 9 to 165 ps, but at ss_hot lo8 no longer fell. With 24 fF
 it was 72 ps at ff_hot_wcs and the setup slack at ss_hot fell to 1 ps. The converter is therefore left without a
-load, and retimer_slack stays open at ff_hot and at the fast crossings.
+load. retimer_slack was met later by a slow inverter pair ahead of the lo8 buffer (section Divide-by-4 under
+mismatch at ss_hot).
 
 | Corner | retimer_setup_ps | retimer_hold_ps |
 |---|---:|---:|
