@@ -77,7 +77,7 @@ C {lab_pin.sym} 1560 230 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1560 290 0 1 {name=l46 lab=pdd}
 C {lab_pin.sym} 1520 260 0 0 {name=l47 lab=d3}
 C {lab_pin.sym} 1560 260 0 1 {name=l48 lab=vdd}
-T {run = nor(pdi, pdd): generator off at once, on after the delay} -40 430 0 0 0.2 0.2 {}
+T {run = nor(pdi, pdd): vcas and vlo_cm generator off at once, on after the delay} -40 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l49 lab=run}
 C {lab_pin.sym} 20 550 0 1 {name=l50 lab=vss}
@@ -108,36 +108,36 @@ C {lab_pin.sym} 1120 490 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1120 550 0 1 {name=l70 lab=runb}
 C {lab_pin.sym} 1080 520 0 0 {name=l71 lab=run}
 C {lab_pin.sym} 1120 520 0 1 {name=l72 lab=vdd}
-T {clamp = and(pdi, pdd): vcas clamp on after the delay, off at once} -40 690 0 0 0.2 0.2 {}
+T {biasoff = and(pdi, pdd): source, bleed, vblo and vlo_cm pull-downs on after the delay, once vcas is clamped, off at once} -40 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l73 lab=clampb}
-C {lab_pin.sym} 20 810 0 1 {name=l74 lab=clampm}
+C {lab_pin.sym} 20 750 0 1 {name=l73 lab=biasoffb}
+C {lab_pin.sym} 20 810 0 1 {name=l74 lab=biasoffm}
 C {lab_pin.sym} -20 780 0 0 {name=l75 lab=pdi}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 780 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 750 0 1 {name=l77 lab=clampm}
+C {lab_pin.sym} 240 750 0 1 {name=l77 lab=biasoffm}
 C {lab_pin.sym} 240 810 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 200 780 0 0 {name=l79 lab=pdd}
 C {lab_pin.sym} 240 780 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 780 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 750 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 460 810 0 1 {name=l82 lab=clampb}
+C {lab_pin.sym} 460 810 0 1 {name=l82 lab=biasoffb}
 C {lab_pin.sym} 420 780 0 0 {name=l83 lab=pdi}
 C {lab_pin.sym} 460 780 0 1 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 780 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 750 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 680 810 0 1 {name=l86 lab=clampb}
+C {lab_pin.sym} 680 810 0 1 {name=l86 lab=biasoffb}
 C {lab_pin.sym} 640 780 0 0 {name=l87 lab=pdd}
 C {lab_pin.sym} 680 780 0 1 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 780 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 750 0 1 {name=l89 lab=clamp}
+C {lab_pin.sym} 900 750 0 1 {name=l89 lab=biasoff}
 C {lab_pin.sym} 900 810 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 860 780 0 0 {name=l91 lab=clampb}
+C {lab_pin.sym} 860 780 0 0 {name=l91 lab=biasoffb}
 C {lab_pin.sym} 900 780 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 780 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 750 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1120 810 0 1 {name=l94 lab=clamp}
-C {lab_pin.sym} 1080 780 0 0 {name=l95 lab=clampb}
+C {lab_pin.sym} 1120 810 0 1 {name=l94 lab=biasoff}
+C {lab_pin.sym} 1080 780 0 0 {name=l95 lab=biasoffb}
 C {lab_pin.sym} 1120 780 0 1 {name=l96 lab=vdd}
 T {level shifters to vddo, wide pull-downs win at vdd 1.08 V} -40 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -160,26 +160,38 @@ C {lab_pin.sym} 680 1010 0 1 {name=l109 lab=vddo}
 C {lab_pin.sym} 680 1070 0 1 {name=l110 lab=runh}
 C {lab_pin.sym} 640 1040 0 0 {name=l111 lab=runhb}
 C {lab_pin.sym} 680 1040 0 1 {name=l112 lab=vddo}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1040 0 0 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1040 0 0 {name=M29 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1010 0 1 {name=l113 lab=clamphb}
 C {lab_pin.sym} 900 1070 0 1 {name=l114 lab=vss}
-C {lab_pin.sym} 860 1040 0 0 {name=l115 lab=clamp}
+C {lab_pin.sym} 860 1040 0 0 {name=l115 lab=pdi}
 C {lab_pin.sym} 900 1040 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1040 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1040 0 0 {name=M30 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1010 0 1 {name=l117 lab=clamph}
 C {lab_pin.sym} 1120 1070 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 1080 1040 0 0 {name=l119 lab=clampb}
+C {lab_pin.sym} 1080 1040 0 0 {name=l119 lab=pdb}
 C {lab_pin.sym} 1120 1040 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1040 0 0 {name=M31 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 1040 0 0 {name=M31 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1010 0 1 {name=l121 lab=vddo}
 C {lab_pin.sym} 1340 1070 0 1 {name=l122 lab=clamphb}
 C {lab_pin.sym} 1300 1040 0 0 {name=l123 lab=clamph}
 C {lab_pin.sym} 1340 1040 0 1 {name=l124 lab=vddo}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 1040 0 0 {name=M32 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 1040 0 0 {name=M32 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 1010 0 1 {name=l125 lab=vddo}
 C {lab_pin.sym} 1560 1070 0 1 {name=l126 lab=clamph}
 C {lab_pin.sym} 1520 1040 0 0 {name=l127 lab=clamphb}
 C {lab_pin.sym} 1560 1040 0 1 {name=l128 lab=vddo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1040 0 0 {name=M73 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1010 0 1 {name=l259 lab=vddo}
+C {lab_pin.sym} 1780 1070 0 1 {name=l260 lab=clampdrive}
+C {lab_pin.sym} 1740 1040 0 0 {name=l261 lab=clamphb}
+C {lab_pin.sym} 1780 1040 0 1 {name=l262 lab=vddo}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 1040 0 0 {name=M74 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 1010 0 1 {name=l263 lab=clampdrive}
+C {lab_pin.sym} 2000 1070 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 1960 1040 0 0 {name=l265 lab=clamphb}
+C {lab_pin.sym} 2000 1040 0 1 {name=l266 lab=vss}
+T {vcas clamp shifter on pdi, 4x the run shifter to release within about 1 ns} 860 1110 0 0 0.15 0.15 {}
+T {driver on the fast edge of clamphb} 1740 1110 0 0 0.15 0.15 {}
 T {reference: iref diode, 8/7 into the pmos diode, its vds near the diode's at tt} -40 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M33 l=2u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l129 lab=iref}
@@ -220,7 +232,7 @@ C {lab_pin.sym} 240 1560 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 1560 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1530 0 1 {name=l157 lab=vbsrc}
 C {lab_pin.sym} 460 1590 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 420 1560 0 0 {name=l159 lab=pdi}
+C {lab_pin.sym} 420 1560 0 0 {name=l159 lab=biasoff}
 C {lab_pin.sym} 460 1560 0 1 {name=l160 lab=vss}
 T {vbbleed: 8 bleed units at 15.9 uA, own branch} -40 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=M41 l=0.5u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
@@ -236,7 +248,7 @@ C {lab_pin.sym} 240 1820 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 1820 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1790 0 1 {name=l169 lab=vbbleed}
 C {lab_pin.sym} 460 1850 0 1 {name=l170 lab=vss}
-C {lab_pin.sym} 420 1820 0 0 {name=l171 lab=pdi}
+C {lab_pin.sym} 420 1820 0 0 {name=l171 lab=biasoff}
 C {lab_pin.sym} 460 1820 0 1 {name=l172 lab=vss}
 T {vblo: one tail unit at 203 uA} -40 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M44 l=0.5u w=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
@@ -252,7 +264,7 @@ C {lab_pin.sym} 240 2080 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 2080 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 2050 0 1 {name=l181 lab=vblo}
 C {lab_pin.sym} 460 2110 0 1 {name=l182 lab=vss}
-C {lab_pin.sym} 420 2080 0 0 {name=l183 lab=pdi}
+C {lab_pin.sym} 420 2080 0 0 {name=l183 lab=biasoff}
 C {lab_pin.sym} 460 2080 0 1 {name=l184 lab=vss}
 T {vddo reference, 57 uA for a fast release, hv cascode keeps the lv mirror below vdd} -40 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=M47 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -275,7 +287,7 @@ C {lab_pin.sym} 680 2310 0 1 {name=l197 lab=vddo}
 C {lab_pin.sym} 680 2370 0 1 {name=l198 lab=hbias}
 C {lab_pin.sym} 640 2340 0 0 {name=l199 lab=runh}
 C {lab_pin.sym} 680 2340 0 1 {name=l200 lab=vddo}
-T {vcas: 143 uA into two hv diodes, m of M52 sets the level} -40 2510 0 0 0.2 0.2 {}
+T {vcas: 143 uA into two hv diodes, m of M52 sets the level, stack held until biasoff} -40 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M51 l=1u w=10u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l201 lab=vddo}
 C {lab_pin.sym} 20 2630 0 1 {name=l202 lab=vcas}
@@ -294,13 +306,14 @@ C {lab_pin.sym} 460 2600 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 2600 0 0 {name=M54 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2570 0 1 {name=l213 lab=cas0}
 C {lab_pin.sym} 680 2630 0 1 {name=l214 lab=vss}
-C {lab_pin.sym} 640 2600 0 0 {name=l215 lab=run}
+C {lab_pin.sym} 640 2600 0 0 {name=l215 lab=biasoffb}
 C {lab_pin.sym} 680 2600 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 2600 0 0 {name=M55 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2600 0 0 {name=M55 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2570 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 900 2630 0 1 {name=l218 lab=vcas}
-C {lab_pin.sym} 860 2600 0 0 {name=l219 lab=clamph}
+C {lab_pin.sym} 860 2600 0 0 {name=l219 lab=clampdrive}
 C {lab_pin.sym} 900 2600 0 1 {name=l220 lab=vss}
+T {clamp to vdd: 20u takes the bus down in 3 ns at tt, a wider gate kicks vcas up as it turns on} 860 2650 0 0 0.15 0.15 {}
 T {vlo_cm replica: 114 uA, a long and a short lv diode on rppd, about 1.23 V at tt and 1.20 V at ff_hot} -40 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=M56 l=1u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 1 {name=l221 lab=vddo}
@@ -325,7 +338,7 @@ C {lab_pin.sym} 680 2860 0 1 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 2860 0 0 {name=M60 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2830 0 1 {name=l237 lab=follow}
 C {lab_pin.sym} 900 2890 0 1 {name=l238 lab=vss}
-C {lab_pin.sym} 860 2860 0 0 {name=l239 lab=pdi}
+C {lab_pin.sym} 860 2860 0 0 {name=l239 lab=biasoff}
 C {lab_pin.sym} 900 2860 0 1 {name=l240 lab=vss}
 T {vlo_cm follower: four replica units, 228 uA, for a low output resistance into the quad gate load} -40 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=M61 l=0.5u w=2u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
@@ -346,7 +359,7 @@ C {lab_pin.sym} 460 3120 0 1 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 3120 0 0 {name=M64 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 3090 0 1 {name=l253 lab=vlo_cm}
 C {lab_pin.sym} 680 3150 0 1 {name=l254 lab=vss}
-C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=pdi}
+C {lab_pin.sym} 640 3120 0 0 {name=l255 lab=biasoff}
 C {lab_pin.sym} 680 3120 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 880 3120 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 3090 0 1 {name=l257 lab=vlo_cm}
