@@ -306,7 +306,7 @@ C {lab_pin.sym} 460 2600 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 2600 0 0 {name=M54 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2570 0 1 {name=l213 lab=cas0}
 C {lab_pin.sym} 680 2630 0 1 {name=l214 lab=vss}
-C {lab_pin.sym} 640 2600 0 0 {name=l215 lab=biasoffb}
+C {lab_pin.sym} 640 2600 0 0 {name=l215 lab=stackon}
 C {lab_pin.sym} 680 2600 0 1 {name=l216 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 2600 0 0 {name=M55 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2570 0 1 {name=l217 lab=vdd}
@@ -314,6 +314,17 @@ C {lab_pin.sym} 900 2630 0 1 {name=l218 lab=vcas}
 C {lab_pin.sym} 860 2600 0 0 {name=l219 lab=clampdrive}
 C {lab_pin.sym} 900 2600 0 1 {name=l220 lab=vss}
 T {clamp to vdd: 20u takes the bus down in 3 ns at tt, a wider gate kicks vcas up as it turns on} 860 2650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2600 0 0 {name=M75 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 2570 0 1 {name=l267 lab=stackon}
+C {lab_pin.sym} 1340 2630 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 1300 2600 0 0 {name=l269 lab=biasoff}
+C {lab_pin.sym} 1340 2600 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 2600 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 2570 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 1560 2630 0 1 {name=l272 lab=stackon}
+C {lab_pin.sym} 1520 2600 0 0 {name=l273 lab=biasoff}
+C {lab_pin.sym} 1560 2600 0 1 {name=l274 lab=vdd}
+T {stack switch drive: the stack sinks the generator's current until biasoff, while hbias is still rising} 1300 2650 0 0 0.15 0.15 {}
 T {vlo_cm replica: 114 uA, a long and a short lv diode on rppd, about 1.23 V at tt and 1.20 V at ff_hot} -40 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=M56 l=1u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 1 {name=l221 lab=vddo}
