@@ -36,7 +36,7 @@ C {lab_pin.sym} 680 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 680 30 0 1 {name=l14 lab=pdi}
 C {lab_pin.sym} 640 0 0 0 {name=l15 lab=pdb}
 C {lab_pin.sym} 680 0 0 1 {name=l16 lab=vdd}
-T {delay chain, long l for about 1 ns} -40 170 0 0 0.2 0.2 {}
+T {delay chain, long l for 0.6 to 0.8 ns} -40 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 20 290 0 1 {name=l18 lab=vss}

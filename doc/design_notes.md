@@ -475,11 +475,66 @@ ngspice time for the four start cases (`signoff sim` on the schematic, with othe
 
 ## Quad drains at power-down entry
 
-The wakeup testbench enters power-down from run with a full-scale code at the switches. About 2 ns after pd rises,
-as the cell currents stop, the highest lv quad drain reaches 1.388 V at tt and 1.395 V at ff_hot (1.291 V at
-ss_cold, 1.220 V at ss_hot), above the 1.32 V that the lv oxide allows, while after the release every drain stays
-within 1.32 V (wakeup release runs of commit d63a0d8, extracted array). vcas is not probed in that run. Clamping
-vcas before the sources and bleeds stop is the likely fix and is not built, so the row quad_drain_wakeup is open.
+In power-down vcas is clamped to vdd, so that the lv quad drains stay below vdd while the cascodes are idle. The
+clamp (M55, a 20 um hv nMOS from vdd to vcas) is driven from pdi through a level shifter of its own (M29 to M32)
+and an hv inverter on the shifter's fast edge (clamphb). It comes on 0.2 to 0.3 ns after pdi at tt and ff_hot, and
+vcas then falls while the cell currents still flow, so the drains follow it down. The other pull-downs (vbsrc,
+vbbleed, vblo and vlo_cm) and the switch at the foot of the vcas stack (M54) wait for biasoff, the AND of pdi and
+the delayed pdd, which comes 0.7 to 0.8 ns after pdi at tt and ff_hot. The stack therefore sinks the generator's
+143 uA until the clamp has taken over. The LO buffer tails (vbtail) still stop at once with pdi, which does not
+raise the drains. After a release biasoff falls at once and the generator restarts with run after the delay. The
+clamp lets go about 1 ns after pdi, 0.3 ns after run, because the shifter's pull-up on clamphb is weak.
+
+The first cut raised the quad drains to 1.394 V at tt and 1.402 V at ff_hot about 2 ns after pdi. At pdi, run
+opened the foot of the vcas stack, but the stack's pMOS source (M51) kept its current for about 4 ns, until the
+1 um pull-up M50 had lifted hbias. vcas rose from 2.12 to 2.29 V at tt. The 2 um clamp came on 1.2 to 1.4 ns after
+pdi, behind the delay chain and the shifter, and could not pull vcas down against M51. Meanwhile the bleed
+pull-down on pdi had stopped the bleeds. The off-side drain of each cell carries only its bleed current, so it rose
+to vcas less a subthreshold Vgs.
+
+A second effect showed once the clamp was fast. vcas is a high-impedance node whose capacitance is mostly the
+cascodes' Cgs, so a common-mode rise of the quad drains lifts vcas with it. With vlo_cm pulled down at once, the
+quad gates' DC level fell, the common-source nodes discharged into the sources, the cell currents dipped, and every
+drain rose by about 0.1 V together with vcas. The clamp's gate edge also kicks vcas up as it turns on, by more with
+a wider clamp.
+
+| Attempt | Change | tt (V) | ff_hot (V) |
+|---|---|---:|---:|
+| first cut | clamp (2 um) and(pdi, pdd) through the shifter, every other pull-down on pdi | 1.394 | 1.402 |
+| 1 | clamp (20 um) on pdi through its own shifter and the inverter, vbsrc and vbbleed pull-downs on biasoff | 1.290 | 1.334 |
+| 1a | as 1, with the vbsrc and vbbleed pull-downs left on pdi | | 1.357 |
+| 2 | as 1, with the vblo, vlo_cm and vbtail pull-downs on biasoff too | 1.287 | 1.284 |
+| 2a | as 2, with a 40 um clamp | | 1.298 |
+| 3 | as 2, with the stack held until biasoff and the clamp shifter at 8 um and 1 um | 1.260 | 1.257 |
+| 3a | as 3, with vbtail back on pdi | 1.2595 | 1.2562 |
+| 3b | as 3a, with the stack switch on run | 1.274 | 1.259 |
+
+The figures are the highest quad drain from the pd rise in release runs of the wakeup testbench cut at 25 ns, each
+with the attempt's master_bias netlist in the deck that `signoff sim signoff/voutmixdac.toml wakeup` wrote at
+commit 9559e2b (extracted array). Attempt 3a is built, with vbtail on pdi as before, so the LO buffer's power-down
+and the planted fault tests/faults/lo_tail_clamp_off.patch are unchanged. Its stack switch first hung on biasoffb,
+the NAND that drives biasoff, and the mixing_cell testbench then found no operating point at tt (commit 590b71b).
+It now hangs on an inverter of its own on biasoff (stackon), which converges at all four corners as before (source
+stepping at ss_hot, as with the first cut).
+
+| Corner | quad_drain_max_v (V) | wake_ns (ns) | hold_cycles | hold_lo_dbm (dBm) |
+|---|---:|---:|---:|---:|
+| tt | 1.2595 | 85.246 | 16 | -37.359 |
+| ss_cold | 1.1771 | 85.246 | 16 | -38.268 |
+| ss_hot | 1.1170 | 85.246 | 16 | -38.644 |
+| ff_hot | 1.2594 | 85.246 | 16 | -37.097 |
+
+These come from `signoff sim signoff/voutmixdac.toml wakeup` at each corner at commit b347d54, with the extracted
+array. At tt, ss_hot and ff_hot the highest drain now comes in run, before pd rises or after the release, at the
+level that the tone gives. At ss_cold it comes at the entry, 5 mV above the run level. In power-down the drains
+follow vcas down to about 0.5 V at tt and 0.6 V at ff_hot within 3 ns. At the ss corners the clamp has only 1.17 V
+of gate drive, so the drains are still falling at the release and reach their lowest, about 0.3 V, 8 to 9 ns after
+it. After a release vcas settles 0.2 to 0.5 ns later than in the table under "Bias settling after a release" (17.9,
+23.2, 27.9 and 15.5 ns at tt, ss_cold, ss_hot and ff_hot), and the slowest bias is still the quad gate DC level,
+40.3 ns at ss_hot. Power-down current at ff_hot is 13.153 uA, against 13.149 uA before the change (power_down bench
+on commit 9559e2b). The run biases are unchanged (vcas 2.1208 V at tt), and vcas_margin is 0.074, 0.155, 0.096 and
+0.028 V at tt, ss_cold, ss_hot and ff_hot. The master_bias, power_down and mixing_cell figures come from
+`signoff sim` at commit b347d54 on the schematic.
 
 ## CPU budget with the retimers and the extracted array
 
