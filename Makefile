@@ -40,12 +40,12 @@ reference: all
 
 crossed: all
 	-signoff sim $(LONG) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossed
-	{ echo "Written by \`make crossed\` from build/crossed/spec/table.md (schematic)."; echo; \
+	{ echo "Written by \`make crossed\` from build/crossed/spec/table.md (schematic, run on commit $$(git rev-parse --short HEAD))."; echo; \
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
 
 mismatch: all
 	-signoff sim $(LONG) lo_feedthrough --corner ss_hot,ff_hot --samples 8 -j 4 --out build/mismatch
-	{ echo "Written by \`make mismatch\` from build/mismatch/spec/table.md (seeds 1 to 8; the whole circuit with the extracted mixing_array, which signoff labels schematic)."; echo; \
+	{ echo "Written by \`make mismatch\` from build/mismatch/spec/table.md (seeds 1 to 8, run on commit $$(git rev-parse --short HEAD); the whole circuit with the extracted mixing_array, which signoff labels schematic)."; echo; \
 	  cat build/mismatch/spec/table.md; } > doc/mismatch.md
 
 # the switch transition moved over one LO period in eighths, at tt; build/spice holds the IP with the divider

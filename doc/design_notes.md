@@ -665,6 +665,13 @@ to 4.1 ck2 cycles after run in all four start cases, master_bias brings every bi
 release, and clock_gate passes the clock in run and holds it low in power-down. No schematic was changed. Five rows
 are missed, and each stands in `signoff/pending` under a key that starts with crossed.
 
+A second `make crossed` on commit ac0e80a, after the divider change (section Divide-by-4 under mismatch at ss_hot)
+and the vcas clamp (section Quad drains at power-down entry), gave the same five misses. lo_amplitude reads 0.263 V
+at ss_hot_bcs, lo_tail_headroom 0.141 V there and vcas_margin -0.018 V at ff_hot_wcs as before. retimer_slack rose
+from 9.4 to 68.9 ps at ff_hot_wcs and moved from 69.7 to 64.4 ps at ss_hot_bcs, and the common-source dip reads
+0.098 to 0.209 V under its measure from the settled level. doc/crossed_corners.md holds that run's table, and the
+table below is the first run's.
+
 | Figure | ss_cold_high | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs | Limit |
 |---|---:|---:|---:|---:|---:|---|
 | lo_amp_v (V) | 0.368 | 0.265 | 0.282 | 0.263 | 0.322 | at least 0.3 |

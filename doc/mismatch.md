@@ -1,4 +1,4 @@
-Written by `make mismatch` from build/mismatch/spec/table.md (seeds 1 to 8; the whole circuit with the extracted mixing_array, which signoff labels schematic).
+Written by `make mismatch` from build/mismatch/spec/table.md (seeds 1 to 8, run on commit 1b969b5; the whole circuit with the extracted mixing_array, which signoff labels schematic).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
