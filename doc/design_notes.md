@@ -809,3 +809,13 @@ before, and at least 140 ps at the other three.
 over the eight seeds (doc/mismatch.md). The new devices change the order of the mismatch draws, so that run's sample 8
 is not the draw that failed. The fix rests on x2 completing its fall within one ck2 pulse with margin at every
 corner, not on that one seed.
+
+## LO line of the tone on the extracted array
+
+The tone's LO line sits near -47.5 dBc at tt with the extracted mixing_array and hardly moves with the switch
+transition's phase (0.6 dB over the phase sweep), while the whole circuit with the schematic array gives -88.4 dBc
+at tt, -55.4 dBc at ss_cold, -64.4 dBc at ss_hot and -78.7 dBc at ff_hot (`signoff sim signoff/voutmixdac.toml tone
+--schematic` at the four corners on commit ac0e80a). The line therefore comes from the drawn array and not from the
+switch timing. The extraction gives the two LO combs 55.9 fF and 52.6 fF and the two output buses 122.3 fF and
+116.9 fF, so the LO reaches the outputs through unequal coupling. The line meets the tone_lo_line row (-45 dBc) at
+every corner, with 2 to 3 dB to spare, and equal combs in the layout would take most of it away.
