@@ -817,5 +817,6 @@ transition's phase (0.6 dB over the phase sweep), while the whole circuit with t
 at tt, -55.4 dBc at ss_cold, -64.4 dBc at ss_hot and -78.7 dBc at ff_hot (`signoff sim signoff/voutmixdac.toml tone
 --schematic` at the four corners on commit ac0e80a). The line therefore comes from the drawn array and not from the
 switch timing. The extraction gives the two LO combs 55.9 fF and 52.6 fF and the two output buses 122.3 fF and
-116.9 fF, so the LO reaches the outputs through unequal coupling. The line meets the tone_lo_line row (-45 dBc) at
-every corner, with 2 to 3 dB to spare, and equal combs in the layout would take most of it away.
+116.9 fF, and the likely path is the LO reaching the outputs through this unequal coupling, which has not been
+traced further. The line meets the tone_lo_line row (-45 dBc) at every corner with 1.5 to 3 dB to spare, and equal
+combs and buses in the layout are the next step to lower it.
