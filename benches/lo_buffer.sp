@@ -2,8 +2,9 @@ lo_buffer: amplitude, edge and tail headroom at the quad gates, full quad load
 
 .include sg13g2_stdcell.spice
 
-* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
-.option rshunt=1e12
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias. With the
+* vcas clamp's level shifter the default sparse solver lost the operating point at tt, and KLU finds it.
+.option rshunt=1e12 klu
 * source stepping finds the operating point at tt only from a start near the bias levels
 .nodeset v(vlo_cm)=1.23 v(vcas)=2.12
 .param period=409.8p amp=0.6 edge=40p

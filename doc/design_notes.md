@@ -820,3 +820,12 @@ switch timing. The extraction gives the two LO combs 55.9 fF and 52.6 fF and the
 116.9 fF, and the likely path is the LO reaching the outputs through this unequal coupling, which has not been
 traced further. The line meets the tone_lo_line row (-45 dBc) at every corner with 1.5 to 3 dB to spare, and equal
 combs and buses in the layout are the next step to lower it.
+
+## Operating point of the lo_buffer testbench with the vcas clamp
+
+The first sign-off run with the vcas clamp of master_bias (commit e133d53) lost the lo_buffer testbench's operating
+point at tt. Gmin stepping, source stepping and the transient fallback all failed with the default sparse solver,
+while the other three corners and the crossings converged. With KLU, which the whole-circuit testbenches already
+use, the bench converges at the four corners and gives the same figures as before the clamp (lo_amplitude 0.3266 V,
+lo_tail_headroom 0.2368 V at tt). The transient fallback alone also converged but gave 0.3226 V and 0.197 V at tt,
+a different state, so it was not used.
