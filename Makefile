@@ -27,7 +27,7 @@ netlists: $(NETLISTS)
 # the main job: the full-scale tone at the typical corner, with its spectrum
 tone: all
 	signoff sim signoff/voutmixdac.toml tone --corner tt
-	python3 -m measure.plot build/signoff/voutmixdac.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png "tone at tt, schematic"
+	python3 -m measure.plot build/signoff/voutmixdac.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png "tone at tt, extracted array"
 
 # runs too long for CI, each recorded in doc/, failures too
 LONG := signoff/long/voutmixdac_long.toml

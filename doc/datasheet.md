@@ -47,7 +47,7 @@ simulated from its extracted netlist.
 
 ## Figures
 
-From the sign-off run of commit b2bd779 (`bash .ci/run` on a clean clone), written by `python3 -m measure.results`
+From the sign-off run of commit c443aac (`bash .ci/run` on a clean clone), written by `python3 -m measure.results`
 from that run's values. The whole-circuit rows (sideband to hold_length, quad_drain and quad_drain_wakeup) come
 from the whole circuit with mixing_array extracted from its layout and every other block from its schematic. The
 block-bench rows come from the schematics, and ccs_extracted from the extracted array alone. Corners: tt (1.2 V,
@@ -56,41 +56,41 @@ vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---:|---:|---:|---:|---|
-| sideband_typical | -9.5 to -7.5 dBm | -8.956 |  |  |  | schematic |
-| sideband | -10.5 to -7 dBm | -8.956 | -10.03 | -10.3 | -8.303 | schematic |
-| third_sideband | at most -42 dBc | -54.5 | -61.34 | -58.17 | -53.19 | schematic |
-| lo_feedthrough | at most -35 dBc | -44.54 |  |  |  | schematic |
+| sideband_typical | -9.5 to -7.5 dBm | -8.921 |  |  |  | schematic |
+| sideband | -10.5 to -7 dBm | -8.921 | -9.934 | -10.28 | -8.273 | schematic |
+| third_sideband | at most -42 dBc | -54.39 | -58.84 | -57.67 | -53.14 | schematic |
+| lo_feedthrough | at most -35 dBc | -45.47 |  |  |  | schematic |
 | wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
 | wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 13.15 | schematic |
-| active_power | at most 60 mW | 55.3 |  |  |  | schematic |
+| power_down_current | at most 20 uA |  |  |  | 13.06 | schematic |
+| active_power | at most 60 mW | 55.33 |  |  |  | schematic |
 | controller_bench | at most 0 | 0 |  |  |  | configured |
-| switch_margin | at least 30 ps | 94.99 | 67.88 | 62.72 | 81.54 | schematic |
-| tone_lo_line | at most -45 dBc | -47.57 | -46.51 | -46.84 | -48.26 | schematic |
-| hold_lo_level | at most -35 dBm | -37.36 | -38.27 | -38.66 | -37.1 | schematic |
+| switch_margin | at least 30 ps | 94.59 | 65.91 | 61.84 | 81.86 | schematic |
+| tone_lo_line | at most -45 dBc | -47.18 | -45.56 | -46.51 | -48.13 | schematic |
+| hold_lo_level | at most -35 dBm | -37.3 | -38.27 | -38.6 | -37.06 | schematic |
 | hold_length | at least 16 | 16 | 16 | 16 | 16 | schematic |
-| quad_drain | at most 1.32 V | 1.26 | 1.177 | 1.123 | 1.261 | schematic |
-| quad_drain_wakeup | at most 1.32 V | 1.394 | 1.291 | 1.223 | 1.402 | schematic |
+| quad_drain | at most 1.32 V | 1.258 | 1.177 | 1.122 | 1.259 | schematic |
+| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.186 | 1.116 | 1.258 | schematic |
 | lo_edge | at most 40 ps | 35.3 | 37.92 | 37.91 | 33.58 | schematic |
 | lo_amplitude | at least 0.3 V | 0.3266 | 0.322 | 0.3085 | 0.3028 | schematic |
 | lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1667 | 0.1464 | 0.3096 | schematic |
-| bias_settling | at most 45 ns | 26.38 | 33.65 | 40.28 | 25.31 | schematic |
-| vcas_margin | at least 0 V | 0.07352 | 0.1549 | 0.09538 | 0.02743 | schematic |
+| bias_settling | at most 45 ns | 26.4 | 33.74 | 40.37 | 25.32 | schematic |
+| vcas_margin | at least 0 V | 0.07403 | 0.1553 | 0.09574 | 0.02796 | schematic |
 | ccs_budget | at most 45 fF | 43.41 | 44.01 | 44.69 | 44.24 | schematic |
-| capture_slack | at least 150 ps | 832.7 | 733.5 | 614.1 | 841.2 | schematic |
-| retimer_slack | at least 100 ps | 168.7 | 233.6 | 115.9 | 36.66 | schematic |
-| switch_delay_window | at least 30 ps | 83.16 | 57.95 | 52.79 | 83.52 | schematic |
-| retimed_switch_margin | at least 30 ps | 83.13 | 57.92 | 52.76 | 82.88 | schematic |
-| switch_source_dip | at most 0.05 V | 0.1219 | 0.1233 | 0.1124 | 0.1033 | schematic |
+| capture_slack | at least 150 ps | 747.5 | 678 | 608.4 | 770.9 | schematic |
+| retimer_slack | at least 100 ps | 246.6 | 162 | 113.4 | 104.2 | schematic |
+| switch_delay_window | at least 30 ps | 83.13 | 57.47 | 52.69 | 83.53 | schematic |
+| retimed_switch_margin | at least 30 ps | 83.1 | 57.44 | 52.66 | 82.9 | schematic |
+| switch_source_dip | at most 0.05 V | 0.1758 | 0.1344 | 0.1163 | 0.1612 | schematic |
 | lo8_start | at least 1 | 1 | 1 | 1 | 1 | schematic |
 | latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
 | ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted |
 
-Further figures of the run of commit da816e9:
+Further figures of the run of commit c443aac:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---:|---:|---:|---:|---|
-| settled short-tone sideband, wakeup steady run (dBm) | -8.89 | -9.95 | -10.23 | -8.24 | extracted array |
+| settled short-tone sideband, wakeup steady run (dBm) | -8.85 | -9.77 | -10.19 | -8.21 | extracted array |
 | mixing_array area (um2) | 38,853 | | | | layout |
 
 The wake-up time is 85.2 ns at every corner because the mid-code hold (2 synchroniser and 16 counter cycles)

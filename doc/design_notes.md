@@ -656,6 +656,11 @@ limit was tried on the tone at tt and refused: sb1 moved by 0.14 dB and sb3 by 1
 After these cuts the sign-off run of commit b2bd779 took 10,202 CPU-s, still over the budget, as the run-to-run
 spread is as large as the cuts; the miss stands in `signoff/pending`.
 
+The LO written as a function of time, the 5-sample lead-in and the 15 ps step (section Step limit of the tone and
+feedthrough runs) then brought the sign-off run of commit c443aac to 6748 CPU-s and 22 minutes on 8 cores
+(doc/runtimes.md): 457 to 539 s for each tone corner, 521 to 737 s for each wakeup corner and about 180 s for each
+mismatch sample of lo_feedthrough.
+
 ## Crossed corners
 
 The block benches ran once at the five crossings of `signoff/long/voutmixdac_long.toml` (`make crossed` on the tree
