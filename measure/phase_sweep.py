@@ -30,8 +30,8 @@ METHOD = """\
 
 Every data switch pair turns over on a ck2 edge, through its retimer, so the switch transition sits at one
 phase of the LO at the quad gates. The sweep moves that phase over one LO period in eight steps of an eighth
-of the period ({step_ps:.1f} ps) and runs the full-scale tone of CI at each step (8-sample lead-in, 10 ps
-step limit). Step 0 is the product as built.
+of the period ({step_ps:.1f} ps) and runs the full-scale tone of CI at each step, with its lead-in, step limit
+and LO source. Step 0 is the product as built.
 
 ## Swept netlist
 
@@ -39,13 +39,13 @@ ck2 comes from lo_divider inside voutmixdac, so the sweep clocks the divider fro
 `benches/phase_sweep_netlist.py` writes `build/spice/voutmixdac_swept.spice` from `spice/voutmixdac.spice`
 with the divider's clock on two pins of its own (ckp, ckn), and with a second lo_divider, running but
 unconnected at its outputs, on cp and cn as their load. The bench `benches/phase_sweep.sp` drives ckp and ckn
-from a second lo_buffer on a master_bias of its own, fed by a copy of the bench's LO whose ideal pulse sources
-start `phase` eighths of a period later, and loads that buffer's gp and gn with 176.4 um of quad gate and
+from a second lo_buffer on a master_bias of its own, fed by a copy of the bench's LO that runs
+`phase` eighths of a period later, and loads that buffer's gp and gn with 176.4 um of quad gate and
 100 fF each. Every block of the product thus runs as built, each lo_buffer carries the loads that it has in
 the product, and the delay is exact. A delay cell in the product's ck2 path would have changed the blocks
 under test, and an ideal delay between lo_buffer and lo_divider would have driven the divider with an edge
 that no block of the product makes. The later divider also moves the capture of the latches on lo8, whose
-slack (614 to 841 ps at the four corners, lo_divider bench) covers the 359 ps of the last step. The retimers
+slack (608 to 771 ps at the four corners, lo_divider bench in the sign-off run of commit c443aac) covers the 359 ps of the last step. The retimers
 move with the latches, so their slack does not change.
 """
 
