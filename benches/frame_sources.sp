@@ -20,8 +20,9 @@ vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {tsample/2-50p} {tsample})
 xbclk clk clk_src vdrv 0 sg13g2_buf_4
 * The LO trapezoid (40 ps edges) is written as a function of time. A pulse source would set a breakpoint at
 * each of its four corners in every LO period, and ngspice cuts the steps after each breakpoint.
-blop lo_p_src 0 v=-0.6+1.2*min(1, max(0, min((time-25p-{tlo}*floor((time-25p)/{tlo}))/40p, ({tlo/2+40p}-(time-25p-{tlo}*floor((time-25p)/{tlo})))/40p)))
-blon lo_n_src 0 v=0.6-1.2*min(1, max(0, min((time-25p-{tlo}*floor((time-25p)/{tlo}))/40p, ({tlo/2+40p}-(time-25p-{tlo}*floor((time-25p)/{tlo})))/40p)))
+.func lo_ramp(x) {min(1, max(0, min((x-tlo*floor(x/tlo))/40p, (tlo/2+40p-(x-tlo*floor(x/tlo)))/40p)))}
+blop lo_p_src 0 v=-0.6+1.2*lo_ramp(time-25p)
+blon lo_n_src 0 v=0.6-1.2*lo_ramp(time-25p)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

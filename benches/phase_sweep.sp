@@ -10,8 +10,8 @@ voutmixdac phase_sweep: the full-scale tone with lo_divider clocked phase eighth
 * LO path of the divider
 * A second lo_buffer, on a master_bias of its own, drives lo_divider from a copy of the LO that starts later.
 * Each lo_buffer then carries the loads of the product, and the delay is exact.
-blop_late lo_p_late_src 0 v=-0.6+1.2*min(1, max(0, min((time-{lo_late}-{tlo}*floor((time-{lo_late})/{tlo}))/40p, ({tlo/2+40p}-(time-{lo_late}-{tlo}*floor((time-{lo_late})/{tlo})))/40p)))
-blon_late lo_n_late_src 0 v=0.6-1.2*min(1, max(0, min((time-{lo_late}-{tlo}*floor((time-{lo_late})/{tlo}))/40p, ({tlo/2+40p}-(time-{lo_late}-{tlo}*floor((time-{lo_late})/{tlo})))/40p)))
+blop_late lo_p_late_src 0 v=-0.6+1.2*lo_ramp(time-{lo_late})
+blon_late lo_n_late_src 0 v=0.6-1.2*lo_ramp(time-{lo_late})
 rlop_late lo_p_late_src lo_p_late 50
 rlon_late lo_n_late_src lo_n_late 50
 vvlate vdd_late 0 {vdd}
