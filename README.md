@@ -65,7 +65,8 @@ The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the same spectrum. E
 every part that is not built, stands in `signoff/pending` with its figure and reason. The rows still missed are the
 dip of the switch pair's common source during a transition (every corner), the LO buffer's tail headroom at ss_hot
 (4 mV short) and Ccs of the extracted array, each after three recorded attempts. The model, agreement and flow rows
-of the specification have no bench yet. The run took 6748 CPU-s against the 10,000 CPU-s budget.
+of the specification have no bench yet. The run took 6748 CPU-s against the 10,000 CPU-s budget, and the run of commit bc1489b, with the same
+figures, 8472 CPU-s and 30 minutes (`doc/runtimes.md`).
 
 The same tone with the schematic array in place of the extracted one (`signoff sim signoff/voutmixdac.toml tone
 --schematic` at the four corners, commit ac0e80a, which differs from c443aac only in the lo_buffer testbench, the

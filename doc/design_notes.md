@@ -660,6 +660,10 @@ The LO written as a function of time, the 5-sample lead-in and the 15 ps step (s
 feedthrough runs) then brought the sign-off run of commit c443aac to 6748 CPU-s and 22 minutes on 8 cores
 (doc/runtimes.md): 457 to 539 s for each tone corner, 521 to 737 s for each wakeup corner and about 180 s for each
 mismatch sample of lo_feedthrough.
+The run of commit bc1489b, which writes the LO trapezoid as one `.func` and gives the same figures to the last
+digit, took 8472 CPU-s and 30 minutes (doc/runtimes.md). A 10 ns lo_feedthrough run with either form of the LO
+took 58.0 s of ngspice time side by side on an otherwise idle machine, so the difference between the two sign-off
+runs is the machine's load, and the margin to the budget should be read from the larger figure.
 
 ## Crossed corners
 
