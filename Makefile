@@ -6,15 +6,23 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test tone reference crossed mismatch phase_sweep signoff layout drawn clean
+.PHONY: all netlists rtl model cases test tone reference crossed mismatch phase_sweep signoff layout drawn clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 rtl: build/rtl/burst_controller.vvp
 
 build/rtl/burst_controller.vvp: rtl/burst_controller.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# the real-number model, compiled once for every corner's terms
+model: build/model/voutmixdac_model
+
+build/model/voutmixdac_model: model/voutmixdac_model.sv
+	@mkdir -p $(@D)
+	verilator --binary -O3 -Wall -Wno-UNUSEDSIGNAL --Mdir build/model/obj -o voutmixdac_model $< -CFLAGS -O2 >build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/voutmixdac_model $@
 
 cases:
 	python3 -m measure.stimulus tests/cases

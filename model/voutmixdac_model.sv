@@ -1,0 +1,299 @@
+// Real-number model of voutmixdac: ten cells with their own quads, common-source nodes and bleeds, the
+// LO at the quad gates, and the loaded outputs. Terms come from the block benches at one corner.
+//
+//   +terms=FILE    name value lines (SI units)
+//   +codes=FILE    record length, then one code a line
+//   +lead_in=N     samples before the record, taken from the record's end
+//   +out=FILE      v(outp) - v(outn), 64 points an LO period over the record
+module voutmixdac_model;
+
+    localparam real SAMPLE_PERIOD = 1.0 / 305.0e6;
+    localparam int  LO_PER_SAMPLE = 8;
+    localparam real LO_PERIOD = SAMPLE_PERIOD / LO_PER_SAMPLE;
+    localparam int  POINTS_PER_LO = 64;
+    localparam int  STEPS_PER_POINT = 2;
+    localparam real STEP = LO_PERIOD / (POINTS_PER_LO * STEPS_PER_POINT);
+    localparam int  CELLS = 10;
+    localparam int  WEIGHTS = 4;
+    localparam int  MAX_RECORD = 8192;
+
+    // terms; index 0 to 3 for weights 8, 4, 2, 1
+    real vddo, r_load, c_out, v_out_ref, ut;
+    real lo_amp, lo_edge, vlo_cm;
+    real t_switch [WEIGHTS];
+    real t_steer [WEIGHTS];
+    real i_cell [WEIGHTS];
+    real lambda [WEIGHTS];
+    real i_bleed [WEIGHTS];
+    real c_cs [WEIGHTS];
+    real ekv_is [WEIGHTS];
+    real ekv_vt [WEIGHTS];
+    real ekv_n [WEIGHTS];
+
+    int  codes [MAX_RECORD];
+    int  length;
+
+    // cells 0 to 6 are the thermometer cells, 7 to 9 the binary cells of weight 4, 2 and 1
+    function automatic int weight_index(int index);
+        return index < 7 ? 0 : index - 6;
+    endfunction
+
+    function automatic int cell_bit(int code, int index);
+        return index < 7 ? int'((code >> 3) > index) : (code >> (9 - index)) & 1;
+    endfunction
+
+    // quad device, EKV: i = is ln(1 + exp((vgs - vt) / 2 n ut))^2. The logarithm and its slope come from
+    // tables with 1/64 steps, because exp and ln at every step of every half cost most of the run time.
+    localparam int  TABLE_POINTS = 5121;
+    localparam real TABLE_LIMIT = 40.0;
+    localparam real TABLE_STEP = 2.0 * TABLE_LIMIT / (TABLE_POINTS - 1);
+    real softplus_table [TABLE_POINTS];
+    real slope_scale [WEIGHTS];
+    real logistic_table [TABLE_POINTS];
+
+    function automatic real softplus(real y);
+        if (y > 40.0) return y;
+        if (y < -40.0) return $exp(y);
+        return $ln(1.0 + $exp(y));
+    endfunction
+
+    task automatic fill_tables();
+        for (int w = 0; w < WEIGHTS; w++) slope_scale[w] = 1.0 / (2.0 * ekv_n[w] * ut);
+        for (int k = 0; k < TABLE_POINTS; k++) begin
+            real y = -TABLE_LIMIT + k * TABLE_STEP;
+            softplus_table[k] = softplus(y);
+            logistic_table[k] = 1.0 / (1.0 + $exp(-y));
+        end
+    endtask
+
+    // drain current and its slope against vgs
+    function automatic void quad_device(int w, real vgs, output real current, output real slope);
+        real y = (vgs - ekv_vt[w]) * slope_scale[w];
+        real plus, share;
+        if (y >= TABLE_LIMIT) begin
+            plus = y;
+            share = 1.0;
+        end else if (y <= -TABLE_LIMIT) begin
+            plus = $exp(y);
+            share = plus;
+        end else begin
+            real position = (y + TABLE_LIMIT) * (1.0 / TABLE_STEP);
+            int k = int'($floor(position));
+            real fraction = position - k;
+            if (k >= TABLE_POINTS - 1) begin
+                k = TABLE_POINTS - 2;
+                fraction = 1.0;
+            end
+            plus = softplus_table[k] + fraction * (softplus_table[k + 1] - softplus_table[k]);
+            share = logistic_table[k] + fraction * (logistic_table[k + 1] - logistic_table[k]);
+        end
+        current = ekv_is[w] * plus * plus;
+        slope = 2.0 * ekv_is[w] * plus * share * slope_scale[w];
+    endfunction
+
+    // the gate-source voltage that carries a current, the inverse of the law above
+    function automatic real gate_drive(int w, real current);
+        real root = $sqrt(current / ekv_is[w]);
+        real y = root > 40.0 ? root : $ln($exp(root) - 1.0);
+        return ekv_vt[w] + 2.0 * ekv_n[w] * ut * y;
+    endfunction
+
+    // LO at the quad gates: a trapezoid rising through zero at the start of every LO period, edge 0 to 100 %
+    // of lo_edge / 0.6, as the 20 to 80 % edge of a straight ramp. The phase is counted in steps, so that a
+    // square LO flips on exactly the step of its crossing.
+    localparam int STEPS_PER_LO = POINTS_PER_LO * STEPS_PER_POINT;
+
+    function automatic real lo_shape(int phase);
+        real u = phase * STEP;
+        real half = lo_edge / 0.6 / 2.0;
+        real x = u < LO_PERIOD / 4 ? u : (u < 3 * LO_PERIOD / 4 ? LO_PERIOD / 2 - u : u - LO_PERIOD);
+        if (half <= 0.0) return phase < STEPS_PER_LO / 2 ? 1.0 : -1.0;
+        return x > half ? 1.0 : (x < -half ? -1.0 : x / half);
+    endfunction
+
+    // share of the cell current in half a, from the previous bit to the new one around the switch time
+    function automatic real steering(real t, real t_edge, real ramp, int old_bit, int new_bit);
+        real share;
+        if (ramp <= 0.0) share = t >= t_edge ? 1.0 : 0.0;
+        else share = t < t_edge - ramp / 2 ? 0.0 : (t > t_edge + ramp / 2 ? 1.0 : (t - t_edge) / ramp + 0.5);
+        return old_bit + (new_bit - old_bit) * share;
+    endfunction
+
+    // common-source node by backward Euler: c dv/dt = i(lop - v) + i(lon - v) - i_in, with the two drain
+    // currents at the solution
+    function automatic real common_source(int w, real v_old, real v_lop, real v_lon, real i_in,
+                                          output real i_lop, output real i_lon);
+        real v = v_old;
+        real c_step = c_cs[w] / STEP;
+        for (int k = 0; k < 40; k++) begin
+            real g_lop, g_lon, change;
+            quad_device(w, v_lop - v, i_lop, g_lop);
+            quad_device(w, v_lon - v, i_lon, g_lon);
+            change = (c_step * (v - v_old) - i_lop - i_lon + i_in) / (c_step + g_lop + g_lon);
+            if (change > 0.05) change = 0.05;
+            if (change < -0.05) change = -0.05;
+            v = v - change;
+            if (change < 1e-7 && change > -1e-7) break;
+        end
+        return v;
+    endfunction
+
+    task automatic read_terms(string path);
+        int file = $fopen(path, "r");
+        string name;
+        real value;
+        int found = 0;
+        if (file == 0) $fatal(1, "no terms file %s", path);
+        while ($fscanf(file, "%s %f", name, value) == 2) begin
+            found++;
+            case (name)
+                "vddo": vddo = value;
+                "r_load": r_load = value;
+                "c_out": c_out = value;
+                "v_out_ref": v_out_ref = value;
+                "ut": ut = value;
+                "lo_amp": lo_amp = value;
+                "lo_edge": lo_edge = value;
+                "vlo_cm": vlo_cm = value;
+                "t_switch_8": t_switch[0] = value;
+                "t_switch_1": begin t_switch[1] = value; t_switch[2] = value; t_switch[3] = value; end
+                "t_steer_8": t_steer[0] = value;
+                "t_steer_1": begin t_steer[1] = value; t_steer[2] = value; t_steer[3] = value; end
+                "i_cell_8": i_cell[0] = value;
+                "i_cell_4": i_cell[1] = value;
+                "i_cell_2": i_cell[2] = value;
+                "i_cell_1": i_cell[3] = value;
+                "lambda_8": lambda[0] = value;
+                "lambda_4": lambda[1] = value;
+                "lambda_2": lambda[2] = value;
+                "lambda_1": lambda[3] = value;
+                "i_bleed_8": i_bleed[0] = value;
+                "i_bleed_4": i_bleed[1] = value;
+                "i_bleed_2": i_bleed[2] = value;
+                "i_bleed_1": i_bleed[3] = value;
+                "c_cs_8": c_cs[0] = value;
+                "c_cs_4": c_cs[1] = value;
+                "c_cs_2": c_cs[2] = value;
+                "c_cs_1": c_cs[3] = value;
+                "ekv_is_8": ekv_is[0] = value;
+                "ekv_is_4": ekv_is[1] = value;
+                "ekv_is_2": ekv_is[2] = value;
+                "ekv_is_1": ekv_is[3] = value;
+                "ekv_vt_8": ekv_vt[0] = value;
+                "ekv_vt_4": ekv_vt[1] = value;
+                "ekv_vt_2": ekv_vt[2] = value;
+                "ekv_vt_1": ekv_vt[3] = value;
+                "ekv_n_8": ekv_n[0] = value;
+                "ekv_n_4": ekv_n[1] = value;
+                "ekv_n_2": ekv_n[2] = value;
+                "ekv_n_1": ekv_n[3] = value;
+                default: found--;
+            endcase
+        end
+        $fclose(file);
+        // every term above once
+        if (found != 40) $fatal(1, "%s holds %0d of the 40 terms", path, found);
+    endtask
+
+    task automatic read_codes(string path);
+        int file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "no codes file %s", path);
+        if ($fscanf(file, "%d", length) != 1 || length < 1 || length > MAX_RECORD)
+            $fatal(1, "%s has no record length", path);
+        for (int n = 0; n < length; n++)
+            if ($fscanf(file, "%d", codes[n]) != 1 || codes[n] < 0 || codes[n] > 63)
+                $fatal(1, "%s: code %0d missing or out of range", path, n);
+        $fclose(file);
+    endtask
+
+    real v_cs_a [CELLS];
+    real v_cs_b [CELLS];
+    real v_outp, v_outn;
+
+    task automatic run();
+        string terms_path, codes_path, out_path;
+        int lead_in, out, samples;
+        real t, v_lop, v_lon, decay;
+
+        if (!$value$plusargs("terms=%s", terms_path)) $fatal(1, "+terms= missing");
+        if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "+codes= missing");
+        if (!$value$plusargs("out=%s", out_path)) $fatal(1, "+out= missing");
+        if (!$value$plusargs("lead_in=%d", lead_in)) lead_in = 2;
+        read_terms(terms_path);
+        read_codes(codes_path);
+        fill_tables();
+
+        // start settled on the code before the first sample, LO high
+        for (int index = 0; index < CELLS; index++) begin
+            int w = weight_index(index);
+            int level = cell_bit(codes[(length - lead_in - 1 + 2 * length) % length], index);
+            v_cs_a[index] = vlo_cm + lo_amp - gate_drive(w, level * i_cell[w] + i_bleed[w]);
+            v_cs_b[index] = vlo_cm + lo_amp - gate_drive(w, (1 - level) * i_cell[w] + i_bleed[w]);
+        end
+        v_outp = v_out_ref;
+        v_outn = v_out_ref;
+        decay = c_out > 0.0 ? $exp(-STEP / (r_load * c_out)) : 0.0;
+
+        out = $fopen(out_path, "w");
+        if (out == 0) $fatal(1, "cannot write %s", out_path);
+        samples = lead_in + length;
+        for (int n = 0; n < samples; n++) begin
+            int code = codes[(n - lead_in + 2 * length) % length];
+            int previous = codes[(n - lead_in - 1 + 2 * length) % length];
+            int leader [CELLS];
+            int copies [CELLS];
+
+            // Thermometer cells with the same bit in this sample and the last one are run once, because
+            // their states differ only by what is left of older samples, which settles within the sample.
+            for (int index = 0; index < CELLS; index++) begin
+                leader[index] = index;
+                for (int other = 0; other < index && index < 7; other++)
+                    if (leader[index] == index && cell_bit(previous, other) == cell_bit(previous, index)
+                        && cell_bit(code, other) == cell_bit(code, index))
+                        leader[index] = other;
+                copies[index] = 0;
+                copies[leader[index]]++;
+            end
+
+            // t from the sample's start, where the LO rises through zero
+            for (int step = 0; step < LO_PER_SAMPLE * STEPS_PER_LO; step++) begin
+                real i_p = 0.0, i_n = 0.0;
+                t = step * STEP;
+                v_lop = vlo_cm + lo_amp * lo_shape(step % STEPS_PER_LO);
+                v_lon = vlo_cm - lo_amp * lo_shape(step % STEPS_PER_LO);
+
+                for (int index = 0; index < CELLS; index++) begin
+                    int w = weight_index(index);
+                    real share = steering(t, t_switch[w], t_steer[w] / 0.8,
+                                          cell_bit(previous, index), cell_bit(code, index));
+                    real a_p, a_n, b_p, b_n;
+                    if (copies[index] == 0) continue;
+                    v_cs_a[index] = common_source(w, v_cs_a[index], v_lop, v_lon, share * i_cell[w] + i_bleed[w], a_p, a_n);
+                    v_cs_b[index] = common_source(w, v_cs_b[index], v_lop, v_lon, (1.0 - share) * i_cell[w] + i_bleed[w], b_p, b_n);
+                    // the b quad is cross-coupled, and each side's current follows its own voltage
+                    i_p += copies[index] * (a_p + b_n) * (1.0 + lambda[w] * (v_outp - v_out_ref));
+                    i_n += copies[index] * (a_n + b_p) * (1.0 + lambda[w] * (v_outn - v_out_ref));
+                end
+
+                // outputs: 25 ohm to vddo against the output capacitance, exact for a held current
+                v_outp = vddo - r_load * i_p + (v_outp - vddo + r_load * i_p) * decay;
+                v_outn = vddo - r_load * i_n + (v_outn - vddo + r_load * i_n) * decay;
+
+                if (n >= lead_in && step % STEPS_PER_POINT == 0)
+                    $fwrite(out, "%.9e\n", v_outp - v_outn);
+            end
+
+            for (int index = 0; index < CELLS; index++) begin
+                v_cs_a[index] = v_cs_a[leader[index]];
+                v_cs_b[index] = v_cs_b[leader[index]];
+            end
+        end
+        $fclose(out);
+    endtask
+
+    initial begin
+        run();
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,174 @@
+import numpy as np
+import pytest
+
+from measure import conditions, ideal, model, spectrum
+
+STEP = 1.0 / conditions.LO_FREQUENCY / (2 * spectrum.POINTS_PER_LO_PERIOD)
+WEIGHTS = {"8": 8, "4": 4, "2": 2, "1": 1}
+
+
+def ideal_terms(**changes):
+    """A cell set with no error: exact weights, hard switching, no capacitance, no output conductance."""
+    terms = {"vddo": 2.5, "r_load": 25.0, "c_out": 0.0, "v_out_ref": 2.375, "ut": 0.02569,
+             "lo_amp": 3.0, "lo_edge": 0.0, "vlo_cm": 1.35,
+             "t_switch_8": 0.0, "t_switch_1": 0.0, "t_steer_8": 0.0, "t_steer_1": 0.0}
+    for name, weight in WEIGHTS.items():
+        terms |= {f"i_cell_{name}": weight * conditions.LSB_AMPS, f"lambda_{name}": 0.0,
+                  f"i_bleed_{name}": weight * conditions.LSB_AMPS / 8, f"c_cs_{name}": 0.0,
+                  f"ekv_is_{name}": weight * 1.0e-5, f"ekv_vt_{name}": 0.45, f"ekv_n_{name}": 1.3}
+    terms |= changes
+    return terms
+
+
+def write(path, terms):
+    path.write_text("".join(f"{name} {value:.12g}\n" for name, value in terms.items()))
+    return path
+
+
+def run(tmp_path, terms, codes, name="record"):
+    return model.run(write(tmp_path / f"{name}.terms", terms), codes, tmp_path, name)
+
+
+def zero_order_hold(codes, lambda_=0.0, binary_delay=0, terms=None):
+    """The same equations in numpy: each side's current held per sample, switched by a square LO.
+
+    The binary cells switch binary_delay points late.
+    """
+    terms = terms or ideal_terms()
+    per_lo, per_sample = spectrum.POINTS_PER_LO_PERIOD, conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD
+    point = np.arange(len(codes) * per_sample)
+    lo_high = point % per_lo < per_lo // 2
+    thermometer = np.asarray(codes)[point // per_sample % len(codes)]
+    binary = np.asarray(codes)[(point - binary_delay) // per_sample % len(codes)]
+    steered = (thermometer >> 3) * 8 + (binary & 7)
+    lsb, bleed = conditions.LSB_AMPS, 63 * conditions.LSB_AMPS / 8
+    side_p = np.where(lo_high, steered, 63 - steered) * lsb + bleed
+    side_n = np.where(lo_high, 63 - steered, steered) * lsb + bleed
+    gain, load = 1 + lambda_ * (terms["vddo"] - terms["v_out_ref"]), lambda_ * terms["r_load"]
+    current_p, current_n = side_p * gain / (1 + load * side_p), side_n * gain / (1 + load * side_n)
+    return -terms["r_load"] * (current_p - current_n)
+
+
+# ideal cell set
+
+def test_ideal_cells_give_the_ideal_quantizer_two_tone_imd3(tmp_path):
+    values = run(tmp_path, ideal_terms(), conditions.TWO_TONE.codes())
+    assert abs(model.imd3_dbc(values) - ideal.two_tone_imd3_dbc()) < 0.1
+
+
+
+
+def test_ideal_cells_match_the_zero_order_hold_point_by_point(tmp_path):
+    codes = conditions.TONE.codes()
+    values = run(tmp_path, ideal_terms(), codes)
+    assert np.max(np.abs(values - zero_order_hold(codes))) < 1e-6
+    found, expected = spectrum.sidebands(values, conditions.TONE), ideal.levels(conditions.TONE)
+    assert abs(found["sb1_dbm"] - expected["sb1_dbm"]) < 0.05
+    assert abs(found["sb3_dbc"] - expected["sb3_dbc"]) < 0.1
+
+
+# each term alone
+
+def test_output_conductance_moves_imd3_as_its_equation_says(tmp_path):
+    codes = conditions.TWO_TONE.codes()
+    found = {}
+    for lambda_ in (1.0, 2.0):
+        terms = ideal_terms(**{f"lambda_{name}": lambda_ for name in WEIGHTS})
+        values = run(tmp_path, terms, codes, f"lambda_{lambda_}")
+        expected = model.imd3_dbc(zero_order_hold(codes, lambda_=lambda_))
+        found[lambda_] = model.imd3_dbc(values)
+        assert abs(found[lambda_] - expected) < 0.3
+    assert ideal.two_tone_imd3_dbc() + 6 < found[1.0] < found[2.0] - 6
+
+
+def test_binary_cells_late_move_imd3_as_the_held_waveform_says(tmp_path):
+    codes = conditions.TWO_TONE.codes()
+    # 16 points, a quarter LO period; the switch time sits half a step ahead of the point
+    terms = ideal_terms(t_switch_1=(2 * 16 - 0.5) * STEP)
+    values = run(tmp_path, terms, codes, "late")
+    expected = zero_order_hold(codes, binary_delay=16)
+    assert np.max(np.abs(values - expected)) < 1e-6
+    assert model.imd3_dbc(values) > ideal.two_tone_imd3_dbc() + 1
+
+
+def transition_delay(tmp_path, terms, name):
+    """Delay of the differential output behind the held waveform over one full-scale step: the area between
+    them, by the trapezoid rule from the edge, over the step. The charge that is still settling when the LO
+    flips reaches the other output, so the difference is taken with the LO's sign."""
+    codes = [0, 0, 0, 0, 63, 63, 63, 63]
+    values = run(tmp_path, terms, codes, name)
+    held = run(tmp_path, terms | {f"c_cs_{weight}": 0.0 for weight in WEIGHTS}, codes, f"{name}_held")
+    per_lo = spectrum.POINTS_PER_LO_PERIOD
+    edge = 4 * conditions.LO_PER_SAMPLE * per_lo + per_lo // 4
+    window = np.arange(edge, edge + 3 * conditions.LO_PER_SAMPLE * per_lo)
+    sign = np.where(window % per_lo < per_lo // 2, 1.0, -1.0)
+    difference = (values[window] - held[window]) * sign
+    step = held[edge] - held[edge - 1]
+    return -(np.sum(difference) - difference[0] / 2) * 2 * STEP / step
+
+
+def expected_delay(terms):
+    """Charge that the common-source nodes move, c (vgs(cell + bleed) - vgs(bleed)), over the cell current."""
+    def gate_drive(name, current):
+        root = np.sqrt(current / terms[f"ekv_is_{name}"])
+        return terms[f"ekv_vt_{name}"] + 2 * terms[f"ekv_n_{name}"] * terms["ut"] * np.log(np.expm1(root))
+
+    count = {"8": 7, "4": 1, "2": 1, "1": 1}
+    charge = sum(count[name] * terms[f"c_cs_{name}"] * (gate_drive(name, terms[f"i_cell_{name}"] + terms[f"i_bleed_{name}"])
+                                                        - gate_drive(name, terms[f"i_bleed_{name}"])) for name in WEIGHTS)
+    return charge / sum(count[name] * terms[f"i_cell_{name}"] for name in WEIGHTS)
+
+
+def ccs_terms(scale=1.0, bleed=1.0):
+    # a square LO of 0.3 V per side, the data edge in the middle of its high half; 22 fF per LSB keeps the
+    # settling several points long, so that the area is read well from the points
+    terms = ideal_terms(lo_amp=0.3, t_switch_8=31.5 * STEP, t_switch_1=31.5 * STEP)
+    for name, weight in WEIGHTS.items():
+        terms[f"c_cs_{name}"] = scale * 22e-15 * weight
+        terms[f"i_bleed_{name}"] *= bleed
+    return terms
+
+
+def test_common_source_charge_delays_the_output_by_its_equation(tmp_path):
+    terms = ccs_terms()
+    delay = transition_delay(tmp_path, terms, "ccs")
+    assert delay == pytest.approx(expected_delay(terms), rel=0.07)
+    assert transition_delay(tmp_path, ccs_terms(scale=2.0), "ccs2") == pytest.approx(2 * delay, rel=0.05)
+
+
+def test_a_tenth_of_the_bleed_leaves_more_charge(tmp_path):
+    terms = ccs_terms(bleed=0.1)
+    delay = transition_delay(tmp_path, terms, "bleed")
+    assert delay == pytest.approx(expected_delay(terms), rel=0.07)
+    assert delay > 1.2 * expected_delay(ccs_terms())
+
+
+def test_output_pole_lowers_the_sideband_by_its_response(tmp_path):
+    codes = conditions.TONE.codes()
+    capacitance = 1.0e-12
+    plain = spectrum.sidebands(run(tmp_path, ideal_terms(), codes, "plain"), conditions.TONE)
+    loaded = spectrum.sidebands(run(tmp_path, ideal_terms(c_out=capacitance), codes, "loaded"), conditions.TONE)
+    frequency = conditions.LO_FREQUENCY + conditions.TONE.input_bin * conditions.SAMPLE_RATE / conditions.TONE.length
+    response = -10 * np.log10(1 + (2 * np.pi * frequency * 25.0 * capacitance) ** 2)
+    assert loaded["sb1_dbm"] - plain["sb1_dbm"] == pytest.approx(response, abs=0.05)
+
+
+# bad inputs
+
+def test_a_missing_term_fails(tmp_path):
+    terms = ideal_terms()
+    del terms["c_cs_4"]
+    with pytest.raises(model.ModelError):
+        run(tmp_path, terms, [32] * 8)
+
+
+def test_a_code_out_of_range_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        run(tmp_path, ideal_terms(), [32] * 7 + [64])
+
+
+def test_a_garbled_terms_file_fails(tmp_path):
+    path = tmp_path / "garbled.terms"
+    path.write_text("vddo two point five\n")
+    with pytest.raises(model.ModelError):
+        model.run(path, [32] * 8, tmp_path, "garbled")
