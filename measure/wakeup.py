@@ -8,73 +8,27 @@ scale before the short tone; the steady run takes the short tone alone.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import conditions, envelope, spectrum, stimulus, waveform
+from . import conditions, decks, envelope, spectrum, stimulus, waveform
 
 DECK = Path("benches/wakeup.sp")
-COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
-INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
-SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
 # mid code 32 at the controller's outputs: therm 0001111, bin 000
 MID_CODE = {"th0": 1, "th1": 1, "th2": 1, "th3": 1, "th4": 0, "th5": 0, "th6": 0, "bin2": 0, "bin1": 0, "bin0": 0}
 
 
-def inline(path):
-    """The deck's text with the project's own .include files read in, as signoff reads a deck."""
-    def read(match):
-        name = match[1].replace("$ROOT", str(Path.cwd()))
-        other = path.parent / name if (path.parent / name).exists() else Path(name)
-        return inline(other) if other.exists() else match[0]
-
-    return INCLUDE.sub(read, path.read_text())
-
-
-def without(text, cells):
-    """text without its own definitions of the subcircuits in cells, which signoff's netlist supplies."""
-    for name in cells:
-        text = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", "", text)
-    return text
-
-
-def deck(body, folder, steady):
-    """The run deck: the corner's header, the cells and the bench, with the controller linked into the folder."""
-
-    def link(match):
-        place = folder / Path(match[2]).name.lower()
-        place.unlink(missing_ok=True)
-        place.symlink_to(Path.cwd() / match[2])
-        return f"{match[1]}../{place.name}"
-
-    lines = body.split("\n")[1:]  # the title
-    cells = SUBCKT.findall(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
-    text = without(COSIM.sub(link, "\n".join(lines)), cells).replace("$ROOT", str(Path.cwd()))
+def deck(text, folder, steady):
+    """The run deck of the steady or the release run."""
     codes = Path.cwd() / "tests" / "cases" / ("short_tone_codes.sp" if steady else "wakeup_codes.sp")
     return (f"* wakeup, {'steady' if steady else 'release'} run\n.param release_run={0 if steady else 1}\n"
-            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".include {codes}\n{text}\n.end\n")
-
-
-def start(folder, name, text):
-    """One ngspice run in a folder of its own, so that the two runs' waveform files do not collide."""
-    place = folder / name
-    place.mkdir(exist_ok=True)
-    (place / "run.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        return name, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+            f"{decks.header()}.include {codes}\n{decks.body(text, folder)}\n.end\n")
 
 
 def finish(folder, name, process):
-    code = process.wait()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
-    if code or bad:
-        raise RuntimeError(f"ngspice failed in the {name} run: {bad[0] if bad else 'exit ' + str(code)}")
+    decks.finish(folder, name, process)
     (folder / name / "wake.txt").replace(folder / f"{name}.txt")
 
 
@@ -139,10 +93,10 @@ def figures(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    body = inline(DECK)
+    text = decks.inline(DECK)
     # one after the other, so that the bench takes one core as signoff assumes
     for steady, name in ((True, "steady"), (False, "release")):
-        finish(folder, *start(folder, name, deck(body, folder, steady=steady)))
+        finish(folder, *decks.start(folder, name, deck(text, folder, steady=steady)))
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 

@@ -297,9 +297,10 @@ def wakeup_module():
     return wakeup
 
 
-def test_wakeup_deck_drops_its_own_copies_of_listed_cells():
+def test_run_deck_drops_its_own_copies_of_listed_cells():
+    from measure import decks
     text = ".subckt top a b\nxarr a b mixing_array\n.ends top\n.subckt mixing_array a b\nr1 a b 1\n.ENDS\n* after\n"
-    kept = wakeup_module().without(text, ["mixing_array", "other"])
+    kept = decks.without(text, ["mixing_array", "other"])
     assert ".subckt top a b" in kept and "xarr a b mixing_array" in kept and "* after" in kept
     assert "r1 a b 1" not in kept and "subckt mixing_array" not in kept
 
