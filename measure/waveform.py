@@ -9,15 +9,16 @@ class WaveformError(ValueError):
     pass
 
 
-def read(path, names):
-    """Time and the named columns of a wrdata file, as {name: array}, with 'time' among them."""
+def read(path, names, scale="time"):
+    """The scale and the named columns of a wrdata file, as {name: array}, with the scale ('time' unless a sweep's
+    name is given) among them."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").split("\n")
     header = lines[0].split() if lines else []
-    if not header or header[0].lower() != "time":
-        raise WaveformError(f"{path}: the first line is not a wrdata header starting with 'time'")
+    if not header or header[0].lower() != scale:
+        raise WaveformError(f"{path}: the first line is not a wrdata header starting with '{scale}'")
     columns = [word.lower() for word in header]
     missing = [name for name in names if name.lower() not in columns]
     if missing:
@@ -40,8 +41,8 @@ def read(path, names):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
-    return {name: data[:, columns.index(name.lower())] for name in ["time", *names]}
+        raise WaveformError(f"{path}: {scale} runs backwards")
+    return {name: data[:, columns.index(name.lower())] for name in [scale, *names]}
 
 
 def resample(time, value, start, stop, points):
