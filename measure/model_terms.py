@@ -1,0 +1,411 @@
+"""The real-number model's terms at one corner, from the cell and timing benches run at that corner.
+
+Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. Both decks run
+side by side, and the terms go to $SIGNOFF_DIR/terms.txt.
+
+    python3 -m measure.model_terms
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import conditions, waveform
+from .wakeup import SUBCKT, start, without
+
+BENCHES = (Path("benches/model_cell.sp"), Path("benches/model_timing.sp"))
+WEIGHTS = (8, 4, 2, 1)
+# The model gives the weight-4 and weight-2 cells the switch timing of weight 1, because every retimer drives
+# the same gate load (dummy gates on the binary cells).
+TIMED_WEIGHTS = (8, 1)
+LO_PERIOD = 1.0 / conditions.LO_FREQUENCY
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# c_out scales the output capacitance of the four cells of model_cell.sp (15 LSB) by 63 / 15 to the whole array,
+# since every cell's cascodes scale with its weight, and adds the schematic's 150 fF estimate for the output bus
+ARRAY_SCALE = conditions.FULL_SCALE / sum(WEIGHTS)
+OUTPUT_BUS = 150e-15
+
+LO_SETTLED = 0.9e-9
+EKV_FLOOR = 1e-6
+EKV_LIMIT = 0.10
+
+CELL_PRINTS = ["vout_ref", "vlo_cm", "vcas", "c_cells",
+               *(f"{name}_{weight}" for weight in WEIGHTS for name in ("vcs", "vdrain", "vgs", "ccs"))]
+CELL_CURRENTS = [f"{name}{weight}" for weight in WEIGHTS for name in ("ip", "in", "ivss")]
+QUAD_COLUMNS = [f"{name}{weight}" for weight in WEIGHTS for name in ("vgsq", "idq")]
+TIMING_COLUMNS = ["lod", "lop", "lon", "ckd", "sw8", "sw1", "sp8", "sn8", "sp1", "sn1", "d8", "d1",
+                  "ia8", "ib8", "ia1", "ib1"]
+
+TERMS = ["temp_c", "ut", "vddo", "r_load", "v_out_ref", "c_out", "lo_amp", "lo_edge", "vlo_cm",
+         *(f"{name}_{weight}" for weight in TIMED_WEIGHTS
+           for name in ("t_switch", "t_switch_rise", "t_switch_fall", "t_steer")),
+         *(f"{name}_{weight}" for weight in WEIGHTS
+           for name in ("i_cell", "lambda", "i_bleed", "c_cs", "vcs", "ekv_is", "ekv_vt", "ekv_n", "ekv_fit_err"))]
+
+BAD_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|\bfailed\b|"
+                      r"no such (vector|variable)|not available or has zero length|\binvalid\b|singular matrix|"
+                      r"transient op", re.IGNORECASE)
+# A singular first Newton step hands over to gmin stepping, and failed gmin stepping to source stepping. Only a
+# failure of that, or the transient operating point that would follow, is an error.
+BENIGN_LINE = re.compile(r"^\s*warning: singular matrix:|gmin stepping failed", re.IGNORECASE)
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
+
+
+class TermError(RuntimeError):
+    pass
+
+
+# corner and netlist
+
+def corner(header):
+    """Temperature (C) and output rail (V) of the corner, from its header's .temp and .param vddo."""
+    temperature = re.search(r"(?im)^\.temp\s+(\S+)\s*$", header)
+    rail = re.search(r"(?im)^\.param\s+vddo\s*=\s*(\S+)\s*$", header)
+    if not temperature or not rail:
+        raise TermError("the corner's header has no .temp or no .param vddo")
+    return float(temperature[1]), float(rail[1])
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+def sizes(netlist, cell, devices):
+    """w, l and ng shared by the named devices of a cell, as written in its netlist."""
+    text = re.sub(r"\n\+", " ", netlist)
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
+    if not body:
+        raise TermError(f"the netlist has no subcircuit {cell}")
+    found = []
+    for device in devices:
+        line = re.search(rf"(?im)^{re.escape(device)}\s+(.*)$", body[0])
+        if not line:
+            raise TermError(f"{cell} has no device {device}")
+        values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[1])}
+        if any(key not in values for key in ("w", "l", "ng")) or values.get("m", "1") != "1":
+            raise TermError(f"{cell}.{device}: no w, l and ng, or m is not 1: {line[1]}")
+        found.append((values["w"], values["l"], values["ng"]))
+    if len(set(found)) != 1:
+        raise TermError(f"{cell}: {', '.join(devices)} differ in size")
+    return dict(zip(("w", "l", "ng"), found[0]))
+
+
+def parameters(netlist):
+    """The .param line that gives both decks the quad, switch and dummy sizes of the cells."""
+    groups = {f"quad{weight}": (f"mixing_cell_w{weight}", ("XMqap", "XMqan", "XMqbp", "XMqbn")) for weight in WEIGHTS}
+    groups["switch8"] = ("mixing_cell_w8", ("XMswa", "XMswb"))
+    groups["switch1"] = ("mixing_cell_w1", ("XMswa", "XMswb"))
+    groups["dummy1"] = ("mixing_cell_w1", ("XMdump", "XMdumn"))
+    words = []
+    for group, (cell, devices) in groups.items():
+        words += [f"{group}_{key}={value}" for key, value in sizes(netlist, cell, devices).items()]
+    return ".param " + " ".join(words)
+
+
+def deck(bench, header_path, netlist_path, netlist, extra):
+    """The run deck: the corner's header, the cells, the sizes and the bench without its title and cells."""
+    body = without(bench.read_text().split("\n", 1)[1], SUBCKT.findall(netlist))
+    return f"* {bench.stem}, run by measure.model_terms\n.include {header_path}\n.include {netlist_path}\n{extra}\n{body}"
+
+
+# logs
+
+def checked(name, log, code):
+    """The log of a finished run, or an error naming its first bad line or its exit code."""
+    bad = [line.strip() for line in log.split("\n") if BAD_LINE.search(line) and not BENIGN_LINE.search(line)]
+    if code or bad:
+        raise TermError(f"ngspice failed in the {name} run: {bad[0] if bad else 'exit ' + str(code)}")
+    return log
+
+
+def printed(log, names):
+    """The values printed as 'name = value' in a log, each exactly once."""
+    values = {}
+    for line in log.split("\n"):
+        match = PRINTED.match(line.strip())
+        if match and match[1] in names:
+            if match[1] in values:
+                raise TermError(f"{match[1]} is printed twice")
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise TermError(f"{match[1]} is not a number: {match[2]}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise TermError(f"not printed: {', '.join(missing)}")
+    if not all(np.isfinite(list(values.values()))):
+        raise TermError("a printed value is not finite")
+    return values
+
+
+def analysis_seconds(log):
+    found = ANALYSIS_TIME.findall(log)
+    return sum(float(value) for value in found) if found else float("nan")
+
+
+# cells
+
+def cell_currents(step, side, other, ground):
+    """Steered current, output conductance per ampere and bleed per half of one cell, from the output steps.
+
+    side carries the cell current, other the opposite output, ground the cell's ground pin (both bleeds); each is
+    sampled at the output steps step, which must hold a zero step.
+    """
+    step = np.asarray(step)
+    middle = np.nonzero(np.abs(step) < 1e-9)[0]
+    if len(middle) != 1 or len(step) < 3:
+        raise TermError("the output steps hold no single zero step and two others")
+    here = middle[0]
+    bleed = ground[here] / 2
+    current = side[here] + other[here] - ground[here]
+    slope = np.polyfit(step, side, 1)[0]
+    if current <= 0 or bleed <= 0 or side[here] <= other[here]:
+        raise TermError(f"the cell current ({current:.4g} A) or a bleed ({bleed:.4g} A) is not positive, "
+                        "or the current flows on the wrong side")
+    return current, slope / side[here], bleed
+
+
+def ekv_current(vgs, specific, threshold, slope, ut):
+    return specific * np.logaddexp(0.0, (vgs - threshold) / (2 * slope * ut)) ** 2
+
+
+def log_ekv_current(values, vgs, ut):
+    """Log of ekv_current for values (log is, vt, n), without overflow far below threshold."""
+    x = (vgs - values[1]) / (2 * values[2] * ut)
+    soft = np.log(np.logaddexp(0.0, np.maximum(x, -30.0)))
+    return values[0] + 2 * np.where(x < -30.0, x, soft)
+
+
+def ekv_fit(vgs, current, ut):
+    """is, vt and n of the EKV interpolation fitted on log current, and its worst relative error above 1 uA.
+
+    Raises when that error passes EKV_LIMIT.
+    """
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    if len(vgs) < 5 or np.any(current <= 0):
+        raise TermError("the quad sweep has too few points or a current that is not positive")
+    log_current = np.log(current)
+    top = vgs >= vgs.max() - 0.3 * (vgs.max() - vgs.min())
+    gain, offset = np.polyfit(vgs[top], np.sqrt(current[top]), 1)
+    threshold = -offset / gain if gain > 0 else float(np.median(vgs))
+    best = None
+    # three starting slopes, because the fit has a shallow valley between is, vt and n
+    for slope in (1.0, 1.5, 2.5):
+        log_specific = np.log(current[-1]) - 2 * np.log(np.logaddexp(0.0, (vgs[-1] - threshold) / (2 * slope * ut)))
+        result = least_squares(lambda values: log_ekv_current(values, vgs, ut) - log_current,
+                               [log_specific, threshold, slope],
+                               bounds=([-80.0, -1.0, 0.5], [5.0, 2.0, 5.0]), x_scale=[1.0, 0.1, 0.1])
+        if best is None or result.cost < best.cost:
+            best = result
+    specific, threshold, slope = np.exp(best.x[0]), best.x[1], best.x[2]
+    judged = current > EKV_FLOOR
+    if not np.any(judged):
+        raise TermError("no point of the quad sweep carries more than 1 uA")
+    error = float(np.max(np.abs(ekv_current(vgs[judged], specific, threshold, slope, ut) / current[judged] - 1)))
+    if error > EKV_LIMIT:
+        raise TermError(f"the EKV fit is {error * 100:.1f} % off, more than {EKV_LIMIT * 100:.0f} %")
+    return specific, threshold, slope, error
+
+
+def cell_terms(folder, log, ut):
+    values = printed(log, CELL_PRINTS)
+    steps = waveform.read(folder / "model_cell_dc", CELL_CURRENTS, scale="v-sweep")
+    quad = waveform.read(folder / "model_cell_quad", QUAD_COLUMNS, scale="v-sweep")
+    terms = {"v_out_ref": values["vout_ref"], "c_out": values["c_cells"] * ARRAY_SCALE + OUTPUT_BUS}
+    for weight in WEIGHTS:
+        current, conductance, bleed = cell_currents(steps["v-sweep"], steps[f"ip{weight}"], steps[f"in{weight}"],
+                                                    steps[f"ivss{weight}"])
+        try:
+            specific, threshold, slope, error = ekv_fit(quad[f"vgsq{weight}"], quad[f"idq{weight}"], ut)
+        except TermError as error:
+            raise TermError(f"weight-{weight} quad device: {error}") from None
+        terms.update({f"i_cell_{weight}": current, f"lambda_{weight}": conductance, f"i_bleed_{weight}": bleed,
+                      f"c_cs_{weight}": values[f"ccs_{weight}"], f"vcs_{weight}": values[f"vcs_{weight}"],
+                      f"ekv_is_{weight}": specific, f"ekv_vt_{weight}": threshold, f"ekv_n_{weight}": slope,
+                      f"ekv_fit_err_{weight}": error})
+    return terms
+
+
+# timing
+
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop, steps of any length."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def circular_mean(times, period):
+    """Mean of times modulo period, taken on the circle so that 5 ps and period - 5 ps average to 0."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times) / period)))
+    return float((angle / (2 * np.pi) * period) % period)
+
+
+def lo_terms(time, plus, minus, start, period=LO_PERIOD):
+    """Amplitude per side, 20 to 80 % edge of the difference, common level and rising-crossing phase of the LO.
+
+    Everything is taken over the whole periods between the first and the last rising crossing after start.
+    """
+    difference = plus - minus
+    rises = waveform.crossings(time, difference, 0.0, rising=True)
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise waveform.WaveformError("fewer than two whole LO periods after the buffer has settled")
+    spans = np.diff(rises)
+    if np.any(np.abs(spans - period) > 0.1 * period):
+        raise waveform.WaveformError(f"an LO period is {np.max(np.abs(spans - period)) * 1e12:.0f} ps off "
+                                     f"{period * 1e12:.1f} ps")
+    first, last = rises[0], rises[-1]
+    amplitudes = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = (time >= begin) & (time <= end)
+        amplitudes.append((np.max(plus[inside]) - np.min(plus[inside])) / 2)
+    inside = (time >= first) & (time <= last)
+    edges = edge_times(time[inside], difference[inside])
+    return {"lo_amp": float(np.mean(amplitudes)), "lo_edge": float(np.mean(edges)),
+            "vlo_cm": mean_between(time, (plus + minus) / 2, first, last),
+            "phase": circular_mean(rises, period)}
+
+
+def edge_times(time, value):
+    """20 to 80 % times of every whole edge of value between its lowest and highest level."""
+    low, high = np.min(value), np.max(value)
+    middle, lower, upper = (low + high) / 2, low + 0.2 * (high - low), low + 0.8 * (high - low)
+    edges = []
+    for rising in (True, False):
+        centres = waveform.crossings(time, value, middle, rising=rising)
+        opposite = waveform.crossings(time, value, middle, rising=not rising)
+        begins = waveform.crossings(time, value, lower if rising else upper, rising=rising)
+        ends = waveform.crossings(time, value, upper if rising else lower, rising=rising)
+        for centre in centres:
+            before, after = begins[begins < centre], ends[ends > centre]
+            if not len(before) or not len(after):
+                continue
+            begin, end = before[-1], after[0]
+            if np.any((opposite > begin) & (opposite < end)):
+                raise waveform.WaveformError(f"the edge at {centre * 1e9:.3f} ns turns back before it reaches 80 %")
+            edges.append(end - begin)
+    if not edges:
+        raise waveform.WaveformError("no whole LO edge in the record")
+    return np.array(edges)
+
+
+def switch_delays(time, switch, phase, start, period=LO_PERIOD):
+    """Delays of the rising and the falling crossings of a switch pair's gates after the LO's rising crossing."""
+    delays = []
+    for rising in (True, False):
+        crossings = waveform.crossings(time, switch, 0.0, rising=rising)
+        crossings = crossings[crossings >= start]
+        if not len(crossings):
+            raise waveform.WaveformError(f"no {'rising' if rising else 'falling'} switch crossing after "
+                                         f"{start * 1e9:.2f} ns")
+        delays.append(circular_mean((crossings - phase) % period, period))
+    return delays[0], delays[1]
+
+
+def steer_times(time, switch, side_a, side_b, start):
+    """10 to 90 % times of the current steering side_a / (side_a + side_b) at each crossing of the gates."""
+    total = side_a + side_b
+    if np.any(total <= 0):
+        raise waveform.WaveformError("the switch pair carries no current at some point: both switches off")
+    share = side_a / total
+    times = []
+    for rising in (True, False):
+        for crossing in waveform.crossings(time, switch, 0.0, rising=rising):
+            if crossing < start:
+                continue
+            same = waveform.crossings(time, share, 0.5, rising=rising)
+            other = waveform.crossings(time, share, 0.5, rising=not rising)
+            centre = same[np.argmin(np.abs(same - crossing))] if len(same) else np.inf
+            wrong = len(other) and np.min(np.abs(other - crossing)) < abs(centre - crossing)
+            if wrong or abs(centre - crossing) > LO_PERIOD / 2:
+                raise waveform.WaveformError(f"the current does not follow the gates at {crossing * 1e9:.3f} ns: "
+                                             "a swapped side or sign")
+            begins = waveform.crossings(time, share, 0.1 if rising else 0.9, rising=rising)
+            ends = waveform.crossings(time, share, 0.9 if rising else 0.1, rising=rising)
+            before, after = begins[begins < centre], ends[ends > centre]
+            if not len(before) or not len(after):
+                raise waveform.WaveformError(f"the steering at {centre * 1e9:.3f} ns is cut by the record")
+            times.append(after[0] - before[-1])
+    if not times:
+        raise waveform.WaveformError(f"no switch crossing after {start * 1e9:.2f} ns")
+    return np.array(times)
+
+
+def timing_terms(folder):
+    record = waveform.read(folder / "model_timing", TIMING_COLUMNS)
+    time = record["time"]
+    lo = lo_terms(time, record["lop"], record["lon"], LO_SETTLED)
+    terms = {name: lo[name] for name in ("lo_amp", "lo_edge", "vlo_cm")}
+    for weight in TIMED_WEIGHTS:
+        switch = record[f"sw{weight}"]
+        rise, fall = switch_delays(time, switch, lo["phase"], LO_SETTLED)
+        steer = steer_times(time, switch, record[f"ia{weight}"], record[f"ib{weight}"], LO_SETTLED)
+        terms.update({f"t_switch_{weight}": circular_mean([rise, fall], LO_PERIOD), f"t_switch_rise_{weight}": rise,
+                      f"t_switch_fall_{weight}": fall, f"t_steer_{weight}": float(np.mean(steer))})
+    return terms
+
+
+# terms
+
+def run(folder, header_path, netlist_path):
+    """Both decks side by side in folder, one ngspice each; their checked logs by name."""
+    netlist = Path(netlist_path).read_text(errors="replace")
+    extra = parameters(netlist)
+    texts = {bench.stem: deck(bench, header_path, netlist_path, netlist, extra) for bench in BENCHES}
+    started = [start(folder, name, text) for name, text in texts.items()]
+    codes = {name: process.wait() for name, process in started}
+    return {name: checked(name, (folder / f"{name}.log").read_text(errors="replace"), code)
+            for name, code in codes.items()}
+
+
+def terms(folder):
+    """The model's terms at the corner of $SIGNOFF_HEADER, from both decks run in folder."""
+    folder = Path(folder)
+    header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temp_c, vddo = corner(Path(header_path).read_text(errors="replace"))
+    ut = thermal_voltage(temp_c)
+    logs = run(folder, header_path, netlist_path)
+    found = {"temp_c": temp_c, "ut": ut, "vddo": vddo, "r_load": conditions.LOAD_OHMS}
+    found.update(cell_terms(folder / "model_cell", logs["model_cell"], ut))
+    found.update(timing_terms(folder / "model_timing"))
+    return found
+
+
+def write(path, found):
+    """One 'name value' line a term, in TERMS order."""
+    lines = []
+    for name in TERMS:
+        value = float(found[name])
+        if not np.isfinite(value):
+            raise TermError(f"{name} is not finite")
+        lines.append(f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    found = terms(folder)
+    write(folder / "terms.txt", found)
+    for name in TERMS:
+        print(f"{name} = {found[name]:.6g}")
+    for bench in BENCHES:
+        seconds = analysis_seconds((folder / f"{bench.stem}.log").read_text(errors="replace"))
+        print(f"{bench.stem}_analysis_s = {seconds:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TermError, ValueError, KeyError, OSError) as error:
+        print(f"model_terms: {error}", file=sys.stderr)
+        sys.exit(1)
