@@ -164,7 +164,7 @@ let in1 = i(vmn1)
 let ivss1 = i(vms1)
 wrdata model_cell_dc ip8 in8 ivss8 ip4 in4 ivss4 ip2 in2 ivss2 ip1 in1 ivss1
 
-* quad devices from 0.1 V below the off device's vgs (the on vgs less the 0.6 V of lo swing) to 0.2 V above
+* quad devices from the off device's vgs (the on vgs less the 0.6 V of lo swing) to 0.2 V above
 * the on vgs
 alter vsq8 dc = $vcs8
 alter vdq8 dc = $vdrain8
@@ -178,7 +178,7 @@ alter vonq2 dc = $vgs2
 alter vsq1 dc = $vcs1
 alter vdq1 dc = $vdrain1
 alter vonq1 dc = $vgs1
-dc vsweep -0.7 0.2 0.01
+dc vsweep -0.6 0.2 0.01
 let vgsq8 = v(gq8) - v(sq8)
 let idq8 = -i(vdq8)
 let vgsq4 = v(gq4) - v(sq4)
