@@ -1,5 +1,6 @@
-// Real-number model of voutmixdac: ten cells with their own quads, common-source nodes and bleeds, the
-// LO at the quad gates, and the loaded outputs. Terms come from the block benches at one corner.
+// Real-number model of voutmixdac: ten cells, each with its data switch pair, two quad halves with their
+// common-source nodes and bleeds, and two cascodes with their source nodes, the LO at the quad gates and the
+// loaded outputs. The terms come from the block benches at one corner.
 //
 //   +terms=FILE    name value lines (SI units)
 //   +codes=FILE    record length, then one code a line
@@ -12,23 +13,30 @@ module voutmixdac_model;
     localparam real LO_PERIOD = SAMPLE_PERIOD / LO_PER_SAMPLE;
     localparam int  POINTS_PER_LO = 64;
     localparam int  STEPS_PER_POINT = 2;
-    localparam real STEP = LO_PERIOD / (POINTS_PER_LO * STEPS_PER_POINT);
+    localparam int  STEPS_PER_LO = POINTS_PER_LO * STEPS_PER_POINT;
+    localparam real STEP = LO_PERIOD / STEPS_PER_LO;
     localparam int  CELLS = 10;
     localparam int  WEIGHTS = 4;
     localparam int  MAX_RECORD = 8192;
 
-    // terms; index 0 to 3 for weights 8, 4, 2, 1
+    // terms, index 0 to 3 for weights 8, 4, 2, 1
     real vddo, r_load, c_out, v_out_ref, ut;
-    real lo_amp, lo_edge, vlo_cm;
+    real lo_amp, lo_edge, vlo_cm, vcas;
     real t_switch [WEIGHTS];
     real t_steer [WEIGHTS];
     real i_cell [WEIGHTS];
     real lambda [WEIGHTS];
     real i_bleed [WEIGHTS];
     real c_cs [WEIGHTS];
-    real ekv_is [WEIGHTS];
-    real ekv_vt [WEIGHTS];
-    real ekv_n [WEIGHTS];
+    real c_x [WEIGHTS];
+
+    // device laws, quad devices 0 to 3 and cascodes 4 to 7
+    localparam int QUAD = 0;
+    localparam int CASCODE = WEIGHTS;
+    real law_is [2 * WEIGHTS];
+    real law_vt [2 * WEIGHTS];
+    real law_n [2 * WEIGHTS];
+    real slope_scale [2 * WEIGHTS];
 
     int  codes [MAX_RECORD];
     int  length;
@@ -42,13 +50,12 @@ module voutmixdac_model;
         return index < 7 ? int'((code >> 3) > index) : (code >> (9 - index)) & 1;
     endfunction
 
-    // quad device, EKV: i = is ln(1 + exp((vgs - vt) / 2 n ut))^2. The logarithm and its slope come from
-    // tables with 1/64 steps, because exp and ln at every step of every half cost most of the run time.
+    // EKV: i = is ln(1 + exp((vgs - vt) / 2 n ut))^2. The logarithm and its slope come from tables with 1/64
+    // steps, because exp and ln at every step of every node cost most of the run time.
     localparam int  TABLE_POINTS = 5121;
     localparam real TABLE_LIMIT = 40.0;
     localparam real TABLE_STEP = 2.0 * TABLE_LIMIT / (TABLE_POINTS - 1);
     real softplus_table [TABLE_POINTS];
-    real slope_scale [WEIGHTS];
     real logistic_table [TABLE_POINTS];
 
     function automatic real softplus(real y);
@@ -58,7 +65,7 @@ module voutmixdac_model;
     endfunction
 
     task automatic fill_tables();
-        for (int w = 0; w < WEIGHTS; w++) slope_scale[w] = 1.0 / (2.0 * ekv_n[w] * ut);
+        for (int device = 0; device < 2 * WEIGHTS; device++) slope_scale[device] = 1.0 / (2.0 * law_n[device] * ut);
         for (int k = 0; k < TABLE_POINTS; k++) begin
             real y = -TABLE_LIMIT + k * TABLE_STEP;
             softplus_table[k] = softplus(y);
@@ -67,8 +74,8 @@ module voutmixdac_model;
     endtask
 
     // drain current and its slope against vgs
-    function automatic void quad_device(int w, real vgs, output real current, output real slope);
-        real y = (vgs - ekv_vt[w]) * slope_scale[w];
+    function automatic void transistor(int device, real vgs, output real current, output real slope);
+        real y = (vgs - law_vt[device]) * slope_scale[device];
         real plus, share;
         if (y >= TABLE_LIMIT) begin
             plus = y;
@@ -87,22 +94,20 @@ module voutmixdac_model;
             plus = softplus_table[k] + fraction * (softplus_table[k + 1] - softplus_table[k]);
             share = logistic_table[k] + fraction * (logistic_table[k + 1] - logistic_table[k]);
         end
-        current = ekv_is[w] * plus * plus;
-        slope = 2.0 * ekv_is[w] * plus * share * slope_scale[w];
+        current = law_is[device] * plus * plus;
+        slope = 2.0 * law_is[device] * plus * share * slope_scale[device];
     endfunction
 
-    // the gate-source voltage that carries a current, the inverse of the law above
-    function automatic real gate_drive(int w, real current);
-        real root = $sqrt(current / ekv_is[w]);
+    // the vgs that carries a current, the inverse of the law above
+    function automatic real gate_drive(int device, real current);
+        real root = $sqrt(current / law_is[device]);
         real y = root > 40.0 ? root : $ln($exp(root) - 1.0);
-        return ekv_vt[w] + 2.0 * ekv_n[w] * ut * y;
+        return law_vt[device] + 2.0 * law_n[device] * ut * y;
     endfunction
 
     // LO at the quad gates: a trapezoid rising through zero at the start of every LO period, edge 0 to 100 %
     // of lo_edge / 0.6, as the 20 to 80 % edge of a straight ramp. The phase is counted in steps, so that a
     // square LO flips on exactly the step of its crossing.
-    localparam int STEPS_PER_LO = POINTS_PER_LO * STEPS_PER_POINT;
-
     function automatic real lo_shape(int phase);
         real u = phase * STEP;
         real half = lo_edge / 0.6 / 2.0;
@@ -119,16 +124,16 @@ module voutmixdac_model;
         return old_bit + (new_bit - old_bit) * share;
     endfunction
 
-    // common-source node by backward Euler: c dv/dt = i(lop - v) + i(lon - v) - i_in, with the two drain
-    // currents at the solution
+    // Both nodes by backward Euler, solved by Newton from the last step; each returns its devices' currents
+    // at the solution. Common-source node: c dv/dt = i(lop - v) + i(lon - v) - i_in.
     function automatic real common_source(int w, real v_old, real v_lop, real v_lon, real i_in,
                                           output real i_lop, output real i_lon);
         real v = v_old;
         real c_step = c_cs[w] / STEP;
         for (int k = 0; k < 40; k++) begin
             real g_lop, g_lon, change;
-            quad_device(w, v_lop - v, i_lop, g_lop);
-            quad_device(w, v_lon - v, i_lon, g_lon);
+            transistor(QUAD + w, v_lop - v, i_lop, g_lop);
+            transistor(QUAD + w, v_lon - v, i_lon, g_lon);
             change = (c_step * (v - v_old) - i_lop - i_lon + i_in) / (c_step + g_lop + g_lon);
             if (change > 0.05) change = 0.05;
             if (change < -0.05) change = -0.05;
@@ -138,61 +143,70 @@ module voutmixdac_model;
         return v;
     endfunction
 
+    // cascode source (quad drain) node: c dv/dt = i(vcas - v) - i_quads
+    function automatic real cascode_source(int w, real v_old, real i_quads, output real i_cascode);
+        real v = v_old;
+        real c_step = c_x[w] / STEP;
+        for (int k = 0; k < 40; k++) begin
+            real g, change;
+            transistor(CASCODE + w, vcas - v, i_cascode, g);
+            change = (c_step * (v - v_old) - i_cascode + i_quads) / (c_step + g);
+            if (change > 0.05) change = 0.05;
+            if (change < -0.05) change = -0.05;
+            v = v - change;
+            if (change < 1e-7 && change > -1e-7) break;
+        end
+        return v;
+    endfunction
+
+    function automatic bit store(string name, real value);
+        string weight_names [WEIGHTS] = '{"8", "4", "2", "1"};
+        case (name)
+            "vddo": vddo = value;
+            "r_load": r_load = value;
+            "c_out": c_out = value;
+            "v_out_ref": v_out_ref = value;
+            "ut": ut = value;
+            "lo_amp": lo_amp = value;
+            "lo_edge": lo_edge = value;
+            "vlo_cm": vlo_cm = value;
+            "vcas": vcas = value;
+            // the binary cells' retimers carry equal gate loads, so weight 1 times all three
+            "t_switch_8": t_switch[0] = value;
+            "t_switch_1": begin t_switch[1] = value; t_switch[2] = value; t_switch[3] = value; end
+            "t_steer_8": t_steer[0] = value;
+            "t_steer_1": begin t_steer[1] = value; t_steer[2] = value; t_steer[3] = value; end
+            default: begin
+                for (int w = 0; w < WEIGHTS; w++) begin
+                    string suffix = {"_", weight_names[w]};
+                    if (name == {"i_cell", suffix}) begin i_cell[w] = value; return 1; end
+                    if (name == {"lambda", suffix}) begin lambda[w] = value; return 1; end
+                    if (name == {"i_bleed", suffix}) begin i_bleed[w] = value; return 1; end
+                    if (name == {"c_cs", suffix}) begin c_cs[w] = value; return 1; end
+                    if (name == {"c_x", suffix}) begin c_x[w] = value; return 1; end
+                    if (name == {"ekv_is", suffix}) begin law_is[QUAD + w] = value; return 1; end
+                    if (name == {"ekv_vt", suffix}) begin law_vt[QUAD + w] = value; return 1; end
+                    if (name == {"ekv_n", suffix}) begin law_n[QUAD + w] = value; return 1; end
+                    if (name == {"cas_is", suffix}) begin law_is[CASCODE + w] = value; return 1; end
+                    if (name == {"cas_vt", suffix}) begin law_vt[CASCODE + w] = value; return 1; end
+                    if (name == {"cas_n", suffix}) begin law_n[CASCODE + w] = value; return 1; end
+                end
+                return 0;
+            end
+        endcase
+        return 1;
+    endfunction
+
     task automatic read_terms(string path);
         int file = $fopen(path, "r");
         string name;
         real value;
         int found = 0;
         if (file == 0) $fatal(1, "no terms file %s", path);
-        while ($fscanf(file, "%s %f", name, value) == 2) begin
-            found++;
-            case (name)
-                "vddo": vddo = value;
-                "r_load": r_load = value;
-                "c_out": c_out = value;
-                "v_out_ref": v_out_ref = value;
-                "ut": ut = value;
-                "lo_amp": lo_amp = value;
-                "lo_edge": lo_edge = value;
-                "vlo_cm": vlo_cm = value;
-                "t_switch_8": t_switch[0] = value;
-                "t_switch_1": begin t_switch[1] = value; t_switch[2] = value; t_switch[3] = value; end
-                "t_steer_8": t_steer[0] = value;
-                "t_steer_1": begin t_steer[1] = value; t_steer[2] = value; t_steer[3] = value; end
-                "i_cell_8": i_cell[0] = value;
-                "i_cell_4": i_cell[1] = value;
-                "i_cell_2": i_cell[2] = value;
-                "i_cell_1": i_cell[3] = value;
-                "lambda_8": lambda[0] = value;
-                "lambda_4": lambda[1] = value;
-                "lambda_2": lambda[2] = value;
-                "lambda_1": lambda[3] = value;
-                "i_bleed_8": i_bleed[0] = value;
-                "i_bleed_4": i_bleed[1] = value;
-                "i_bleed_2": i_bleed[2] = value;
-                "i_bleed_1": i_bleed[3] = value;
-                "c_cs_8": c_cs[0] = value;
-                "c_cs_4": c_cs[1] = value;
-                "c_cs_2": c_cs[2] = value;
-                "c_cs_1": c_cs[3] = value;
-                "ekv_is_8": ekv_is[0] = value;
-                "ekv_is_4": ekv_is[1] = value;
-                "ekv_is_2": ekv_is[2] = value;
-                "ekv_is_1": ekv_is[3] = value;
-                "ekv_vt_8": ekv_vt[0] = value;
-                "ekv_vt_4": ekv_vt[1] = value;
-                "ekv_vt_2": ekv_vt[2] = value;
-                "ekv_vt_1": ekv_vt[3] = value;
-                "ekv_n_8": ekv_n[0] = value;
-                "ekv_n_4": ekv_n[1] = value;
-                "ekv_n_2": ekv_n[2] = value;
-                "ekv_n_1": ekv_n[3] = value;
-                default: found--;
-            endcase
-        end
+        while ($fscanf(file, "%s %f", name, value) == 2) found += int'(store(name, value));
         $fclose(file);
-        // every term above once
-        if (found != 40) $fatal(1, "%s holds %0d of the 40 terms", path, found);
+        // 13 single terms and 11 a weight, other lines of the file are for the record
+        if (found != 57) $fatal(1, "%s holds %0d of the 57 terms", path, found);
     endtask
 
     task automatic read_codes(string path);
@@ -206,8 +220,11 @@ module voutmixdac_model;
         $fclose(file);
     endtask
 
+    // node voltages: common sources of halves a and b, cascode sources of sides p and n
     real v_cs_a [CELLS];
     real v_cs_b [CELLS];
+    real v_x_p [CELLS];
+    real v_x_n [CELLS];
     real v_outp, v_outn;
 
     task automatic run();
@@ -227,8 +244,10 @@ module voutmixdac_model;
         for (int index = 0; index < CELLS; index++) begin
             int w = weight_index(index);
             int level = cell_bit(codes[(length - lead_in - 1 + 2 * length) % length], index);
-            v_cs_a[index] = vlo_cm + lo_amp - gate_drive(w, level * i_cell[w] + i_bleed[w]);
-            v_cs_b[index] = vlo_cm + lo_amp - gate_drive(w, (1 - level) * i_cell[w] + i_bleed[w]);
+            v_cs_a[index] = vlo_cm + lo_amp - gate_drive(QUAD + w, level * i_cell[w] + i_bleed[w]);
+            v_cs_b[index] = vlo_cm + lo_amp - gate_drive(QUAD + w, (1 - level) * i_cell[w] + i_bleed[w]);
+            v_x_p[index] = vcas - gate_drive(CASCODE + w, level * i_cell[w] + i_bleed[w]);
+            v_x_n[index] = vcas - gate_drive(CASCODE + w, (1 - level) * i_cell[w] + i_bleed[w]);
         end
         v_outp = v_out_ref;
         v_outn = v_out_ref;
@@ -266,13 +285,15 @@ module voutmixdac_model;
                     int w = weight_index(index);
                     real share = steering(t, t_switch[w], t_steer[w] / 0.8,
                                           cell_bit(previous, index), cell_bit(code, index));
-                    real a_p, a_n, b_p, b_n;
+                    real a_p, a_n, b_p, b_n, cascode_p, cascode_n;
                     if (copies[index] == 0) continue;
                     v_cs_a[index] = common_source(w, v_cs_a[index], v_lop, v_lon, share * i_cell[w] + i_bleed[w], a_p, a_n);
                     v_cs_b[index] = common_source(w, v_cs_b[index], v_lop, v_lon, (1.0 - share) * i_cell[w] + i_bleed[w], b_p, b_n);
                     // the b quad is cross-coupled, and each side's current follows its own voltage
-                    i_p += copies[index] * (a_p + b_n) * (1.0 + lambda[w] * (v_outp - v_out_ref));
-                    i_n += copies[index] * (a_n + b_p) * (1.0 + lambda[w] * (v_outn - v_out_ref));
+                    v_x_p[index] = cascode_source(w, v_x_p[index], a_p + b_n, cascode_p);
+                    v_x_n[index] = cascode_source(w, v_x_n[index], a_n + b_p, cascode_n);
+                    i_p += copies[index] * cascode_p * (1.0 + lambda[w] * (v_outp - v_out_ref));
+                    i_n += copies[index] * cascode_n * (1.0 + lambda[w] * (v_outn - v_out_ref));
                 end
 
                 // outputs: 25 ohm to vddo against the output capacitance, exact for a held current
@@ -286,6 +307,8 @@ module voutmixdac_model;
             for (int index = 0; index < CELLS; index++) begin
                 v_cs_a[index] = v_cs_a[leader[index]];
                 v_cs_b[index] = v_cs_b[leader[index]];
+                v_x_p[index] = v_x_p[leader[index]];
+                v_x_n[index] = v_x_n[leader[index]];
             end
         end
         $fclose(out);

@@ -10,12 +10,13 @@ WEIGHTS = {"8": 8, "4": 4, "2": 2, "1": 1}
 def ideal_terms(**changes):
     """A cell set with no error: exact weights, hard switching, no capacitance, no output conductance."""
     terms = {"vddo": 2.5, "r_load": 25.0, "c_out": 0.0, "v_out_ref": 2.375, "ut": 0.02569,
-             "lo_amp": 3.0, "lo_edge": 0.0, "vlo_cm": 1.35,
+             "lo_amp": 3.0, "lo_edge": 0.0, "vlo_cm": 1.35, "vcas": 2.05,
              "t_switch_8": 0.0, "t_switch_1": 0.0, "t_steer_8": 0.0, "t_steer_1": 0.0}
     for name, weight in WEIGHTS.items():
         terms |= {f"i_cell_{name}": weight * conditions.LSB_AMPS, f"lambda_{name}": 0.0,
                   f"i_bleed_{name}": weight * conditions.LSB_AMPS / 8, f"c_cs_{name}": 0.0,
-                  f"ekv_is_{name}": weight * 1.0e-5, f"ekv_vt_{name}": 0.45, f"ekv_n_{name}": 1.3}
+                  f"ekv_is_{name}": weight * 1.0e-5, f"ekv_vt_{name}": 0.45, f"ekv_n_{name}": 1.3,
+                  f"c_x_{name}": 0.0, f"cas_is_{name}": weight * 4.0e-5, f"cas_vt_{name}": 0.75, f"cas_n_{name}": 1.4}
     terms |= changes
     return terms
 
@@ -91,32 +92,41 @@ def test_binary_cells_late_move_imd3_as_the_held_waveform_says(tmp_path):
     assert model.imd3_dbc(values) > ideal.two_tone_imd3_dbc() + 1
 
 
-def transition_delay(tmp_path, terms, name):
-    """Delay of the differential output behind the held waveform over one full-scale step: the area between
-    them, by the trapezoid rule from the edge, over the step. The charge that is still settling when the LO
-    flips reaches the other output, so the difference is taken with the LO's sign."""
-    codes = [0, 0, 0, 0, 63, 63, 63, 63]
+def edge_delay(tmp_path, terms, name, codes, edge, capacitance, points=3 * conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD):
+    """Delay of the differential output behind the held waveform (capacitance set to 0) over one edge at point
+    edge: the area between them, by the trapezoid rule from the edge, over the step. The charge that is still
+    settling when the LO flips reaches the other output, so the difference is taken with the LO's sign."""
     values = run(tmp_path, terms, codes, name)
-    held = run(tmp_path, terms | {f"c_cs_{weight}": 0.0 for weight in WEIGHTS}, codes, f"{name}_held")
+    held = run(tmp_path, terms | {f"{capacitance}_{weight}": 0.0 for weight in WEIGHTS}, codes, f"{name}_held")
     per_lo = spectrum.POINTS_PER_LO_PERIOD
-    edge = 4 * conditions.LO_PER_SAMPLE * per_lo + per_lo // 4
-    window = np.arange(edge, edge + 3 * conditions.LO_PER_SAMPLE * per_lo)
+    window = np.arange(edge, edge + points)
     sign = np.where(window % per_lo < per_lo // 2, 1.0, -1.0)
     difference = (values[window] - held[window]) * sign
     step = held[edge] - held[edge - 1]
     return -(np.sum(difference) - difference[0] / 2) * 2 * STEP / step
 
 
-def expected_delay(terms):
-    """Charge that the common-source nodes move, c (vgs(cell + bleed) - vgs(bleed)), over the cell current."""
+def transition_delay(tmp_path, terms, name):
+    """The same over a full-scale data step a quarter LO period into a sample."""
+    edge = 4 * conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD + spectrum.POINTS_PER_LO_PERIOD // 4
+    return edge_delay(tmp_path, terms, name, [0, 0, 0, 0, 63, 63, 63, 63], edge, "c_cs")
+
+
+def moved_charge(terms, prefix, capacitance):
+    """Charge that the nodes move when every cell's current comes or goes, c (vgs(cell + bleed) - vgs(bleed)),
+    over the cell current."""
     def gate_drive(name, current):
-        root = np.sqrt(current / terms[f"ekv_is_{name}"])
-        return terms[f"ekv_vt_{name}"] + 2 * terms[f"ekv_n_{name}"] * terms["ut"] * np.log(np.expm1(root))
+        root = np.sqrt(current / terms[f"{prefix}_is_{name}"])
+        return terms[f"{prefix}_vt_{name}"] + 2 * terms[f"{prefix}_n_{name}"] * terms["ut"] * np.log(np.expm1(root))
 
     count = {"8": 7, "4": 1, "2": 1, "1": 1}
-    charge = sum(count[name] * terms[f"c_cs_{name}"] * (gate_drive(name, terms[f"i_cell_{name}"] + terms[f"i_bleed_{name}"])
-                                                        - gate_drive(name, terms[f"i_bleed_{name}"])) for name in WEIGHTS)
+    charge = sum(count[name] * terms[f"{capacitance}_{name}"] * (gate_drive(name, terms[f"i_cell_{name}"] + terms[f"i_bleed_{name}"])
+                                                                 - gate_drive(name, terms[f"i_bleed_{name}"])) for name in WEIGHTS)
     return charge / sum(count[name] * terms[f"i_cell_{name}"] for name in WEIGHTS)
+
+
+def expected_delay(terms):
+    return moved_charge(terms, "ekv", "c_cs")
 
 
 def ccs_terms(scale=1.0, bleed=1.0):
@@ -141,6 +151,18 @@ def test_a_tenth_of_the_bleed_leaves_more_charge(tmp_path):
     delay = transition_delay(tmp_path, terms, "bleed")
     assert delay == pytest.approx(expected_delay(terms), rel=0.07)
     assert delay > 1.2 * expected_delay(ccs_terms())
+
+
+def test_cascode_source_charge_delays_every_lo_edge_by_its_equation(tmp_path):
+    # All cells steered to half a: each cascode source node carries cell and bleed current or the bleed alone,
+    # and changes over at every LO edge. Slow cascodes and a large bleed keep both settlings several points long
+    # and within the LO half period.
+    terms = ideal_terms(lo_amp=0.3)
+    for name, weight in WEIGHTS.items():
+        terms |= {f"c_x_{name}": 30e-15 * weight, f"cas_is_{name}": 1e-5 * weight, f"i_bleed_{name}": terms[f"i_cell_{name}"] / 2}
+    edge = 4 * conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD
+    delay = edge_delay(tmp_path, terms, "cascode", [63] * 8, edge, "c_x", points=spectrum.POINTS_PER_LO_PERIOD // 2)
+    assert delay == pytest.approx(moved_charge(terms, "cas", "c_x"), rel=0.07)
 
 
 def test_output_pole_lowers_the_sideband_by_its_response(tmp_path):
