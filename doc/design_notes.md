@@ -838,3 +838,31 @@ while the other three corners and the crossings converged. With KLU, which the w
 use, the bench converges at the four corners and gives the same figures as before the clamp (lo_amplitude 0.3266 V,
 lo_tail_headroom 0.2368 V at tt). The transient fallback alone also converged but gave 0.3226 V and 0.197 V at tt,
 a different state, so it was not used.
+
+## Bleed sinks at a tenth of their current
+
+The planted fault that sizes every bleed sink for a tenth of its current (tests/faults/bleed_tenth.patch) is meant
+to be caught by imd3_model, and it is not. The model bench with the fault gives -67.57 dBc at tt against -67.88 dBc
+without it, with the bleed at 13.3 uA instead of 133.4 uA and Ccs at 35.7 fF instead of 43.4 fF on a weight-8
+cell. The transistors agree. The tone at tt with the schematic array and the fault gives sb1 -9.18 dBm, sb3
+-55.39 dBc and an LO line of -86.0 dBc, against -9.03 dBm, -54.95 dBc and -88.4 dBc without it, and the same fault
+on the weight-8 cells alone gives -9.18 dBm, -54.45 dBc and -92.2 dBc (`signoff sim signoff/voutmixdac.toml tone
+--corner tt --schematic` in patched copies of commit dbdb8dd).
+
+The cause is the local mixing itself. Each quad half carries either its bleed or its bleed and the cell current,
+and the charge that its common-source node moves at a data transition depends on that cell's own two states and
+on the fixed LO phase of the transition. Every transition of a cell therefore leaves the same pulse, which acts as
+a small fixed delay of that cell, and a delay common to all weights is linear. A smaller bleed lengthens the
+settling (about 150 ps instead of 20 ps on the weight-8 node) but leaves it well inside the 3.28 ns sample, so no
+code-dependent error builds up. The fault stays in the configuration and stands in `signoff/pending` as a fault
+that the model's row does not catch.
+
+## Model sideband against the transistors
+
+The first model, with the common-source nodes, the LO and the output pole but with ideal cascodes, read the short
+tone's wanted sideband 0.36 dB above the whole circuit at tt (`signoff sim signoff/voutmixdac.toml agreement
+--corner tt`, -8.49 against -8.85 dBm). On the full-scale tone it read 0.35, 0.27, 0.57 and 0.35 dB above the
+sign-off run's figures at tt, ss_cold, ss_hot and ff_hot, so model_agreement would have failed at ss_hot. The
+missing loss is the pole at each quad drain, where the sg13_hv cascode's source node is charged through the
+cascode's own transconductance and carries the cell current or the bleed alone in turn at every LO edge. The model
+now has this node on each side of each cell, with the cascode's law and the node's capacitance from the cell bench.
