@@ -32,11 +32,18 @@ OUTPUT_BUS = 150e-15
 LO_SETTLED = 0.9e-9
 EKV_FLOOR = 1e-6
 EKV_LIMIT = 0.10
+# the cascode fit spans the currents that the cascode sees in the cell, from a tenth of the bleed to the cell
+# current plus bleed, and 0.15 V of vgs beyond
+CASCODE_BLEED_SHARE = 0.1
+CASCODE_ABOVE_ON = 0.15
+# the deck hands operating-point voltages to its sweeps with six significant digits, so sweep ends are judged to 1 mV
+SWEEP_SLACK = 1e-3
 
 CELL_PRINTS = ["vout_ref", "vlo_cm", "vcas", "c_cells",
-               *(f"{name}_{weight}" for weight in WEIGHTS for name in ("vcs", "vdrain", "vgs", "ccs"))]
+               *(f"{name}_{weight}" for weight in WEIGHTS for name in ("vcs", "vdrain", "vgs", "ccs", "cx"))]
 CELL_CURRENTS = [f"{name}{weight}" for weight in WEIGHTS for name in ("ip", "in", "ivss")]
 QUAD_COLUMNS = [f"{name}{weight}" for weight in WEIGHTS for name in ("vgsq", "idq")]
+CASCODE_COLUMNS = [f"{name}{weight}" for weight in WEIGHTS for name in ("vgsc", "idc")]
 TIMING_COLUMNS = ["lod", "lop", "lon", "ckd", "sw8", "sw1", "sp8", "sn8", "sp1", "sn1", "d8", "d1",
                   "ia8", "ib8", "ia1", "ib1"]
 
@@ -44,7 +51,10 @@ TERMS = ["temp_c", "ut", "vddo", "r_load", "v_out_ref", "c_out", "lo_amp", "lo_e
          *(f"{name}_{weight}" for weight in TIMED_WEIGHTS
            for name in ("t_switch", "t_switch_rise", "t_switch_fall", "t_steer")),
          *(f"{name}_{weight}" for weight in WEIGHTS
-           for name in ("i_cell", "lambda", "i_bleed", "c_cs", "vcs", "ekv_is", "ekv_vt", "ekv_n", "ekv_fit_err"))]
+           for name in ("i_cell", "lambda", "i_bleed", "c_cs", "vcs", "ekv_is", "ekv_vt", "ekv_n", "ekv_fit_err")),
+         "vcas",
+         *(f"{name}_{weight}" for weight in WEIGHTS
+           for name in ("c_x", "vx", "cas_is", "cas_vt", "cas_n", "cas_fit_err"))]
 
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|\bfailed\b|"
                       r"no such (vector|variable)|not available or has zero length|\binvalid\b|singular matrix|"
@@ -95,8 +105,9 @@ def sizes(netlist, cell, devices):
 
 
 def parameters(netlist):
-    """The .param line that gives both decks the quad, switch and dummy sizes of the cells."""
+    """The .param line that gives both decks the quad, cascode, switch and dummy sizes of the cells."""
     groups = {f"quad{weight}": (f"mixing_cell_w{weight}", ("XMqap", "XMqan", "XMqbp", "XMqbn")) for weight in WEIGHTS}
+    groups |= {f"cascode{weight}": (f"mixing_cell_w{weight}", ("XMcasp", "XMcasn")) for weight in WEIGHTS}
     groups["switch8"] = ("mixing_cell_w8", ("XMswa", "XMswb"))
     groups["switch1"] = ("mixing_cell_w1", ("XMswa", "XMswb"))
     groups["dummy1"] = ("mixing_cell_w1", ("XMdump", "XMdumn"))
@@ -180,7 +191,7 @@ def ekv_fit(vgs, current, ut):
     """
     vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
     if len(vgs) < 5 or np.any(current <= 0):
-        raise TermError("the quad sweep has too few points or a current that is not positive")
+        raise TermError("the sweep has too few points or a current that is not positive")
     log_current = np.log(current)
     top = vgs >= vgs.max() - 0.3 * (vgs.max() - vgs.min())
     gain, offset = np.polyfit(vgs[top], np.sqrt(current[top]), 1)
@@ -197,18 +208,32 @@ def ekv_fit(vgs, current, ut):
     specific, threshold, slope = np.exp(best.x[0]), best.x[1], best.x[2]
     judged = current > EKV_FLOOR
     if not np.any(judged):
-        raise TermError("no point of the quad sweep carries more than 1 uA")
+        raise TermError("no point of the sweep carries more than 1 uA")
     error = float(np.max(np.abs(ekv_current(vgs[judged], specific, threshold, slope, ut) / current[judged] - 1)))
     if error > EKV_LIMIT:
         raise TermError(f"the EKV fit is {error * 100:.1f} % off, more than {EKV_LIMIT * 100:.0f} %")
     return specific, threshold, slope, error
 
 
+def cascode_window(vgs, current, bleed, on_vgs):
+    """The points of a cascode sweep from the last one below a tenth of the bleed to 0.15 V above the on vgs."""
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    below = np.nonzero(current < CASCODE_BLEED_SHARE * bleed)[0]
+    top = on_vgs + CASCODE_ABOVE_ON
+    if not len(below) or vgs[-1] < top - SWEEP_SLACK or vgs[below[-1]] >= on_vgs:
+        raise TermError(f"the sweep ({vgs[0]:.3f} to {vgs[-1]:.3f} V) does not reach from a tenth of the bleed "
+                        f"to {top:.3f} V")
+    inside = (np.arange(len(vgs)) >= below[-1]) & (vgs <= top + SWEEP_SLACK)
+    return vgs[inside], current[inside]
+
+
 def cell_terms(folder, log, ut):
     values = printed(log, CELL_PRINTS)
     steps = waveform.read(folder / "model_cell_dc", CELL_CURRENTS, scale="v-sweep")
     quad = waveform.read(folder / "model_cell_quad", QUAD_COLUMNS, scale="v-sweep")
-    terms = {"v_out_ref": values["vout_ref"], "c_out": values["c_cells"] * ARRAY_SCALE + OUTPUT_BUS}
+    cascode = waveform.read(folder / "model_cell_cascode", CASCODE_COLUMNS, scale="v-sweep")
+    terms = {"v_out_ref": values["vout_ref"], "c_out": values["c_cells"] * ARRAY_SCALE + OUTPUT_BUS,
+             "vcas": values["vcas"]}
     for weight in WEIGHTS:
         current, conductance, bleed = cell_currents(steps["v-sweep"], steps[f"ip{weight}"], steps[f"in{weight}"],
                                                     steps[f"ivss{weight}"])
@@ -220,6 +245,14 @@ def cell_terms(folder, log, ut):
                       f"c_cs_{weight}": values[f"ccs_{weight}"], f"vcs_{weight}": values[f"vcs_{weight}"],
                       f"ekv_is_{weight}": specific, f"ekv_vt_{weight}": threshold, f"ekv_n_{weight}": slope,
                       f"ekv_fit_err_{weight}": error})
+        drain = values[f"vdrain_{weight}"]
+        try:
+            window = cascode_window(cascode[f"vgsc{weight}"], cascode[f"idc{weight}"], bleed, values["vcas"] - drain)
+            specific, threshold, slope, error = ekv_fit(*window, ut)
+        except TermError as error:
+            raise TermError(f"weight-{weight} cascode: {error}") from None
+        terms.update({f"c_x_{weight}": values[f"cx_{weight}"], f"vx_{weight}": drain, f"cas_is_{weight}": specific,
+                      f"cas_vt_{weight}": threshold, f"cas_n_{weight}": slope, f"cas_fit_err_{weight}": error})
     return terms
 
 

@@ -5,6 +5,7 @@ from measure import model_terms, waveform
 
 PERIOD = model_terms.LO_PERIOD
 UT = model_terms.thermal_voltage(27.0)
+CASCODE = "XMcasp outp vcas xp vss sg13_hv_nmos w=120u l=0.45u ng=12 m=1"
 
 
 def trapezoid(time, phase, ramp, period=PERIOD):
@@ -38,8 +39,10 @@ def test_header_without_temperature_fails():
         model_terms.corner(".param vddo=2.5\n")
 
 
-def cell_netlist(weight, quad="w=11.2u l=0.13u ng=8", other=None, dummies=True):
+def cell_netlist(weight, quad="w=11.2u l=0.13u ng=8", other=None, dummies=True, cascode=CASCODE):
     lines = [f".subckt mixing_cell_w{weight} dp dn lop lon src vbbleed vcas outp outn vss",
+             *([cascode] if cascode else []),
+             "XMcasn outn vcas xn vss sg13_hv_nmos w=120u l=0.45u ng=12 m=1",
              f"XMqap xp lop csa vss sg13_lv_nmos {quad} m=1",
              f"XMqan xn lon csa vss sg13_lv_nmos {quad} m=1",
              f"XMqbp xn lop csb vss sg13_lv_nmos {quad} m=1",
@@ -59,6 +62,23 @@ def test_sizes_come_from_the_netlist():
     assert "quad8_w=11.2u quad8_l=0.13u quad8_ng=8" in line
     assert "switch1_w=2u switch1_l=0.13u switch1_ng=1" in line
     assert "dummy1_w=14u dummy1_l=0.13u dummy1_ng=7" in line
+    assert "cascode8_w=120u cascode8_l=0.45u cascode8_ng=12" in line
+
+
+def test_cascode_size_comes_from_its_own_line_with_continuation():
+    cascode = "XMcasp outp vcas xp vss sg13_hv_nmos\n+ w=120u l=0.45u\n+ ng=12 m=1"
+    netlist = cell_netlist(8) + cell_netlist(4, cascode=cascode) + cell_netlist(2) + cell_netlist(1)
+    assert "cascode4_w=120u cascode4_l=0.45u cascode4_ng=12" in model_terms.parameters(netlist)
+
+
+def test_missing_or_unequal_cascode_fails():
+    netlist = "".join(cell_netlist(weight, cascode=None if weight == 2 else CASCODE) for weight in (8, 4, 2, 1))
+    with pytest.raises(model_terms.TermError, match="mixing_cell_w2 has no device XMcasp"):
+        model_terms.parameters(netlist)
+    smaller = CASCODE.replace("w=120u", "w=60u")
+    netlist = "".join(cell_netlist(weight, cascode=smaller if weight == 8 else CASCODE) for weight in (8, 4, 2, 1))
+    with pytest.raises(model_terms.TermError, match="differ"):
+        model_terms.parameters(netlist)
 
 
 def test_unequal_quad_devices_fail():
@@ -174,6 +194,106 @@ def test_curve_that_the_ekv_form_cannot_follow_fails():
     current = np.minimum(model_terms.ekv_current(vgs, 28e-6, 0.49, 1.29, UT), 3e-4)
     with pytest.raises(model_terms.TermError, match="EKV"):
         model_terms.ekv_fit(vgs, current, UT)
+
+
+def test_cascode_window_runs_from_a_tenth_of_the_bleed_to_above_the_on_vgs():
+    vgs = 1.06 + np.arange(-0.6, 0.2001, 0.01)
+    current = model_terms.ekv_current(vgs, 55e-6, 0.79, 1.14, UT)
+    bleed = 133e-6
+    window, inside = model_terms.cascode_window(vgs, current, bleed, 1.06)
+    assert inside[0] < bleed / 10 <= inside[1]
+    assert window[-1] == pytest.approx(1.21, abs=1e-9)
+    assert np.all(np.diff(window) > 0)
+    short = model_terms.cascode_window(vgs - 2e-6, current, bleed, 1.06)[0]
+    assert len(short) == len(window)
+
+
+def test_cascode_sweep_that_misses_either_end_fails():
+    vgs = 1.06 + np.arange(-0.6, 0.2001, 0.01)
+    current = model_terms.ekv_current(vgs, 55e-6, 0.79, 1.14, UT)
+    with pytest.raises(model_terms.TermError, match="tenth of the bleed"):
+        model_terms.cascode_window(vgs[40:], current[40:], 133e-6, 1.06)
+    with pytest.raises(model_terms.TermError, match="tenth of the bleed"):
+        model_terms.cascode_window(vgs[:70], current[:70], 133e-6, 1.06)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+
+
+def cell_record(folder, vcas=2.12, vdrain=1.06):
+    """A model_cell run folder and its log: ideal mid-scale cells and EKV quad and cascode devices."""
+    folder.mkdir(parents=True, exist_ok=True)
+    step = np.array([-0.1, 0.0, 0.1])
+    sweep, cascode_sweep = np.arange(-0.6, 0.2001, 0.01), np.arange(-0.6, 0.1501, 0.01)
+    steps, quad, cascode = {"v-sweep": step}, {"v-sweep": sweep}, {"v-sweep": cascode_sweep}
+    lines = ["vout_ref = 2.375", "vlo_cm = 1.23", f"vcas = {vcas}", "c_cells = 9.66e-14"]
+    for weight in model_terms.WEIGHTS:
+        cell, bleed = weight * 127e-6, weight * 127e-6 / 8
+        steps |= {f"ip{weight}": (cell + bleed) * (1 + 1e-4 * step), f"in{weight}": np.full(3, bleed),
+                  f"ivss{weight}": np.full(3, 2 * bleed)}
+        quad |= {f"vgsq{weight}": 0.908 + sweep,
+                 f"idq{weight}": model_terms.ekv_current(0.908 + sweep, weight * 3.4e-6, 0.49, 1.27, UT)}
+        vgs = vcas - vdrain + cascode_sweep
+        cascode |= {f"vgsc{weight}": vgs, f"idc{weight}": model_terms.ekv_current(vgs, weight * 6.8e-6, 0.79, 1.14, UT)}
+        lines += [f"vcs_{weight} = 0.6225", f"vdrain_{weight} = {vdrain}", f"vgs_{weight} = 0.908",
+                  f"ccs_{weight} = {weight * 5e-15}", f"cx_{weight} = {weight * 11e-15}"]
+    write_table(folder / "model_cell_dc", steps)
+    write_table(folder / "model_cell_quad", quad)
+    write_table(folder / "model_cell_cascode", cascode)
+    return "\n".join(lines) + "\n"
+
+
+def test_cell_record_gives_the_cascode_terms(tmp_path):
+    log = cell_record(tmp_path)
+    terms = model_terms.cell_terms(tmp_path, log, UT)
+    assert terms["vcas"] == 2.12
+    for weight in model_terms.WEIGHTS:
+        assert terms[f"c_x_{weight}"] == pytest.approx(weight * 11e-15, rel=1e-12)
+        assert terms[f"vx_{weight}"] == 1.06
+        assert terms[f"cas_is_{weight}"] == pytest.approx(weight * 6.8e-6, rel=0.01)
+        assert terms[f"cas_vt_{weight}"] == pytest.approx(0.79, abs=0.005)
+        assert terms[f"cas_n_{weight}"] == pytest.approx(1.14, rel=0.01)
+        assert terms[f"cas_fit_err_{weight}"] < 1e-3
+        assert terms[f"ekv_vt_{weight}"] == pytest.approx(0.49, abs=0.005)
+
+
+def renamed_column(lines):
+    lines[0] = lines[0].replace(" idc1", " idc")
+
+
+def garbled_value(lines):
+    words = lines[5].split()
+    lines[5] = " ".join(words[:-1] + [words[-1].replace("e", ".5e")])
+
+
+@pytest.mark.parametrize("change", [renamed_column, garbled_value])
+def test_missing_or_garbled_cascode_column_fails(tmp_path, change):
+    log = cell_record(tmp_path)
+    path = tmp_path / "model_cell_cascode"
+    lines = path.read_text().split("\n")
+    change(lines)
+    path.write_text("\n".join(lines))
+    with pytest.raises(waveform.WaveformError, match="model_cell_cascode.*(no column idc1|not a row of numbers)"):
+        model_terms.cell_terms(tmp_path, log, UT)
+
+
+@pytest.mark.parametrize("name", ["cx_1", "vcas"])
+def test_missing_or_garbled_cascode_print_fails(tmp_path, name):
+    log = cell_record(tmp_path)
+    with pytest.raises(model_terms.TermError, match=name):
+        model_terms.cell_terms(tmp_path, log.replace(f"{name} = ", f"{name}x = "), UT)
+    with pytest.raises(model_terms.TermError, match=name):
+        model_terms.cell_terms(tmp_path, log.replace(f"{name} = ", f"{name} = 1.0.0"), UT)
+
+
+def test_cascode_file_that_is_missing_fails(tmp_path):
+    log = cell_record(tmp_path)
+    (tmp_path / "model_cell_cascode").unlink()
+    with pytest.raises(waveform.WaveformError, match="no such waveform file"):
+        model_terms.cell_terms(tmp_path, log, UT)
 
 
 # timing
