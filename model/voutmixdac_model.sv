@@ -176,6 +176,10 @@ module voutmixdac_model;
             "t_switch_1": begin t_switch[1] = value; t_switch[2] = value; t_switch[3] = value; end
             "t_steer_8": t_steer[0] = value;
             "t_steer_1": begin t_steer[1] = value; t_steer[2] = value; t_steer[3] = value; end
+            // The smaller cells' quad drain capacitance reads up to twice its share in a small-signal pass, but
+            // with a running LO every weight's output lags the LO by the same time on transistors, so the
+            // weight-8 cell's is scaled to the others.
+            "c_x_8": for (int w = 0; w < WEIGHTS; w++) c_x[w] = value / (1 << w);
             default: begin
                 for (int w = 0; w < WEIGHTS; w++) begin
                     string suffix = {"_", weight_names[w]};
@@ -183,7 +187,6 @@ module voutmixdac_model;
                     if (name == {"lambda", suffix}) begin lambda[w] = value; return 1; end
                     if (name == {"i_bleed", suffix}) begin i_bleed[w] = value; return 1; end
                     if (name == {"c_cs", suffix}) begin c_cs[w] = value; return 1; end
-                    if (name == {"c_x", suffix}) begin c_x[w] = value; return 1; end
                     if (name == {"ekv_is", suffix}) begin law_is[QUAD + w] = value; return 1; end
                     if (name == {"ekv_vt", suffix}) begin law_vt[QUAD + w] = value; return 1; end
                     if (name == {"ekv_n", suffix}) begin law_n[QUAD + w] = value; return 1; end
@@ -205,8 +208,8 @@ module voutmixdac_model;
         if (file == 0) $fatal(1, "no terms file %s", path);
         while ($fscanf(file, "%s %f", name, value) == 2) found += int'(store(name, value));
         $fclose(file);
-        // 13 single terms and 11 a weight, other lines of the file are for the record
-        if (found != 57) $fatal(1, "%s holds %0d of the 57 terms", path, found);
+        // 14 single terms and 10 a weight, other lines of the file are for the record
+        if (found != 54) $fatal(1, "%s holds %0d of the 54 terms", path, found);
     endtask
 
     task automatic read_codes(string path);
