@@ -864,5 +864,18 @@ tone's wanted sideband 0.36 dB above the whole circuit at tt (`signoff sim signo
 --corner tt`, -8.49 against -8.85 dBm). On the full-scale tone it read 0.35, 0.27, 0.57 and 0.35 dB above the
 sign-off run's figures at tt, ss_cold, ss_hot and ff_hot, so model_agreement would have failed at ss_hot. The
 missing loss is the pole at each quad drain, where the sg13_hv cascode's source node is charged through the
-cascode's own transconductance and carries the cell current or the bleed alone in turn at every LO edge. The model
-now has this node on each side of each cell, with the cascode's law and the node's capacitance from the cell bench.
+cascode's own transconductance and carries the cell current or the bleed alone in turn at every LO edge. With this
+node on each side of each cell, and the cascode's law and the node's capacitance from the cell bench, the tone's
+sb1 came within 0.2 dB of the circuit at every corner.
+
+The third sideband then read -47.8 dBc at tt and the two-tone IMD3 -56.5 dBc, against -54.4 dBc on transistors.
+The small-signal pass gives the quad drain node of the weight-4, 2 and 1 cells 60.5, 34.9 and 20.9 fF, 1.4, 1.6
+and 1.9 times their share of the weight-8 cell's 87.3 fF, although the cascode's own Cgs and Csb scale exactly with
+weight. In the model every LO edge then leaves the binary cells 5.3 ps later than the thermometer cells, which turns
+the binary part of each code into a spur. A transient of the four cells of the cell bench with a running LO (0.327
+V, 35 ps edge, outputs held, tt) shows no such skew: each weight's differential output current lags the LO by 25.1,
+24.9, 24.3 and 26.0 ps at its fundamental (weights 8, 4, 2 and 1), with the same amplitude per LSB within 0.7 %,
+and the model with the weight-8 capacitance scaled by weight puts the binary group 1.6 ps ahead of the
+thermometer cells. The excess in the small-signal reading of the smaller cells was not traced. The model scales
+the weight-8 figure, and gives -68.1 dBc at tt, with the tone's sb1 0.09 to 0.19 dB below the circuit's over the
+four corners.

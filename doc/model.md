@@ -31,7 +31,7 @@ what is left of older samples has settled within a sample.
 | Term | Meaning | Bench |
 |---|---|---|
 | i_cell_w, lambda_w, i_bleed_w | steered cell current at v_out_ref, its relative slope against the output voltage, bleed current of one half | model_cell, outputs held and stepped by 0.1 V |
-| c_cs_w, c_x_w | capacitance on the common-source node and on the cascode source node that carry the current | model_cell, imaginary admittance at 1 GHz with the neighbours held |
+| c_cs_w, c_x_8 | capacitance on the common-source node and on the weight-8 cell's cascode source node that carry the current, the latter scaled by weight to the other cells | model_cell, imaginary admittance at 1 GHz with the neighbours held |
 | ekv_is_w, ekv_vt_w, ekv_n_w | quad device law, fitted over a dc sweep at the cell's own source and drain voltages | model_cell |
 | cas_is_w, cas_vt_w, cas_n_w, vcas | cascode law and its gate voltage | model_cell |
 | c_out | output capacitance a side, the cells' scaled to 63 LSB and 150 fF of bus | model_cell |
@@ -40,7 +40,9 @@ what is left of older samples has settled within a sample.
 | vddo, r_load, ut | the corner's output rail, the 25 ohm load, kT/q | header |
 
 The weight-4 and weight-2 cells take the weight-1 timing, because every binary cell's retimer carries the same gate
-load. The terms file also keeps the fit errors, the rise and fall switch times apart and each node's settled
+load. The cascode source capacitance of the weight-4, 2 and 1 cells reads 1.4, 1.6 and 1.9 times its share of the
+weight-8 cell's in the small-signal pass, while on transistors every weight's output lags a running LO by the same
+time (design notes, "Model sideband against the transistors"), so the model scales the weight-8 figure. The terms file also keeps the fit errors, the rise and fall switch times apart and each node's settled
 voltage, which the model does not read.
 
 ## Tests
