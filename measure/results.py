@@ -9,10 +9,22 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+# what each bench simulates; the block benches run on schematics
+SOURCES = {
+    "tone": "extracted array",
+    "lo_feedthrough": "extracted array",
+    "wakeup": "extracted array",
+    "power_down": "extracted array",
+    "agreement": "model against extracted array",
+    "model": "model",
+    "controller": "RTL",
+    "flow": "routed netlist",
+    "array_ccs": "extracted array",
+}
 
 
 def limits(configuration):
-    """{row: (about, limit text)} from a configuration and the files that it includes."""
+    """{row: (about, limit text, worst of several, source)} from a configuration and the files that it includes."""
     path = Path(configuration)
     data = tomllib.loads(path.read_text())
     rows = list(data.get("spec", []))
@@ -23,7 +35,8 @@ def limits(configuration):
         bound = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
         side = "at least " if "min" in row and "max" not in row else "at most " if "max" in row and "min" not in row else ""
         text = f"{side}{bound} {row.get('unit', '')}".strip() + " (stretch)" * bool(row.get("stretch"))
-        found[row["name"]] = (row.get("about", ""), text, max if "max" in row and "min" not in row else min)
+        source = SOURCES.get(row.get("figure", "").split(".")[0], "schematic")
+        found[row["name"]] = (row.get("about", ""), text, max if "max" in row and "min" not in row else min, source)
     return found
 
 
@@ -38,11 +51,13 @@ def table(values, configuration):
                 raise ValueError(f"{values}: {entry['row']} at an unknown corner {entry['where']!r}")
             rows.setdefault(entry["row"], {}).setdefault(column, []).append(float(entry["value"]))
             kinds.setdefault(entry["row"], set()).add(entry["netlist"])
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---|---|" + "---:|" * len(CORNERS) + "---|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |", "|---|---|" + "---:|" * len(CORNERS) + "---|"]
     for name, cell in rows.items():
-        about, limit, worst = bounds.get(name, ("", "", max))
+        about, limit, worst, source = bounds.get(name, ("", "", max, "schematic"))
+        if "extracted" in kinds[name]:
+            source = "extracted array"
         figures = " | ".join(f"{worst(cell[c]):.4g}" if c in cell else "" for c in CORNERS)
-        lines.append(f"| {name} | {limit} | {figures} | {', '.join(sorted(kinds[name]))} |")
+        lines.append(f"| {name} | {limit} | {figures} | {source} |")
     return "\n".join(lines)
 
 

@@ -388,3 +388,17 @@ def test_results_take_the_worst_sample_against_the_limit(tmp_path):
         text = results.table(tmp_path / "values.csv", tmp_path / "project.toml")
         assert "| loft | at most -35 dBc | -40 |" in text
         assert "| margin | at least 30 ps |  | 40 |" in text
+
+
+def test_results_name_each_row_by_what_its_bench_simulates(tmp_path):
+    from measure import results
+    (tmp_path / "project.toml").write_text('[[spec]]\nname = "imd3"\nfigure = "model.imd3_dbc"\nmax = -62.9\n'
+                                           '[[spec]]\nname = "sideband"\nfigure = "tone.sb1_dbm"\nmin = -10.5\n'
+                                           '[[spec]]\nname = "edge"\nfigure = "lo_buffer.lo_edge_ps"\nmax = 40\n')
+    rows = ["row,where,value,unit,netlist", "imd3,tt,-68,dBc,schematic", "sideband,tt,-8.9,dBm,schematic",
+            "edge,tt,35,ps,schematic"]
+    (tmp_path / "values.csv").write_text("\n".join(rows) + "\n")
+    text = results.table(tmp_path / "values.csv", tmp_path / "project.toml")
+    assert "| imd3 | at most -62.9 | -68 |  |  |  | model |" in text
+    assert "| sideband | at least -10.5 | -8.9 |  |  |  | extracted array |" in text
+    assert "| edge | at most 40 | 35 |  |  |  | schematic |" in text
