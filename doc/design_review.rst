@@ -242,3 +242,40 @@ Review of the revised plan
      - capture_slack replaces capture_phase, retimer_slack and switch_delay_window replace
        lo8_delay_window.
      - The project's rows in ``signoff/voutmixdac.toml``.
+
+Findings while building the model
+---------------------------------
+
+The model was compared with the transistors before its rows were taken as met. Each finding below is a case where
+the two disagreed, or where a planted fault did not behave as the plan expected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With ideal cascodes the model's wanted sideband read 0.27 to 0.57 dB above the transistors on the tone,
+       0.57 dB at ss_hot, beyond the 0.5 dB of model_agreement.
+     - serious
+     - The cascode source node of each side of each cell, with the cascode's law and the node's capacitance
+       from the cell bench.
+     - Row model_agreement at the four corners.
+   * - M2
+     - With each cell's own small-signal quad drain capacitance the binary cells lagged the thermometer cells by
+       5.3 ps at every LO edge, and the model's IMD3 fell to -56.5 dBc, which the transistors do not show
+       (every weight lags a running LO by 24.3 to 26.0 ps at tt).
+     - serious
+     - The weight-8 cell's capacitance, scaled by weight.
+     - Rows imd3_model and model_agreement; the transient recorded in the design notes.
+   * - M3
+     - A tenth of the bleed was planned to be caught by imd3_model, but it moves the model's IMD3 by 0.1 dB and
+       the tone's sb3 on transistors by 0.4 dB, because every transition of a cell leaves the same settling
+       pulse.
+     - minor
+     - None in the design. The fault stays planted and is listed as not caught.
+     - The faults check, and ``signoff/pending`` (voutmixdac:faults:bleed_tenth).
