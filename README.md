@@ -91,8 +91,15 @@ The spectrum of the tone at tt, extracted array, from the sign-off run of commit
 On a fresh machine, from the project's root:
 
 ```
-make test      # netlists, controller build, layout and extraction, and the measurement tests (pytest)
+make test      # netlists, controller build, model build, layout and extraction, and the tests (pytest)
 make tone      # the full-scale tone at tt, and its spectrum in doc/tone_spectrum_tt.png
+```
+
+The real-number model (`model/voutmixdac_model.sv`, described in `doc/model.md`) is built by `make model`. Its
+command bench takes its terms from two block benches at the corner and runs the two-tone record:
+
+```
+signoff sim signoff/voutmixdac.toml model --corner tt
 ```
 
 Runs too long for CI are make targets whose results are recorded in `doc/`, failures too:
@@ -110,8 +117,8 @@ then prints the open items of `signoff/pending`.
 The project needs `signoff`, the sign-off command of this design environment, on the PATH. Its last line is the
 verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 list of open items in `signoff/pending`. It also needs ngspice (with XSPICE and the Icarus `d_cosim` bridge),
-xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the IHP
-SG13G2 kit under `$PDK_ROOT`.
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with the packages of `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the tree
 
@@ -121,8 +128,9 @@ SG13G2 kit under `$PDK_ROOT`.
 | `spice/` | the levels above the leaf cells: `mixing_array` and `voutmixdac` |
 | `layout/` | the Magic Tcl layout of `mixing_array` and its Ccs testbench (`doc/layout.md`), built by `make layout` |
 | `rtl/` | `burst_controller`, synthesisable SystemVerilog |
+| `model/` | the real-number model of the whole IP, SystemVerilog for Verilator |
 | `benches/` | ngspice decks: block benches and whole-circuit benches |
-| `measure/` | measurement code: stimuli, spectra, switch timing, wake-up envelope |
+| `measure/` | measurement code: stimuli, spectra, switch timing, wake-up envelope, the model's terms and runs |
 | `tests/` | pytest tests, the controller's Icarus testbench, planted faults, generated code records in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items; `signoff/long/` holds the benches and crossings of the make targets above |
 | `doc/` | datasheet, design review, design notes, run times |
