@@ -23,6 +23,7 @@ module burst_controller #(
     logic       hold;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_next;
+    logic [5:0] code_in;
     logic [5:0] code_q;
     logic       passing;
 
@@ -36,8 +37,9 @@ module burst_controller #(
     assign reset = pd_s | ~rst_n;
 
     // The hold is set by the pd level, not by the synchroniser, so a power-up in power-down holds
-    // too. Only a reset with pd low clears it.
-    always_ff @(posedge clk or posedge pd or negedge rst_n) begin
+    // too. Only a reset with pd low clears it, at a clk edge inside the reset, because the kit has no
+    // flip-flop with both an asynchronous set and an asynchronous reset.
+    always_ff @(posedge clk or posedge pd) begin
         if (pd)          hold <= 1'b1;
         else if (!rst_n) hold <= 1'b0;
     end
@@ -52,6 +54,9 @@ module burst_controller #(
 
     assign passing = !hold || count_next >= WAKE;
 
+    // A code stream that runs on in power-down stops at the first gate behind each pin.
+    assign code_in = pd ? 6'd0 : code;
+
     // input register, decode and outputs
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -60,7 +65,7 @@ module burst_controller #(
             bin        <= 3'b000;
             run_enable <= 1'b0;
         end else begin
-            code_q     <= code;
+            code_q     <= code_in;
             run_enable <= !hold || count_next >= RUN_AT;
             if (passing) begin
                 for (int k = 0; k < 7; k++) therm[k] <= code_q[5:3] > 3'(k);
