@@ -1,20 +1,33 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 export PDK := ihp-sg13g2
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl cases test tone reference crossed mismatch phase_sweep signoff layout drawn clean
+.PHONY: all netlists rtl controller cases test tone reference crossed mismatch phase_sweep signoff layout drawn clean
 
-all: netlists rtl layout
+all: netlists rtl controller layout
 
 rtl: build/rtl/burst_controller.vvp
 
 build/rtl/burst_controller.vvp: rtl/burst_controller.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# the controller routed by the kit's OpenROAD flow, at transistor level for the power_down testbench
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ROUTED := build/flow/results/ihp-sg13g2/burst_controller/base
+FLOW_FILES := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+controller: build/flow/burst_controller.spice
+
+build/flow/burst_controller.spice: rtl/burst_controller.sv spice/burst_controller.spice $(FLOW_FILES)
+	bash flow/run.sh build/flow
+	python3 flow/spice_netlist.py $(ROUTED)/6_final.v $(ROUTED)/6_final.def spice/burst_controller.spice \
+	  $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL)/lef/sg13g2_stdcell.lef $@
 
 cases:
 	python3 -m measure.stimulus tests/cases

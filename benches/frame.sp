@@ -1,4 +1,5 @@
 * The whole IP in its test frame: supplies, reference, clock, LO, control pins and loads.
+* The including deck also includes one of the two burst_controller netlists.
 
 .include $ROOT/spice/voutmixdac.spice
 .include $ROOT/benches/frame_sources.sp

@@ -2,6 +2,7 @@ voutmixdac lo_feedthrough: LO line of the short tone, one mismatch sample
 
 .include $ROOT/tests/cases/short_tone_codes.sp
 .param trst={2*tsample} pd_start=0 tpd=1u trelease=2u tstep=15p
+.include $ROOT/spice/burst_controller.spice
 .include $ROOT/benches/frame.sp
 
 .save v(outp) v(outn)

@@ -3,6 +3,7 @@ voutmixdac phase_sweep: the full-scale tone with lo_divider clocked phase eighth
 .include $ROOT/tests/cases/tone_codes.sp
 .param trst={2*tsample} pd_start=0 tpd=1u trelease=2u tstep=15p
 .param phase=0
+.include $ROOT/spice/burst_controller.spice
 .include $ROOT/build/spice/voutmixdac_swept.spice
 .include $ROOT/benches/frame_sources.sp
 .param lo_late={25e-12+phase*tlo/8}

@@ -2,6 +2,7 @@ voutmixdac power_down: both rails with pd high, clk and the LO running at the pi
 
 .include $ROOT/tests/cases/short_tone_codes.sp
 .param trst=0.1n pd_start=1 tpd=1u trelease=2u
+.include $ROOT/build/flow/burst_controller.spice
 .include $ROOT/benches/frame.sp
 
 .save i(vvdd) i(vvddo)

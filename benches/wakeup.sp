@@ -7,6 +7,7 @@ voutmixdac wakeup: a burst's end, power-down and the short tone from the release
 .param tpd={release_run > 0.5 ? 16.4n : 1u}
 .param trelease={release_run > 0.5 ? 23n : 2u}
 .param tstop={release_run > 0.5 ? 115n : trecord_stop+0.2n}
+.include $ROOT/spice/burst_controller.spice
 .include $ROOT/benches/frame.sp
 
 .save v(outp) v(outn) v(pd) v(xdut.clk_g) v(xdut.lo8)

@@ -9,23 +9,11 @@ xbias iref pd vbsrc vbbleed vblo vbtail vlo_cm vcas vdd vddo vss master_bias
 xclkgate clk pd clk_g vdd vss clock_gate
 
 * burst controller
-* The RTL runs in Icarus until its routed netlist exists. Each output leaves through a kit buffer, as a routed
-* controller's output cell would, so the latches and the divider see real edges and real drive.
-actlin [clk_g rst_n pd code5 code4 code3 code2 code1 code0]
-+ [dclk drst_n dpd dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] ctl_in
-* One threshold: between two, the bridge passes an unknown state, and Icarus takes 0 to x and x to 1 as two
-* rising edges, which counted some clock edges twice.
-.model ctl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-actl [dclk drst_n dpd dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
-+ [dth6 dth5 dth4 dth3 dth2 dth1 dth0 dbin2 dbin1 dbin0 drun] controller
-* The outputs change after sg13g2_dfrbp_1's clk-to-Q with a buffer's load and a 0.1 ns clock edge, from the
-* kit's Liberty corners, picked by the supply that each corner shares with them: 0.34 ns slow (1.08 V),
-* 0.23 ns typical (1.20 V), 0.16 ns fast (1.32 V).
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/burst_controller.vvp"]
-+ delay={vdd < 1.14 ? 0.34n : vdd > 1.26 ? 0.16n : 0.23n}
-actlout [dth6 dth5 dth4 dth3 dth2 dth1 dth0 dbin2 dbin1 dbin0 drun]
-+ [rth6 rth5 rth4 rth3 rth2 rth1 rth0 rbin2 rbin1 rbin0 rrun] ctl_out
-.model ctl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p
+* The deck includes the controller it simulates: the RTL through d_cosim (spice/burst_controller.spice) or the
+* routed netlist at transistor level (build/flow/burst_controller.spice). Each output reaches its latch through
+* a kit buffer.
+xctl clk_g rst_n pd code5 code4 code3 code2 code1 code0 rth6 rth5 rth4 rth3 rth2 rth1 rth0 rbin2 rbin1 rbin0 rrun
++ vdd vss burst_controller
 xbth0 th0 rth0 vdd vss sg13g2_buf_2
 xbth1 th1 rth1 vdd vss sg13g2_buf_2
 xbth2 th2 rth2 vdd vss sg13g2_buf_2

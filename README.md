@@ -64,9 +64,22 @@ fixed-seed mismatch samples at tt. Rows below controller_bench are the project's
 The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the same spectrum. Every row that is not met, and
 every part that is not built, stands in `signoff/pending` with its figure and reason. The rows still missed are the
 dip of the switch pair's common source during a transition (every corner), the LO buffer's tail headroom at ss_hot
-(4 mV short) and Ccs of the extracted array, each after three recorded attempts. The model, agreement and flow rows
-of the specification have no bench yet. The run took 6748 CPU-s against the 10,000 CPU-s budget, and the run of commit bc1489b, with the same
+(4 mV short) and Ccs of the extracted array, each after three recorded attempts. The model and agreement rows of
+the specification have no bench yet. The run took 6748 CPU-s against the 10,000 CPU-s budget, and the run of commit bc1489b, with the same
 figures, 8472 CPU-s and 30 minutes (`doc/runtimes.md`).
+
+Since that run the burst controller goes through the kit's OpenROAD flow (`flow/`), and the power_down testbench
+simulates its routed netlist at transistor level in place of the cosimulated RTL, while every other whole-circuit
+testbench keeps the cosimulation. `signoff sim` on this tree, schematic array:
+
+| Row | Limit | Figure |
+|---|---|---:|
+| flow_violations | at most 0 | 0 |
+| setup_slack_slow | at least 0 ns | 0.154 |
+| hold_slack_slow | at least 0 ns | 0.295 |
+| setup_slack_fast | at least 0 ns | 0.549 |
+| hold_slack_fast | at least 0 ns | 0.125 |
+| power_down_current, ff_hot | at most 20 uA | 14.33 |
 
 The same tone with the schematic array in place of the extracted one (`signoff sim signoff/voutmixdac.toml tone
 --schematic` at the four corners, commit ac0e80a, which differs from c443aac only in the lo_buffer testbench, the
@@ -91,7 +104,7 @@ The spectrum of the tone at tt, extracted array, from the sign-off run of commit
 On a fresh machine, from the project's root:
 
 ```
-make test      # netlists, controller build, layout and extraction, and the measurement tests (pytest)
+make test      # netlists, controller builds, layout and extraction, and the measurement tests (pytest)
 make tone      # the full-scale tone at tt, and its spectrum in doc/tone_spectrum_tt.png
 ```
 
@@ -110,17 +123,19 @@ then prints the open items of `signoff/pending`.
 The project needs `signoff`, the sign-off command of this design environment, on the PATH. Its last line is the
 verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 list of open items in `signoff/pending`. It also needs ngspice (with XSPICE and the Icarus `d_cosim` bridge),
-xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with the packages of `requirements.txt`, and the IHP
-SG13G2 kit under `$PDK_ROOT`.
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2
+platform under `$FLOW_HOME`, Python 3 with the packages of `requirements.txt`, and the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted to `build/netlists/` by `make netlists` |
-| `spice/` | the levels above the leaf cells: `mixing_array` and `voutmixdac` |
+| `spice/` | the levels above the leaf cells: `mixing_array`, `voutmixdac` and the cosimulated `burst_controller` |
 | `layout/` | the Magic Tcl layout of `mixing_array` and its Ccs testbench (`doc/layout.md`), built by `make layout` |
 | `rtl/` | `burst_controller`, synthesisable SystemVerilog |
+| `flow/` | the OpenROAD flow of `burst_controller` and its timing (`flow/run.sh`), and the converter of the routed netlist to the kit's transistor netlists, built by `make controller` into `build/flow/` |
 | `benches/` | ngspice decks: block benches and whole-circuit benches |
 | `measure/` | measurement code: stimuli, spectra, switch timing, wake-up envelope |
 | `tests/` | pytest tests, the controller's Icarus testbench, planted faults, generated code records in `tests/cases/` |

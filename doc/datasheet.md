@@ -18,7 +18,7 @@ simulated from its extracted netlist.
 | vss | ground | | |
 | clk | input | CMOS, vdd | 305 MHz sample clock, clocks the controller only |
 | code[5:0] | input | CMOS, vdd | offset binary, sampled on the rising edge of clk |
-| rst_n | input | CMOS, vdd | asynchronous reset, active low; with pd low the controller leaves it in run |
+| rst_n | input | CMOS, vdd | asynchronous reset, active low; with pd low and at least one clk rise inside it, the controller leaves it in run |
 | pd | input | CMOS, vdd | power-down, active high, asynchronous |
 | lo_p, lo_n | input | 0.3 V amplitude per side, any DC level | 2.44 GHz LO from 50 ohm per side, terminated and AC-coupled on chip |
 | iref | input | 100 uA into the pin | reference current; full scale is 80 x iref |
@@ -94,11 +94,17 @@ Further figures of the run of commit c443aac:
 | mixing_array area (um2) | 38,853 | | | | layout |
 
 The wake-up time is 85.2 ns at every corner because the mid-code hold (2 synchroniser and 16 counter cycles)
-and one 26.2 ns window set it, not the biases. The power-down current counts both rails, but not the
-controller's own cells, which run in Icarus and draw no supply current in the simulation.
+and one 26.2 ns window set it, not the biases. The power-down current in the table counts both rails, but not
+the controller's own cells, which ran in Icarus there. With the routed controller at transistor level in the
+power_down testbench it reads 14.33 uA at ff_hot (schematic array, `signoff sim` on a later tree), with the code
+stream still running at the pins.
+
+The burst controller is routed by the kit's OpenROAD flow on sg13g2_stdcell (87 cells, 25 of them flip-flops),
+with no routing violation. With a 5 % derate its worst setup slack is 0.154 ns at the slow corner and 0.549 ns at
+the fast one, and its worst hold slack 0.295 ns and 0.125 ns, with the codes arriving 1.75 to 1.9 ns after the
+clk rise at the pins, as in the testbenches, and every output held valid from 0.12 ns before to 1.0 ns after it.
 
 ## Not yet characterised
 
-The real-number model and its two-tone IMD3, the model's agreement with the transistors, and the controller's
-routed netlist and its timing do not exist yet. They stand in `signoff/pending`, with every row that is still
-missed.
+The real-number model and its two-tone IMD3 and the model's agreement with the transistors do not exist yet.
+They stand in `signoff/pending`, with every row that is still missed.

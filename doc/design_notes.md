@@ -838,3 +838,68 @@ while the other three corners and the crossings converged. With KLU, which the w
 use, the bench converges at the four corners and gives the same figures as before the clamp (lo_amplitude 0.3266 V,
 lo_tail_headroom 0.2368 V at tt). The transient fallback alone also converged but gave 0.3226 V and 0.197 V at tt,
 a different state, so it was not used.
+
+## Burst controller through the kit's flow
+
+`flow/run.sh FOLDER` runs the stock OpenROAD-flow-scripts on burst_controller with sg13g2_stdcell up to the
+routed netlist and its SPEF (no GDS), then times the routed design in OpenSTA with one Liberty corner loaded at a
+time (slow 1.08 V 125 C, fast 1.32 V -40 C), the SPEF of the flow and the 5 % derate of flow/constraint.sdc. The
+`flow` command bench prints its figures, and `make controller` runs the same script into build/flow and writes
+build/flow/burst_controller.spice from the routed netlist with `flow/spice_netlist.py`: the kit's transistor
+netlist of each cell, VDD and VSS on the core rails, the 998 filler cells left out and counted. The power_down
+testbench simulates this netlist in place of the cosimulated RTL, and every other whole-circuit testbench keeps
+the cosimulation, because each deck includes one of the two definitions of the burst_controller subcircuit.
+
+| Figure (`signoff sim signoff/voutmixdac.toml flow`) | Value |
+|---|---|
+| cells, clock tree and tie cell included | 87, of them 25 flip-flops |
+| die | 110.2 um x 110.2 um |
+| routing violations after detailed routing | 0 |
+| setup slack, slow / fast | 0.154 ns / 0.549 ns |
+| hold slack, slow / fast | 0.295 ns / 0.125 ns |
+| CPU time of flow/run.sh | about 100 s (user and system) |
+
+The worst setup path is an output (therm[1]), the worst hold path the synchroniser's second flop at the fast
+corner. Four things had to change on the way.
+
+The wake-up hold flop had an asynchronous set from pd and an asynchronous clear from rst_n. The kit has no such
+flip-flop, so Yosys left an SR latch it could not map, and the slang front end refused the pattern. The hold is
+now cleared at a clk rise while rst_n is low with pd low, which is how the controller testbench exercises it. A
+reset that holds no clk rise leaves the hold set, and the controller then holds mid code for WAKE_CYCLES after it.
+
+With pins on all four edges, one Metal3 spacing violation between the clk pin and a VDD via stack beside the
+ring took detailed routing six minutes to clear (358 s of about 400 CPU-s for the whole flow). The pins now sit on
+the top and bottom edges only, and detailed routing takes about 25 s.
+
+The first routed netlist drew 20.33 uA in the power_down testbench at ff_hot (schematic array), against 13.07 uA
+with the cosimulated controller, over the 20 uA limit. The testbench keeps the short tone's codes running in
+power-down, and each code pin switched the flow's input buffer and the input stage of a flip-flop whose master
+latch is open while the clock is stopped low. On the controller alone at ff_hot the supply read 7.9 uA with the
+codes running and 1.0 uA with them still. The RTL now gates the codes with pd at the pins, the flow puts no
+buffers on the ports, and the two-input cells with an inverted input (nor2b, nand2b) are not used, because their
+inverter still switched with every code (3.6 uA on the controller alone). With these the controller alone read
+0.72 uA with the codes running. These figures on the controller alone include clock_gate and the output buffers
+sg13g2_buf_2 on the same supply.
+
+The outputs are timed against the latches' capture. In the lo_divider testbench the data comes from an
+sg13g2_dfrbp_1 on the clk pin, and the latches keep at least 0.82 ns of setup (ss_cold) and 0.61 ns of hold
+(ss_hot) over every start case of the divider (`signoff sim ... lo_divider --schematic` at the four corners, this
+tree). Spent down to the 150 ps of the capture_slack row, that leaves each output valid from 0.12 ns before to
+1.0 ns after the clk rise at the pins, which the SDC sets against a virtual clock at the pin, with clock_gate
+(0.06 ns to 0.14 ns, measured on its schematic with sg13g2_buf_4 load) as the clock's source latency. The routed
+controller takes 0.85 ns at the slow corner from the clk pin to an output (clock_gate 0.14 ns, clock tree 0.35 ns,
+flip-flop 0.29 ns, inverter 0.07 ns, with the derate), where the cosimulated controller changes its outputs 0.34 ns after clk_g
+and the lo_divider testbench's flip-flop 0.34 ns after the pin. The capture figures of the whole-circuit and
+lo_divider testbenches are therefore up to about 0.5 ns more generous on setup than the routed controller allows.
+Hold binds at all four corners there, and setup at ss_cold would come down from 0.82 ns to about 0.3 ns, so the
+routed controller should leave capture_slack met, but no testbench has run it with the latches.
+
+In the power_down testbench at ff_hot (schematic array) the routed controller brings ipd_ua from 13.07 uA to
+14.33 uA (vdd 13.80 uA, vddo 0.53 uA), 1.27 uA for the controller's cells against the 2 uA budget, and 244 CPU-s
+against 116 CPU-s for the run. At tt it reads 1.14 uA. Saved in full once, the run shows the controller's
+outputs at code 32 (therm 0001111, bin 000) and run_enable low throughout, clk_g held low, and every node of the
+controller within 0.1 V of a rail, except the inner nodes of series stacks, which drive no gate. A check of the
+routed netlist against the RTL (a deck of the controller alone with clock_gate and output loads at tt, pd low
+with a reset, a run of codes, then a pd pulse) gave the same outputs as the cosimulated RTL at every sample of the
+34, apart from the sample 0.6 ns after pd rises, where the routed controller is still clearing its outputs
+(0.86 ns from pd to run_enable at tt).
