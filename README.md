@@ -70,7 +70,7 @@ figures, 8472 CPU-s and 30 minutes (`doc/runtimes.md`).
 
 Since that run the burst controller goes through the kit's OpenROAD flow (`flow/`), and the power_down testbench
 simulates its routed netlist at transistor level in place of the cosimulated RTL, while every other whole-circuit
-testbench keeps the cosimulation. `signoff sim` on this tree, schematic array:
+testbench keeps the cosimulation. `signoff sim` on commit dc5704a, schematic array:
 
 | Row | Limit | Figure |
 |---|---|---:|

@@ -96,7 +96,7 @@ Further figures of the run of commit c443aac:
 The wake-up time is 85.2 ns at every corner because the mid-code hold (2 synchroniser and 16 counter cycles)
 and one 26.2 ns window set it, not the biases. The power-down current in the table counts both rails, but not
 the controller's own cells, which ran in Icarus there. With the routed controller at transistor level in the
-power_down testbench it reads 14.33 uA at ff_hot (schematic array, `signoff sim` on a later tree), with the code
+power_down testbench it reads 14.33 uA at ff_hot (schematic array, `signoff sim` on commit dc5704a), with the code
 stream still running at the pins.
 
 The burst controller is routed by the kit's OpenROAD flow on sg13g2_stdcell (87 cells, 25 of them flip-flops),
