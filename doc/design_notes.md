@@ -884,15 +884,16 @@ sg13g2_buf_2 on the same supply.
 The outputs are timed against the latches' capture. In the lo_divider testbench the data comes from an
 sg13g2_dfrbp_1 on the clk pin, and the latches keep at least 0.82 ns of setup (ss_cold) and 0.61 ns of hold
 (ss_hot) over every start case of the divider (`signoff sim` of lo_divider at the four corners, schematic, on
-commit dc5704a). Spent down to the 150 ps of the capture_slack row, that leaves each output valid from 0.12 ns before to
-1.0 ns after the clk rise at the pins, which the SDC sets against a virtual clock at the pin, with clock_gate
-(0.06 ns to 0.14 ns, measured on its schematic with sg13g2_buf_4 load) as the clock's source latency. The routed
-controller takes 0.85 ns at the slow corner from the clk pin to an output (clock_gate 0.14 ns, clock tree
-0.35 ns, flip-flop 0.29 ns, inverter 0.07 ns, with the derate), where the cosimulated controller changes its
-outputs 0.34 ns after clk_g and the lo_divider testbench's flip-flop 0.34 ns after the pin. The capture figures of the whole-circuit and
-lo_divider testbenches are therefore up to about 0.5 ns more generous on setup than the routed controller allows.
-Hold binds at all four corners there, and setup at ss_cold would come down from 0.82 ns to about 0.3 ns, so the
-routed controller should leave capture_slack met, but no testbench has run it with the latches.
+commit dc5704a). Spent down to the 150 ps of the capture_slack row, that leaves each output valid from 0.12 ns
+before to 1.0 ns after the clk rise at the pins, which the SDC sets against a virtual clock at the pin, with
+clock_gate (0.06 ns to 0.14 ns, measured on its schematic with sg13g2_buf_4 load) as the clock's source latency.
+The routed controller takes 0.85 ns at the slow corner from the clk pin to an output (clock_gate 0.14 ns, clock
+tree 0.35 ns, flip-flop 0.29 ns, inverter 0.07 ns, with the derate), where the cosimulated controller changes its
+outputs 0.34 ns after clk_g and the lo_divider testbench's flip-flop 0.34 ns after the pin. The capture figures of
+the whole-circuit and lo_divider testbenches are therefore up to about 0.5 ns more generous on setup than the
+routed controller allows. Hold binds at all four corners there, and setup at ss_cold would come down from 0.82 ns
+to about 0.3 ns, so the routed controller should leave capture_slack met, but no testbench has run it with the
+latches.
 
 In the power_down testbench at ff_hot (schematic array) the routed controller brings ipd_ua from 13.07 uA to
 14.33 uA (vdd 13.80 uA, vddo 0.53 uA), 1.27 uA for the controller's cells against the 2 uA budget, and the run
