@@ -6,8 +6,7 @@ and the plan alone. They checked headroom, range and sequencing at the worst cor
 the kit's model files, recomputed the budgets and the ideal levels of the test conditions, and reported only
 faults that they could show with a failing case. A second reading of the plan and the specification added
 cases R1 to R3. The table gives each case, its severity, the fix, and the test or run that covers it. "Now"
-means the check exists in this tree and runs in CI; "later" means the part that it needs is not built yet,
-and the item stands in ``signoff/pending``.
+means the check exists in this tree and runs in CI. Every part that a check needs is built.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +38,8 @@ and the item stands in ``signoff/pending``.
      - fatal
      - clock_gate stops clk while pd is high, the flops are held in reset, and ipd_ua counts the
        controller's cells at transistor level.
-     - Now: power_down at ff_hot with clock_gate in place. Later: the controller's routed cells at
-       transistor level in that bench (power_down_current stays pending until then).
+     - Now: power_down at ff_hot with clock_gate in place and the controller's routed cells at transistor
+       level in that bench.
    * - 4
      - vcas tied to vddo puts the lv quad drain at 1.5 V or more at ff_hot, and a vddo-referenced clamp
        would drive about 318 uA from vddo into vdd in power-down, which a signed sum of rail currents
@@ -196,9 +195,8 @@ row or test named beside it. Figures for each row are in the README and the data
    * - C11
      - power_down_current stood in the pending list although it was met.
      - minor
-     - The row is off the list. The controller's cells at transistor level, not yet in that bench, stand
-       under a key of their own.
-     - ``signoff/pending``.
+     - The row is off the list. The controller's routed cells now run at transistor level in that bench.
+     - Row power_down_current at ff_hot.
    * - C12
      - Ccs of a weight-8 cell was 49 fF against the 45 fF budget.
      - minor
@@ -279,3 +277,36 @@ the two disagreed, or where a planted fault did not behave as the plan expected.
      - minor
      - None in the design. The fault stays planted and is listed as not caught.
      - The faults check, and ``signoff/pending`` (voutmixdac:faults:bleed_tenth).
+
+Findings with the routed controller
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit has no flip-flop with both an asynchronous set and an asynchronous clear, which the wake-up hold
+       used, so synthesis left an unmapped latch.
+     - serious
+     - The hold is set by pd at once and cleared at a clk rise inside a reset with pd low.
+     - The controller bench (reset cases) and the flow bench.
+   * - F2
+     - With the codes running in power-down, the routed controller's input buffers and open master latches drew
+       7.9 uA at ff_hot, and power_down_current read 20.33 uA.
+     - serious
+     - The codes are gated with pd at the pins, ports get no buffers, and cells with an inverted input are not
+       used.
+     - Row power_down_current at ff_hot with the routed cells at transistor level.
+   * - F3
+     - The routed controller takes 0.85 ns from the clk pin to an output at the slow corner, where the
+       cosimulation and the lo_divider bench assume 0.34 ns, so capture_slack's setup side is up to 0.5 ns
+       generous.
+     - minor
+     - None yet; hold binds at every corner, and setup at ss_cold would keep about 0.3 ns.
+     - ``signoff/pending`` (controller_timing_in_benches).
