@@ -20,32 +20,42 @@ divided from the LO (lo8), so every data transition falls between two LO crossin
 
 ## Results
 
-Figures from the sign-off run of commit c443aac (`bash .ci/run` on a clean clone, 22 minutes and 6748 CPU-s
-on 8 cores). The whole circuit runs in ngspice with every analog block at transistor level, the burst
-controller's RTL cosimulated in Icarus, and mixing_array taken from its extracted layout (capacitance only, with
-the fingers of each device merged). The other blocks are simulated from their schematics, which is why signoff
-names the whole-circuit rows "schematic" in the last column. The block benches (lo_edge to latch_preset)
-run on schematics, and ccs_extracted runs on the extracted array alone (`signoff/mixing_array.toml`). The table was
-written by `python3 -m measure.results` from that run's values; lo_feedthrough gives the worst of its eight
-fixed-seed mismatch samples at tt. Rows below controller_bench are the project's own.
+Figures from the sign-off run of commit 308c098 (`bash .ci/run` on a clean clone, 27 minutes and 8778 CPU-s on
+8 cores, against the budget of 10,000 CPU-s; `doc/runtimes.md`). The whole circuit runs in ngspice with every
+analog block at transistor level, mixing_array taken from its extracted layout (capacitance only, with the
+fingers of each device merged) and the other blocks from their schematics. The burst controller's RTL is
+cosimulated in Icarus, except in power_down, which runs its routed netlist at transistor level. The model rows
+come from the real-number model (`doc/model.md`), whose terms the block benches give at the same corner. The
+Source column says which; signoff itself names every row but ccs_extracted "schematic", because only
+mixing_array has a layout. The table was written by `python3 -m measure.results` from that run's values;
+lo_feedthrough gives the worst of its eight fixed-seed mismatch samples at tt. Rows below hold_slack_fast are the
+project's own.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---:|---:|---:|---:|---|
-| sideband_typical | -9.5 to -7.5 dBm | -8.921 |  |  |  | schematic |
-| sideband | -10.5 to -7 dBm | -8.921 | -9.934 | -10.28 | -8.273 | schematic |
-| third_sideband | at most -42 dBc | -54.39 | -58.84 | -57.67 | -53.14 | schematic |
-| lo_feedthrough | at most -35 dBc | -45.47 |  |  |  | schematic |
-| wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 13.06 | schematic |
-| active_power | at most 60 mW | 55.33 |  |  |  | schematic |
-| controller_bench | at most 0 | 0 |  |  |  | configured |
-| switch_margin | at least 30 ps | 94.59 | 65.91 | 61.84 | 81.86 | schematic |
-| tone_lo_line | at most -45 dBc | -47.18 | -45.56 | -46.51 | -48.13 | schematic |
-| hold_lo_level | at most -35 dBm | -37.3 | -38.27 | -38.6 | -37.06 | schematic |
-| hold_length | at least 16 | 16 | 16 | 16 | 16 | schematic |
-| quad_drain | at most 1.32 V | 1.258 | 1.177 | 1.122 | 1.259 | schematic |
-| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.186 | 1.116 | 1.258 | schematic |
+| sideband_typical | -9.5 to -7.5 dBm | -8.921 |  |  |  | extracted array |
+| sideband | -10.5 to -7 dBm | -8.921 | -9.934 | -10.28 | -8.273 | extracted array |
+| third_sideband | at most -42 dBc | -54.39 | -58.84 | -57.67 | -53.14 | extracted array |
+| lo_feedthrough | at most -35 dBc | -45.47 |  |  |  | extracted array |
+| wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | extracted array |
+| wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | extracted array |
+| power_down_current | at most 20 uA |  |  |  | 14.33 | extracted array |
+| active_power | at most 60 mW | 55.33 |  |  |  | extracted array |
+| imd3_model | at most -62.9 dBc | -68.08 | -68.7 | -68.24 | -67.34 | model |
+| imd3_model_close | at most -64.9 dBc (stretch) | -68.08 | -68.7 | -68.24 | -67.34 | model |
+| model_agreement | -0.5 to 0.5 dB | -0.07899 | -0.2625 | -0.1125 | -0.1183 | model against extracted array |
+| controller_bench | at most 0 | 0 |  |  |  | RTL |
+| flow_violations | at most 0 | 0 |  |  |  | routed netlist |
+| setup_slack_slow | at least 0 ns | 0.1544 |  |  |  | routed netlist |
+| hold_slack_slow | at least 0 ns | 0.2947 |  |  |  | routed netlist |
+| setup_slack_fast | at least 0 ns | 0.5493 |  |  |  | routed netlist |
+| hold_slack_fast | at least 0 ns | 0.1245 |  |  |  | routed netlist |
+| switch_margin | at least 30 ps | 94.59 | 65.91 | 61.84 | 81.86 | extracted array |
+| tone_lo_line | at most -45 dBc | -47.18 | -45.56 | -46.51 | -48.13 | extracted array |
+| hold_lo_level | at most -35 dBm | -37.3 | -38.27 | -38.6 | -37.06 | extracted array |
+| hold_length | at least 16 | 16 | 16 | 16 | 16 | extracted array |
+| quad_drain | at most 1.32 V | 1.258 | 1.177 | 1.122 | 1.259 | extracted array |
+| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.186 | 1.116 | 1.258 | extracted array |
 | lo_edge | at most 40 ps | 35.3 | 37.92 | 37.91 | 33.58 | schematic |
 | lo_amplitude | at least 0.3 V | 0.3266 | 0.322 | 0.3085 | 0.3028 | schematic |
 | lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1667 | 0.1464 | 0.3096 | schematic |
@@ -59,43 +69,17 @@ fixed-seed mismatch samples at tt. Rows below controller_bench are the project's
 | switch_source_dip | at most 0.05 V | 0.1758 | 0.1344 | 0.1163 | 0.1612 | schematic |
 | lo8_start | at least 1 | 1 | 1 | 1 | 1 | schematic |
 | latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
-| ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted |
+| ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted array |
 
-The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the same spectrum. Every row that is not met, and
-every part that is not built, stands in `signoff/pending` with its figure and reason. The rows still missed are the
-dip of the switch pair's common source during a transition (every corner), the LO buffer's tail headroom at ss_hot
-(4 mV short) and Ccs of the extracted array, each after three recorded attempts. The model and agreement rows of
-the specification have no bench yet. The run took 6748 CPU-s against the 10,000 CPU-s budget, and the run of commit bc1489b, with the same
-figures, 8472 CPU-s and 30 minutes (`doc/runtimes.md`).
+The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the tone and -65.9 dBc of IMD3 on the two-tone
+record. Every row that is not met, and every planted fault that is not caught, stands in `signoff/pending` with
+its figure and reason. The rows still missed are the dip of the switch pair's common source during a transition
+(every corner), the LO buffer's tail headroom at ss_hot (4 mV short) and Ccs of the extracted array, each after
+three recorded attempts. The planted fault with the bleed sinks at a tenth of their current is not caught by
+imd3_model, on the model or on transistors (design notes, "Bleed sinks at a tenth of their current"). The datasheet
+(`doc/datasheet.md`) gives further figures and the plots.
 
-Since that run the burst controller goes through the kit's OpenROAD flow (`flow/`), and the power_down testbench
-simulates its routed netlist at transistor level in place of the cosimulated RTL, while every other whole-circuit
-testbench keeps the cosimulation. `signoff sim` on commit dc5704a, schematic array:
-
-| Row | Limit | Figure |
-|---|---|---:|
-| flow_violations | at most 0 | 0 |
-| setup_slack_slow | at least 0 ns | 0.154 |
-| hold_slack_slow | at least 0 ns | 0.295 |
-| setup_slack_fast | at least 0 ns | 0.549 |
-| hold_slack_fast | at least 0 ns | 0.125 |
-| power_down_current, ff_hot | at most 20 uA | 14.33 |
-
-The same tone with the schematic array in place of the extracted one (`signoff sim signoff/voutmixdac.toml tone
---schematic` at the four corners, commit ac0e80a, which differs from c443aac only in the lo_buffer testbench, the
-Makefile and documents):
-
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---:|---:|---:|---:|
-| sb1 (dBm) | -9.031 | -10.046 | -10.306 | -8.359 |
-| sb3 (dBc) | -54.95 | -57.76 | -58.30 | -54.35 |
-| LO line (dBc) | -88.4 | -55.4 | -64.4 | -78.7 |
-| switch margin (ps) | 91.3 | 63.1 | 58.8 | 81.1 |
-| quad drain (V) | 1.266 | 1.188 | 1.132 | 1.273 |
-| power (mW) | 55.3 | 42.1 | 42.2 | 68.7 |
-
-The LO line is the figure that the layout moves most (design notes, "LO line of the tone on the extracted array").
-The spectrum of the tone at tt, extracted array, from the sign-off run of commit c443aac:
+The spectrum of the tone at tt, extracted array, from the same run:
 
 ![tone at tt](doc/tone_spectrum_tt.png)
 

@@ -47,30 +47,41 @@ simulated from its extracted netlist.
 
 ## Figures
 
-From the sign-off run of commit c443aac (`bash .ci/run` on a clean clone), written by `python3 -m measure.results`
-from that run's values. The whole-circuit rows (sideband to hold_length, quad_drain and quad_drain_wakeup) come
-from the whole circuit with mixing_array extracted from its layout and every other block from its schematic. The
-block-bench rows come from the schematics, and ccs_extracted from the extracted array alone. Corners: tt (1.2 V,
-vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V, 2.25 V, 85 C, wcs), ff_hot
-(1.32 V, 2.75 V, 85 C, bcs).
+From the sign-off run of commit 308c098 (`bash .ci/run` on a clean clone, 27 minutes and 8778 CPU-s on 8 cores),
+written by `python3 -m measure.results` from that run's values. The Source column says what each figure was
+simulated on. "Extracted array" is the whole circuit in ngspice with mixing_array extracted from its layout
+(capacitance only), every other analog block from its schematic and the burst controller cosimulated in Icarus,
+except in power_down, where the controller's routed netlist runs at transistor level. "Schematic" is a block bench
+on schematics, "model" the real-number model with its terms from the block benches at the same corner, and "routed
+netlist" the controller after the kit's OpenROAD flow. lo_feedthrough gives the worst of eight fixed-seed mismatch
+samples at tt. Corners: tt (1.2 V, vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V,
+2.25 V, 85 C, wcs), ff_hot (1.32 V, 2.75 V, 85 C, bcs). Rows below hold_slack_fast are the project's own.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---:|---:|---:|---:|---|
-| sideband_typical | -9.5 to -7.5 dBm | -8.921 |  |  |  | schematic |
-| sideband | -10.5 to -7 dBm | -8.921 | -9.934 | -10.28 | -8.273 | schematic |
-| third_sideband | at most -42 dBc | -54.39 | -58.84 | -57.67 | -53.14 | schematic |
-| lo_feedthrough | at most -35 dBc | -45.47 |  |  |  | schematic |
-| wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | schematic |
-| power_down_current | at most 20 uA |  |  |  | 13.06 | schematic |
-| active_power | at most 60 mW | 55.33 |  |  |  | schematic |
-| controller_bench | at most 0 | 0 |  |  |  | configured |
-| switch_margin | at least 30 ps | 94.59 | 65.91 | 61.84 | 81.86 | schematic |
-| tone_lo_line | at most -45 dBc | -47.18 | -45.56 | -46.51 | -48.13 | schematic |
-| hold_lo_level | at most -35 dBm | -37.3 | -38.27 | -38.6 | -37.06 | schematic |
-| hold_length | at least 16 | 16 | 16 | 16 | 16 | schematic |
-| quad_drain | at most 1.32 V | 1.258 | 1.177 | 1.122 | 1.259 | schematic |
-| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.186 | 1.116 | 1.258 | schematic |
+| sideband_typical | -9.5 to -7.5 dBm | -8.921 |  |  |  | extracted array |
+| sideband | -10.5 to -7 dBm | -8.921 | -9.934 | -10.28 | -8.273 | extracted array |
+| third_sideband | at most -42 dBc | -54.39 | -58.84 | -57.67 | -53.14 | extracted array |
+| lo_feedthrough | at most -35 dBc | -45.47 |  |  |  | extracted array |
+| wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | extracted array |
+| wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | extracted array |
+| power_down_current | at most 20 uA |  |  |  | 14.33 | extracted array |
+| active_power | at most 60 mW | 55.33 |  |  |  | extracted array |
+| imd3_model | at most -62.9 dBc | -68.08 | -68.7 | -68.24 | -67.34 | model |
+| imd3_model_close | at most -64.9 dBc (stretch) | -68.08 | -68.7 | -68.24 | -67.34 | model |
+| model_agreement | -0.5 to 0.5 dB | -0.07899 | -0.2625 | -0.1125 | -0.1183 | model against extracted array |
+| controller_bench | at most 0 | 0 |  |  |  | RTL |
+| flow_violations | at most 0 | 0 |  |  |  | routed netlist |
+| setup_slack_slow | at least 0 ns | 0.1544 |  |  |  | routed netlist |
+| hold_slack_slow | at least 0 ns | 0.2947 |  |  |  | routed netlist |
+| setup_slack_fast | at least 0 ns | 0.5493 |  |  |  | routed netlist |
+| hold_slack_fast | at least 0 ns | 0.1245 |  |  |  | routed netlist |
+| switch_margin | at least 30 ps | 94.59 | 65.91 | 61.84 | 81.86 | extracted array |
+| tone_lo_line | at most -45 dBc | -47.18 | -45.56 | -46.51 | -48.13 | extracted array |
+| hold_lo_level | at most -35 dBm | -37.3 | -38.27 | -38.6 | -37.06 | extracted array |
+| hold_length | at least 16 | 16 | 16 | 16 | 16 | extracted array |
+| quad_drain | at most 1.32 V | 1.258 | 1.177 | 1.122 | 1.259 | extracted array |
+| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.186 | 1.116 | 1.258 | extracted array |
 | lo_edge | at most 40 ps | 35.3 | 37.92 | 37.91 | 33.58 | schematic |
 | lo_amplitude | at least 0.3 V | 0.3266 | 0.322 | 0.3085 | 0.3028 | schematic |
 | lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1667 | 0.1464 | 0.3096 | schematic |
@@ -84,27 +95,54 @@ vddo 2.5 V, 27 C), ss_cold (1.08 V, 2.25 V, -20 C, wcs passives), ss_hot (1.08 V
 | switch_source_dip | at most 0.05 V | 0.1758 | 0.1344 | 0.1163 | 0.1612 | schematic |
 | lo8_start | at least 1 | 1 | 1 | 1 | 1 | schematic |
 | latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
-| ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted |
+| ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted array |
 
-Further figures of the run of commit c443aac:
+The rows not met are switch_source_dip (every corner), lo_tail_headroom at ss_hot (4 mV short) and ccs_extracted,
+each after three recorded attempts, and `signoff/pending` gives their reasons. The ideal 6-bit mixing DAC gives
+-8.43 dBm and -53.9 dBc on the tone and -65.9 dBc of IMD3 on the two-tone record, on the same spectrum.
+
+Further figures of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---:|---:|---:|---:|---|
-| settled short-tone sideband, wakeup steady run (dBm) | -8.85 | -9.77 | -10.19 | -8.21 | extracted array |
+| short-tone sb1, agreement bench (dBm) | -8.853 | -9.769 | -10.192 | -8.206 | extracted array |
+| short-tone sb1, model (dBm) | -8.932 | -10.032 | -10.305 | -8.325 | model |
+| two-tone, each tone (dBm) | -14.92 | -16.02 | -16.29 | -14.31 | model |
+| weight-8 cell current (mA) | 1.005 | 0.890 | 0.891 | 1.087 | model term, schematic |
+| bleed, one quad half of a weight-8 cell (uA) | 133.4 | 121.1 | 121.1 | 141.2 | model term, schematic |
+| Ccs and cascode source capacitance, weight 8 (fF) | 43.4, 87.3 | 44.0, 87.4 | 44.7, 96.4 | 44.3, 90.3 | model term, schematic |
+| LO at the quad gates, amplitude (V) and 20 to 80 % edge of lop - lon (ps) | 0.327, 32.7 | 0.322, 36.5 | 0.309, 36.7 | 0.302, 31.3 | model term, schematic |
+| switch crossing after the LO's rising crossing, weight 8 and 1 (ps) | 318, 329 | 341, 352 | 340, 351 | 294, 304 | model term, schematic |
+| controller cells, flip-flops | 87, 25 | | | | routed netlist |
 | mixing_array area (um2) | 38,853 | | | | layout |
 
 The wake-up time is 85.2 ns at every corner because the mid-code hold (2 synchroniser and 16 counter cycles)
-and one 26.2 ns window set it, not the biases. The power-down current in the table counts both rails, but not
-the controller's own cells, which ran in Icarus there. With the routed controller at transistor level in the
-power_down testbench it reads 14.33 uA at ff_hot (schematic array, `signoff sim` on commit dc5704a), with the code
-stream still running at the pins.
+and one 26.2 ns window set it, not the biases. The power-down current counts both rails with the routed
+controller at transistor level and the code stream still running at the pins; the controller's cells add about
+1.3 uA of it. The controller's setup slack at the slow corner is set by its outputs, which must be valid from 0.12
+ns before to 1.0 ns after the clk rise at the pins so that the latches keep the capture slack of the table
+(design notes, "Burst controller through the kit's flow").
 
-The burst controller is routed by the kit's OpenROAD flow on sg13g2_stdcell (87 cells, 25 of them flip-flops),
-with no routing violation. With a 5 % derate its worst setup slack is 0.154 ns at the slow corner and 0.549 ns at
-the fast one, and its worst hold slack 0.295 ns and 0.125 ns, with the codes arriving 1.75 to 1.9 ns after the
-clk rise at the pins, as in the testbenches, and every output held valid from 0.12 ns before to 1.0 ns after it.
+## Plots
 
-## Not yet characterised
+The tone at tt, whole circuit with the extracted array, beside the ideal 6-bit mixing DAC (run of commit 308c098):
 
-The real-number model and its two-tone IMD3 and the model's agreement with the transistors do not exist yet.
-They stand in `signoff/pending`, with every row that is still missed.
+![tone at tt](tone_spectrum_tt.png)
+
+The two-tone record at tt on the model (run of commit 308c098):
+
+![two-tone at tt](two_tone_model_tt.png)
+
+The wake-up at tt, whole circuit with the extracted array: the output through power-down and the release, and
+the sliding one-period sideband against the steady run's level (run of commit 308c098):
+
+![wake-up at tt](wakeup_tt.png)
+
+The tone at tt with the switch transition moved over one LO period in eighths (`make phase_sweep`, run on commit
+2a2a10f with the bench settings of that commit, whole circuit with the extracted array; doc/phase_sweep.md):
+
+![phase sweep](phase_sweep.png)
+
+The drawn mixing_array, from the GDS of commit b30c96e (`make doc/mixing_array.png`; doc/layout.md):
+
+![mixing_array](mixing_array.png)
