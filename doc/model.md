@@ -53,3 +53,11 @@ within 0.1 dB; the output conductance and a late binary group move IMD3 exactly 
 numpy; the charge on the common-source and cascode source nodes delays each edge by c dV / i within 7 %, and a tenth
 of the bleed raises that charge by its equation; the output pole lowers the wanted sideband by the pole's response
 within 0.05 dB; a missing term, a garbled terms file and a code out of range fail.
+
+## Accuracy
+
+In the sign-off run of commit 308c098 the model's short-tone sideband was 0.08, 0.26, 0.11 and 0.12 dB below the
+whole circuit's (extracted array) at tt, ss_cold, ss_hot and ff_hot, and its two-tone IMD3 read -68.1, -68.7,
+-68.2 and -67.3 dBc. The model has no noise, no mismatch and no coupling between cells other than the outputs, and
+it takes the LO at the quad gates as a trapezoid; the LO line of the extracted array (design notes, "LO line of
+the tone on the extracted array") is therefore not in it.
