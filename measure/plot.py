@@ -18,6 +18,17 @@ import numpy as np  # noqa: E402
 from . import conditions, envelope, ideal, model, spectrum, stimulus, waveform  # noqa: E402
 
 
+def finish_spectrum(figure, axes, png, title):
+    axes.set_ylim(-110, 0)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("power in 50 ohm (dBm)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 def spectrum_plot(folder, png, title):
     tone = conditions.TONE
     data = waveform.read(Path(folder) / "tone.txt", ["outd"])
@@ -29,14 +40,7 @@ def spectrum_plot(folder, png, title):
     figure, axes = plt.subplots(figsize=(7, 3.6), dpi=100)
     axes.vlines(frequency, -120, line[bins], color="tab:blue", label="circuit")
     axes.plot(frequency, reference[bins], "x", color="tab:red", markersize=4, label="ideal 6-bit")
-    axes.set_ylim(-110, 0)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("power in 50 ohm (dBm)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(png)
+    finish_spectrum(figure, axes, png, title)
 
 
 def two_tone_plot(folder, png, title):
@@ -53,14 +57,7 @@ def two_tone_plot(folder, png, title):
     products = stimulus_.lo_bin + np.array([2 * f1 - f2, 2 * f2 - f1])
     axes.plot(products / (stimulus_.length * conditions.SAMPLE_PERIOD) / 1e9, line[products], "o", color="tab:blue",
               markersize=4, fillstyle="none", label=f"IMD3 {model.imd3_dbc(values):.1f} dBc")
-    axes.set_ylim(-110, 0)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("power in 50 ohm (dBm)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(png)
+    finish_spectrum(figure, axes, png, title)
 
 
 def wakeup_plot(folder, png, title):

@@ -124,6 +124,11 @@ module voutmixdac_model;
         return old_bit + (new_bit - old_bit) * share;
     endfunction
 
+    // Newton steps of at most 50 mV, so that an LO edge can't throw a node past its root
+    function automatic real limited(real change);
+        return change > 0.05 ? 0.05 : (change < -0.05 ? -0.05 : change);
+    endfunction
+
     // Both nodes by backward Euler, solved by Newton from the last step; each returns its devices' currents
     // at the solution. Common-source node: c dv/dt = i(lop - v) + i(lon - v) - i_in.
     function automatic real common_source(int w, real v_old, real v_lop, real v_lon, real i_in,
@@ -135,9 +140,7 @@ module voutmixdac_model;
             transistor(QUAD + w, v_lop - v, i_lop, g_lop);
             transistor(QUAD + w, v_lon - v, i_lon, g_lon);
             change = (c_step * (v - v_old) - i_lop - i_lon + i_in) / (c_step + g_lop + g_lon);
-            if (change > 0.05) change = 0.05;
-            if (change < -0.05) change = -0.05;
-            v = v - change;
+            v = v - limited(change);
             if (change < 1e-7 && change > -1e-7) break;
         end
         return v;
@@ -151,9 +154,7 @@ module voutmixdac_model;
             real g, change;
             transistor(CASCODE + w, vcas - v, i_cascode, g);
             change = (c_step * (v - v_old) - i_cascode + i_quads) / (c_step + g);
-            if (change > 0.05) change = 0.05;
-            if (change < -0.05) change = -0.05;
-            v = v - change;
+            v = v - limited(change);
             if (change < 1e-7 && change > -1e-7) break;
         end
         return v;
