@@ -553,7 +553,7 @@ benches/tone.sp changed for the second run). A 20 ps limit moved sb1 by 0.14 dB 
 At 10 ps most steps were still set by the LO sources, not by the limit. A pulse source puts a breakpoint at each of
 its four corners in every LO period, and ngspice shortens the steps that follow a breakpoint, so the tone averaged
 one point per 6.8 ps. The testbench LO is now the same 40 ps trapezoid written as a function of time, which sets no
-breakpoints. With it the lead-in went to 5 samples and the step limit to 15 ps. The tone at tt, each run by
+breakpoints. With it the benches' lead-in went to 5 samples and the step limit to 15 ps. The tone at tt, each run by
 `signoff sim` on the tree of commit a401afa with the extracted array and six to eight other runs on the machine:
 
 | Run | sb1 (dBm) | sb3 (dBc) | LO line (dBc) | ngspice time (s) |
