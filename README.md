@@ -21,7 +21,9 @@ divided from the LO (lo8), so every data transition falls between two LO crossin
 ## Results
 
 Figures from the sign-off run of commit 308c098 (`bash .ci/run` on a clean clone, 27 minutes and 8778 CPU-s on
-8 cores, against the budget of 10,000 CPU-s; `doc/runtimes.md`). The whole circuit runs in ngspice with every
+8 cores, against the budget of 10,000 CPU-s). The run of commit 3a38b74, which differs from it in documents, the
+plot code and a rewrite of the model's step limit with the same output, gave the same figures in 22 minutes and
+6969 CPU-s (`doc/runtimes.md`). The whole circuit runs in ngspice with every
 analog block at transistor level, mixing_array taken from its extracted layout (capacitance only, with the
 fingers of each device merged) and the other blocks from their schematics. The burst controller's RTL is
 cosimulated in Icarus, except in power_down, which runs its routed netlist at transistor level. The model rows
