@@ -1,4 +1,4 @@
-"""Test conditions: the sample clock, the LO and the code records of the three stimuli."""
+"""Test conditions: the sample clock, the LO and the code records of the stimuli."""
 
 import numpy as np
 
@@ -42,4 +42,5 @@ class Stimulus:
 TONE = Stimulus("tone", 32, [(31.5, 5, np.pi / 96)])
 SHORT_TONE = Stimulus("short_tone", 8, [(31.5, 1, np.pi / 96)])
 TWO_TONE = Stimulus("two_tone", 4096, [(15.75, 521, 0.1), (15.75, 547, 0.7)])
-STIMULI = {stimulus.name: stimulus for stimulus in (TONE, SHORT_TONE, TWO_TONE)}
+HIGH_TONE = Stimulus("high_tone", 32, [(31.5, 9, np.pi / 7)])
+STIMULI = {stimulus.name: stimulus for stimulus in (TONE, SHORT_TONE, TWO_TONE, HIGH_TONE)}

@@ -69,6 +69,7 @@ def records():
     return {
         "tone_codes.sp": deck_text(tone),
         "short_tone_codes.sp": deck_text(short),
+        "high_tone_codes.sp": deck_text(conditions.HIGH_TONE),
         "tone_reference_codes.sp": deck_text(tone, REFERENCE_LEAD_IN_SAMPLES, "tone reference"),
         "wakeup_codes.sp": deck_text(short, BURST_END_SAMPLES + LEAD_IN_SAMPLES, "wakeup", burst_end_prefix(short)),
     }
