@@ -16,20 +16,31 @@ def lines(values):
     return 2.0 * np.fft.rfft(values) / len(values)
 
 
-def data_phase(time, lo, switch):
-    """Where the switch pair crosses, in LO periods after the preceding LO crossing (0 to 0.5).
+def data_phase(time, lo, *switches):
+    """Where the switch pairs cross, in LO periods after the preceding LO crossing (0 to 0.5).
 
-    lo and switch are differential. The ideal square LO changes sign at every crossing, so the phase only
-    matters modulo half a period, and the mean is taken on that circle.
+    lo and every switch pair are differential. The ideal square LO changes sign at every crossing, so the phase
+    only matters modulo half a period, and each pair's mean is taken on that circle. Several pairs count alike.
     """
-    lo_times, switch_times = waveform.crossings(time, lo), waveform.crossings(time, switch)
-    switch_times = switch_times[(switch_times > lo_times[0]) if len(lo_times) else []]
-    if len(lo_times) < 2 or len(switch_times) == 0:
-        raise waveform.WaveformError("the LO or the data switches never cross in the record")
     period = conditions.SAMPLE_PERIOD / conditions.LO_PER_SAMPLE
-    before = lo_times[np.searchsorted(lo_times, switch_times) - 1]
-    turn = np.exp(2j * np.pi * (switch_times - before) / (period / 2))
-    return float(np.mod(np.angle(np.mean(turn)) / (2 * np.pi), 1.0) / 2)
+    lo_times = waveform.crossings(time, lo)
+    phases = []
+    for switch in switches:
+        switch_times = waveform.crossings(time, switch)
+        switch_times = switch_times[(switch_times > lo_times[0]) if len(lo_times) else []]
+        if len(lo_times) < 2 or len(switch_times) == 0:
+            raise waveform.WaveformError("the LO or the data switches never cross in the record")
+        before = lo_times[np.searchsorted(lo_times, switch_times) - 1]
+        phases.append(mean_phase((switch_times - before) / period))
+    if not phases:
+        raise waveform.WaveformError("no switch pair to take the data phase from")
+    return mean_phase(phases)
+
+
+def mean_phase(phases):
+    """Mean of phases in LO periods on the circle of half a period, from 0 to 0.5."""
+    turn = np.mean(np.exp(4j * np.pi * np.asarray(phases, dtype=float)))
+    return float(np.mod(np.angle(turn) / (2 * np.pi), 1.0) / 2)
 
 
 def fit_bins(stimulus):

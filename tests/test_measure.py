@@ -177,6 +177,44 @@ def test_tone_figures(tmp_path):
     assert tone.figures(tmp_path / "tone.txt", 1.2, 2.5)["quad_drain_max_v"] == pytest.approx(1.25)
 
 
+def ideal_run(stimulus, lead_in, data_phase, image_dbc, stop):
+    """The ideal DAC switched data_phase LO periods after each LO crossing, with an image third-order line of
+    image_dbc, on a time axis whose points fall on the record's grid; the LO crosses zero at time 0."""
+    step = 1 / conditions.LO_FREQUENCY / spectrum.POINTS_PER_LO_PERIOD
+    time = np.arange(0, stop, step / 2)
+    values = ideal.waveform(stimulus, spectrum.POINTS_PER_LO_PERIOD, data_phase)
+    wanted = abs(np.fft.rfft(values)[stimulus.lo_bin + stimulus.input_bin]) * 2 / len(values)
+    image = stimulus.lo_bin + stimulus.length - (3 * stimulus.input_bin) % stimulus.length
+    point = np.arange(len(values))
+    values = values + wanted * 10 ** (image_dbc / 20) * np.cos(2 * np.pi * image * point / len(values) + 0.4)
+    start = lead_in * conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD
+    return time, values[(np.rint(time / step).astype(int) - start) % len(values)]
+
+
+def own_tone_file(path, switch_phase, data_phase=0.25, image_dbc=-66.0):
+    """The tone file of an ideal run with a known own product, its switch pairs crossing at switch_phase."""
+    time, outd = ideal_run(TONE, stimulus.LEAD_IN_SAMPLES, data_phase, image_dbc, stimulus.record_window(TONE)[1] + 1e-9)
+    lo_period = 1 / conditions.LO_FREQUENCY
+    columns = {"time": time, "outd": outd, "lod": np.sin(2 * np.pi * time / lo_period), "lo8": clock(time)}
+    for name, every in zip(tone.SWITCH_PAIRS, (1, 2)):
+        columns[name] = np.where(np.floor((time - switch_phase * lo_period) / (every * conditions.SAMPLE_PERIOD)) % 2, 1.0, -1.0)
+    columns |= {name: np.full_like(time, 1.1) for name in tone.QUAD_DRAINS}
+    columns |= {"idd": np.full_like(time, -10e-3), "iddo": np.full_like(time, -12e-3)}
+    write(path, columns)
+
+
+def test_tone_own_product_is_taken_at_the_switch_phase(tmp_path):
+    own_tone_file(tmp_path / "tone.txt", 0.25)
+    found = tone.figures(tmp_path / "tone.txt", 1.2, 2.5)
+    assert found["own_sb3_dbc"] == pytest.approx(-66.0, abs=0.3)
+    assert found["own_sb3_image_dbc"] == found["own_sb3_dbc"]
+    assert found["own_sb3_upper_dbc"] < -100
+    # switches read a quarter period off the run's data phase leave the ideal's own floor on the upper line
+    own_tone_file(tmp_path / "tone.txt", 0.0, image_dbc=-200.0)
+    found = tone.figures(tmp_path / "tone.txt", 1.2, 2.5)
+    assert found["own_sb3_dbc"] == pytest.approx(-74.2, abs=0.3)
+
+
 def test_tone_run_cut_short_fails(tmp_path):
     path = tmp_path / "tone.txt"
     time = time_axis(100e-9, 10e-12)
