@@ -1,5 +1,5 @@
-* The tone run after its frame, shared by tone.sp, tone_reference.sp and phase_sweep.sp, which set its code
-* record, lead-in and step.
+* The tone run after its frame, shared by tone.sp, high_tone.sp, tone_reference.sp and phase_sweep.sp, which set
+* its code record, lead-in and step.
 
 .save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.lo8) v(xdut.sp0) v(xdut.sn0) v(xdut.sp9) v(xdut.sn9)
 .save v(xdut.xarr.xc0.xp) v(xdut.xarr.xc0.xn) v(xdut.xarr.xc1.xp) v(xdut.xarr.xc1.xn)
