@@ -1,13 +1,15 @@
-voutmixdac model timing: lo at the quad gates and the switch transitions of a weight-8 and a weight-1 cell (run by measure/model_terms.py)
+voutmixdac model timing: lo at the quad gates, and the switch transitions and common-source dips of a weight-8 and a weight-1 cell, alone and with all ten retimers switching (run by measure/model_terms.py)
 
 * The command puts the corner's header and the cells ahead of this text, with the switch and dummy sizes of
 * the weight-8 and weight-1 cells from their netlists (switch8_w, switch1_w, dummy1_w and so on).
 
 .param tlo={1/2.44g} sample={8*tlo} edge=40p
-* The first data change reaches the retimers half a ck2 period before the capture edge at tt, and the run ends
-* 0.3 ns after the second switch transition.
-.param tdata=1.39n tstop=5.6n
+* The first data change reaches the retimers half a ck2 period before the capture edge at tt. The first run
+* ends 1.6 ns after the second switch transition, where the common sources have settled again, the second run
+* 0.3 ns after it.
+.param tdata=1.39n tstop=7.0n tstop_load=5.6n
 .csparam tstop={tstop}
+.csparam tstop_load={tstop_load}
 
 * Trap and a 0.1 pC charge tolerance as in the lo_divider bench, but a 10 ps step limit. At tt the lo's 20 to
 * 80 % edge at the quad gates read 43 ps with a 30 ps limit, 34.2 ps with 15 ps and 32.7 ps with 10 ps, against
@@ -80,25 +82,28 @@ xbdb1 db1 data_src vdrv 0 sg13g2_buf_2
 xr8 d8 db8 ck2p ck2n sp8 sn8 vdd 0 retimer
 xr1 d1 db1 ck2p ck2n sp1 sn1 vdd 0 retimer
 
-* the other eight retimers hold their data, so only their clock devices are kept, as the load on ck2
-.subckt retimer_clock ckp ckn vss
-xmt mt ckp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xmh mh ckn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xst st ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xsh sh ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-vmt mt vss 0.3
-vmh mh vss 0.3
-vst st vss 0.3
-vsh sh vss 0.3
+* The other eight retimers hold their data in the first run and toggle with the weight-8 cell in the second,
+* which gives the switch transition's delay against the number of retimers that switch on the same ck2 edge.
+.param toggling=0
+vdatax datax_src 0 pulse(0 {toggling*vdd} {tdata} 50p 50p {sample-50p} {2*sample})
+vdataxb dataxb_src 0 pulse({vdd} {vdd-toggling*vdd} {tdata} 50p 50p {sample-50p} {2*sample})
+.subckt other_cell data datab ck2p ck2n sp sn src vdrv vdd vss w=1u l=0.13u ng=1
+xbd d data vdrv vss sg13g2_buf_2
+xbdb db datab vdrv vss sg13g2_buf_2
+xr d db ck2p ck2n sp sn vdd vss retimer
+xs sp sn src cs cs vss switch_pair w={w} l={l} ng={ng}
+vcs cs vss 0.65
 .ends
-xrc2 ck2p ck2n 0 retimer_clock
-xrc3 ck2p ck2n 0 retimer_clock
-xrc4 ck2p ck2n 0 retimer_clock
-xrc5 ck2p ck2n 0 retimer_clock
-xrc6 ck2p ck2n 0 retimer_clock
-xrc7 ck2p ck2n 0 retimer_clock
-xrc8 ck2p ck2n 0 retimer_clock
-xrc9 ck2p ck2n 0 retimer_clock
+xo2 datax_src dataxb_src ck2p ck2n spo2 sno2 t1 vdrv vdd 0 other_cell w={switch8_w} l={switch8_l} ng={switch8_ng}
+xo3 datax_src dataxb_src ck2p ck2n spo3 sno3 t2 vdrv vdd 0 other_cell w={switch8_w} l={switch8_l} ng={switch8_ng}
+xo4 datax_src dataxb_src ck2p ck2n spo4 sno4 t3 vdrv vdd 0 other_cell w={switch8_w} l={switch8_l} ng={switch8_ng}
+xo5 datax_src dataxb_src ck2p ck2n spo5 sno5 t4 vdrv vdd 0 other_cell w={switch8_w} l={switch8_l} ng={switch8_ng}
+xo6 datax_src dataxb_src ck2p ck2n spo6 sno6 t5 vdrv vdd 0 other_cell w={switch8_w} l={switch8_l} ng={switch8_ng}
+xo7 datax_src dataxb_src ck2p ck2n spo7 sno7 t6 vdrv vdd 0 other_cell w={switch8_w} l={switch8_l} ng={switch8_ng}
+xo8 datax_src dataxb_src ck2p ck2n spo8 sno8 b2 vdrv vdd 0 other_cell w={switch4_w} l={switch4_l} ng={switch4_ng}
+xdo8 spo8 sno8 0 dummy_gates w={dummy4_w} l={dummy4_l} ng={dummy4_ng}
+xo9 datax_src dataxb_src ck2p ck2n spo9 sno9 b1 vdrv vdd 0 other_cell w={switch2_w} l={switch2_l} ng={switch2_ng}
+xdo9 spo9 sno9 0 dummy_gates w={dummy2_w} l={dummy2_l} ng={dummy2_ng}
 
 * switch pairs as in the cells, 5 fF of wire per gate, each drain held at the quad common-source level
 .subckt switch_pair dp dn src csa csb vss w=1u l=0.13u ng=1
@@ -118,8 +123,7 @@ vcsa8 csa8 0 0.65
 vcsb8 csb8 0 0.65
 vcsa1 csa1 0 0.65
 vcsb1 csb1 0 0.65
-xsa t0 tie tie tie tie tie tie tie tie b0 vbsrc 0 source_array
-vtie tie 0 0.3
+xsa t0 t1 t2 t3 t4 t5 t6 b2 b1 b0 vbsrc 0 source_array
 
 * differential probes
 elod lod 0 lop lon 1
@@ -127,7 +131,7 @@ eckd ckd 0 ck2p ck2n 1
 esw8 sw8 0 sp8 sn8 1
 esw1 sw1 0 sp1 sn1 1
 
-.save v(lod) v(lop) v(lon) v(ckd) v(sw8) v(sw1) v(sp8) v(sn8) v(sp1) v(sn1) v(d8) v(d1)
+.save v(lod) v(lop) v(lon) v(ckd) v(sw8) v(sw1) v(sp8) v(sn8) v(sp1) v(sn1) v(d8) v(d1) v(t0) v(b0)
 + i(vcsa8) i(vcsb8) i(vcsa1) i(vcsb1)
 
 .control
@@ -138,7 +142,16 @@ let ia8 = -i(vcsa8)
 let ib8 = -i(vcsb8)
 let ia1 = -i(vcsa1)
 let ib1 = -i(vcsb1)
-wrdata model_timing lod lop lon ckd sw8 sw1 sp8 sn8 sp1 sn1 d8 d1 ia8 ib8 ia1 ib1
+let src8 = v(t0)
+let src1 = v(b0)
+wrdata model_timing lod lop lon ckd sw8 sw1 sp8 sn8 sp1 sn1 d8 d1 ia8 ib8 ia1 ib1 src8 src1
+rusage time
+
+* the same with the other eight retimers switching too
+alterparam toggling=1
+reset
+tran 2p $&tstop_load 0 10p
+wrdata model_timing_load lod lop lon sw8 sw1
 rusage time
 .endc
 .end

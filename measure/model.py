@@ -17,8 +17,10 @@ import numpy as np
 from . import conditions, spectrum
 
 BINARY = Path(__file__).resolve().parents[1] / "build" / "model" / "voutmixdac_model"
-# two samples from the record's end, enough for the output pole and the common-source nodes to settle
-LEAD_IN_SAMPLES = 2
+# Samples from the record's end ahead of it. vbsrc recovers from each kick with a time constant of a few
+# samples (7.6 ns at tt), far slower than the output pole and the common-source nodes, and 32 samples leave
+# less than 0.1 % of it.
+LEAD_IN_SAMPLES = 32
 
 
 class ModelError(RuntimeError):

@@ -1,7 +1,7 @@
 """The real-number model's terms at one corner, from the cell and timing benches run at that corner.
 
-Called by the model and agreement benches, which signoff runs with SIGNOFF_HEADER and SIGNOFF_NETLIST set.
-The decks are benches/model_cell.sp and benches/model_timing.sp.
+Called by the model, agreement and high_tone benches, which signoff runs with SIGNOFF_HEADER and SIGNOFF_NETLIST
+set. The decks are benches/model_cell.sp, benches/model_timing.sp and benches/model_source.sp.
 """
 
 import os
@@ -14,7 +14,7 @@ from scipy.optimize import least_squares
 from . import conditions, waveform
 from .decks import SUBCKT, start, without
 
-BENCHES = (Path("benches/model_cell.sp"), Path("benches/model_timing.sp"))
+BENCHES = (Path("benches/model_cell.sp"), Path("benches/model_timing.sp"), Path("benches/model_source.sp"))
 WEIGHTS = (8, 4, 2, 1)
 # The model gives the weight-4 and weight-2 cells the switch timing of weight 1, because every retimer drives
 # the same gate load (dummy gates on the binary cells).
@@ -45,7 +45,20 @@ CELL_CURRENTS = [f"{name}{weight}" for weight in WEIGHTS for name in ("ip", "in"
 QUAD_COLUMNS = [f"{name}{weight}" for weight in WEIGHTS for name in ("vgsq", "idq")]
 CASCODE_COLUMNS = [f"{name}{weight}" for weight in WEIGHTS for name in ("vgsc", "idc")]
 TIMING_COLUMNS = ["lod", "lop", "lon", "ckd", "sw8", "sw1", "sp8", "sn8", "sp1", "sn1", "d8", "d1",
-                  "ia8", "ib8", "ia1", "ib1"]
+                  "ia8", "ib8", "ia1", "ib1", "src8", "src1"]
+LOAD_COLUMNS = ["lop", "lon", "sw8", "sw1"]
+# retimers that switch in model_timing's first run (weights 8 and 1) and in its second (all ten)
+SWITCHING_ALONE, SWITCHING_ALL = 2, 10
+SOURCE_PRINTS = ["i_cells", "g_bias", "gm_cells", "c_bias", *(f"ccs_{weight}" for weight in WEIGHTS)]
+SOURCE_COLUMNS = ["pin", *(f"src{weight}" for weight in WEIGHTS)]
+# model_source pulls each weight's common source down by 0.4 V, weight 8 first, one nanosecond apart
+FORCE_START, FORCE_SPACING, FORCE_DEPTH = 0.2e-9, 1.0e-9, 0.4
+# The common-source dip is tabulated every sixteenth of an LO period from 1.5 LO periods before the switch crossing
+# to one after it. Its reference is the same LO phase three periods later, which takes out the LO ripple.
+DIP_STEPS_PER_LO = 16
+DIP_BEFORE, DIP_AFTER, DIP_REFERENCE = 1.5, 1.0, 3.0
+DIP_LEAST = 1e-3
+DIP_POINTS = int(round((DIP_BEFORE + DIP_AFTER) * DIP_STEPS_PER_LO)) - 1
 
 TERMS = ["temp_c", "ut", "vddo", "r_load", "v_out_ref", "c_out", "lo_amp", "lo_edge", "vlo_cm",
          *(f"{name}_{weight}" for weight in TIMED_WEIGHTS
@@ -54,7 +67,11 @@ TERMS = ["temp_c", "ut", "vddo", "r_load", "v_out_ref", "c_out", "lo_amp", "lo_e
            for name in ("i_cell", "lambda", "i_bleed", "c_cs", "vcs", "ekv_is", "ekv_vt", "ekv_n", "ekv_fit_err")),
          "vcas",
          *(f"{name}_{weight}" for weight in WEIGHTS
-           for name in ("c_x", "vx", "cas_is", "cas_vt", "cas_n", "cas_fit_err"))]
+           for name in ("c_x", "vx", "cas_is", "cas_vt", "cas_n", "cas_fit_err")),
+         "t_switch_load", "c_bias", "g_bias", "src_gm", *(f"c_kick_{weight}" for weight in WEIGHTS),
+         *(f"c_cs_cell_{weight}" for weight in WEIGHTS),
+         *(f"dip_depth_{weight}" for weight in TIMED_WEIGHTS),
+         *(f"dip_{weight}_{point}" for weight in TIMED_WEIGHTS for point in range(1, DIP_POINTS + 1))]
 
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|\bfailed\b|"
                       r"no such (vector|variable)|not available or has zero length|\binvalid\b|singular matrix|"
@@ -105,12 +122,11 @@ def sizes(netlist, cell, devices):
 
 
 def parameters(netlist):
-    """The .param line that gives both decks the quad, cascode, switch and dummy sizes of the cells."""
+    """The .param line that gives the decks the quad, cascode, switch and dummy sizes of the cells."""
     groups = {f"quad{weight}": (f"mixing_cell_w{weight}", ("XMqap", "XMqan", "XMqbp", "XMqbn")) for weight in WEIGHTS}
     groups |= {f"cascode{weight}": (f"mixing_cell_w{weight}", ("XMcasp", "XMcasn")) for weight in WEIGHTS}
-    groups["switch8"] = ("mixing_cell_w8", ("XMswa", "XMswb"))
-    groups["switch1"] = ("mixing_cell_w1", ("XMswa", "XMswb"))
-    groups["dummy1"] = ("mixing_cell_w1", ("XMdump", "XMdumn"))
+    groups |= {f"switch{weight}": (f"mixing_cell_w{weight}", ("XMswa", "XMswb")) for weight in WEIGHTS}
+    groups |= {f"dummy{weight}": (f"mixing_cell_w{weight}", ("XMdump", "XMdumn")) for weight in WEIGHTS[1:]}
     words = []
     for group, (cell, devices) in groups.items():
         words += [f"{group}_{key}={value}" for key, value in sizes(netlist, cell, devices).items()]
@@ -242,7 +258,7 @@ def cell_terms(folder, log, ut):
         except TermError as error:
             raise TermError(f"weight-{weight} quad device: {error}") from None
         terms.update({f"i_cell_{weight}": current, f"lambda_{weight}": conductance, f"i_bleed_{weight}": bleed,
-                      f"c_cs_{weight}": values[f"ccs_{weight}"], f"vcs_{weight}": values[f"vcs_{weight}"],
+                      f"c_cs_cell_{weight}": values[f"ccs_{weight}"], f"vcs_{weight}": values[f"vcs_{weight}"],
                       f"ekv_is_{weight}": specific, f"ekv_vt_{weight}": threshold, f"ekv_n_{weight}": slope,
                       f"ekv_fit_err_{weight}": error})
         drain = values[f"vdrain_{weight}"]
@@ -363,24 +379,116 @@ def steer_times(time, switch, side_a, side_b, start):
     return np.array(times)
 
 
-def timing_terms(folder):
-    record = waveform.read(folder / "model_timing", TIMING_COLUMNS)
+def dip_table(time, source, crossings, start, period=LO_PERIOD):
+    """The common source below its level, averaged over the switch crossings after start, at DIP_POINTS points.
+
+    The points run every 1/DIP_STEPS_PER_LO LO period from DIP_BEFORE periods before each crossing to DIP_AFTER
+    after it, ends excluded. The level at each point is the source at the same LO phase DIP_REFERENCE periods
+    later, and the ends are brought to zero by a straight line.
+    """
+    offsets = (np.arange(DIP_POINTS + 2) / DIP_STEPS_PER_LO - DIP_BEFORE) * period
+    rows = []
+    for crossing in crossings:
+        grid = crossing + offsets
+        if grid[0] < start or grid[-1] + DIP_REFERENCE * period > time[-1]:
+            continue
+        row = np.interp(grid, time, source) - np.interp(grid + DIP_REFERENCE * period, time, source)
+        rows.append(row - np.linspace(row[0], row[-1], len(row)))
+    if not rows:
+        raise waveform.WaveformError("no switch crossing with a settled common source before and after it")
+    table = np.mean(rows, axis=0)[1:-1]
+    # a pair never hands its current over without both switches partly off, so a flat node is the wrong one
+    if np.min(table) > -DIP_LEAST:
+        raise waveform.WaveformError("the common source does not dip at the switch crossing")
+    return table
+
+
+def load_delay(first, second, switching=(SWITCHING_ALONE, SWITCHING_ALL)):
+    """Switch crossing delay per retimer that switches on the same ck2 edge, from the two runs' switch times."""
+    return float(np.mean([(second[name] - first[name]) for name in first]) / (switching[1] - switching[0]))
+
+
+def switch_times(record):
     time = record["time"]
     lo = lo_terms(time, record["lop"], record["lon"], LO_SETTLED)
+    found = {}
+    for weight in TIMED_WEIGHTS:
+        rise, fall = switch_delays(time, record[f"sw{weight}"], lo["phase"], LO_SETTLED)
+        found[weight] = (rise, fall, circular_mean([rise, fall], LO_PERIOD))
+    return lo, found
+
+
+def timing_terms(folder):
+    record = waveform.read(folder / "model_timing", TIMING_COLUMNS)
+    loaded = waveform.read(folder / "model_timing_load", LOAD_COLUMNS)
+    time = record["time"]
+    lo, switched = switch_times(record)
     terms = {name: lo[name] for name in ("lo_amp", "lo_edge", "vlo_cm")}
     for weight in TIMED_WEIGHTS:
         switch = record[f"sw{weight}"]
-        rise, fall = switch_delays(time, switch, lo["phase"], LO_SETTLED)
+        rise, fall, mean = switched[weight]
         steer = steer_times(time, switch, record[f"ia{weight}"], record[f"ib{weight}"], LO_SETTLED)
-        terms.update({f"t_switch_{weight}": circular_mean([rise, fall], LO_PERIOD), f"t_switch_rise_{weight}": rise,
+        terms.update({f"t_switch_{weight}": mean, f"t_switch_rise_{weight}": rise,
                       f"t_switch_fall_{weight}": fall, f"t_steer_{weight}": float(np.mean(steer))})
+        crossings = waveform.crossings(time, switch, 0.0)
+        table = dip_table(time, record[f"src{weight}"], crossings, LO_SETTLED)
+        terms[f"dip_depth_{weight}"] = float(-np.min(table))
+        terms.update({f"dip_{weight}_{point}": float(value) for point, value in enumerate(table, start=1)})
+    _, switched_all = switch_times(loaded)
+    terms["t_switch_load"] = load_delay({weight: switched[weight][2] for weight in TIMED_WEIGHTS},
+                                        {weight: switched_all[weight][2] for weight in TIMED_WEIGHTS})
+    return terms
+
+
+# sources and vbsrc
+
+def coupled_charge(time, current, level, start, depth):
+    """Charge into the pinned vbsrc while one common source is pulled from its level at start to depth below it.
+
+    current is the pin's ammeter, which reads the charge leaving vbsrc as positive.
+    """
+    before = np.nonzero(time <= start)[0]
+    if not len(before):
+        raise waveform.WaveformError(f"no point before the pull at {start * 1e9:.2f} ns")
+    first = before[-1]
+    target = level[first] - depth
+    below = np.nonzero((np.arange(len(time)) > first) & (level <= target))[0]
+    if not len(below):
+        raise waveform.WaveformError(f"the common source is not pulled {depth:.3f} V down after {start * 1e9:.2f} ns")
+    end = below[0]
+    steps = np.diff(time[first:end + 1]) * (current[first + 1:end + 1] + current[first:end]) / 2
+    charge = -np.concatenate(([0.0], np.cumsum(steps)))
+    # the charge where the level passes depth, between the last two points
+    share = (level[end - 1] - target) / (level[end - 1] - level[end])
+    return float(charge[-2] + share * (charge[-1] - charge[-2]))
+
+
+def source_terms(folder, log, depths):
+    """vbsrc's node, the sources' transconductance per ampere, each weight's coupling over its dip depth and
+    each weight's quad common-source capacitance, all on the array as built."""
+    values = printed(log, SOURCE_PRINTS)
+    record = waveform.read(folder / "model_source", SOURCE_COLUMNS)
+    if values["i_cells"] <= 0 or values["c_bias"] <= 0 or values["g_bias"] <= 0:
+        raise TermError("the sources carry no current, or vbsrc has no capacitance or no driver")
+    if min(values[f"ccs_{weight}"] for weight in WEIGHTS) <= 0:
+        raise TermError("a quad common-source node reads no capacitance")
+    terms = {"c_bias": values["c_bias"], "g_bias": values["g_bias"], "src_gm": values["gm_cells"] / values["i_cells"]}
+    terms |= {f"c_cs_{weight}": values[f"ccs_{weight}"] for weight in WEIGHTS}
+    for index, weight in enumerate(WEIGHTS):
+        depth = depths[weight]
+        if not 0 < depth < FORCE_DEPTH:
+            raise TermError(f"a weight-{weight} dip of {depth:.3f} V lies outside the 0 to {FORCE_DEPTH} V that "
+                            "model_source pulls")
+        start = FORCE_START + index * FORCE_SPACING
+        charge = coupled_charge(record["time"], record["pin"], record[f"src{weight}"], start, depth)
+        terms[f"c_kick_{weight}"] = charge / depth
     return terms
 
 
 # terms
 
 def run(folder, header_path, netlist_path):
-    """Both decks in folder, one after the other so that the bench takes one core as signoff assumes; their
+    """The decks in folder, one after the other so that the bench takes one core as signoff assumes; their
     checked logs by name."""
     netlist = Path(netlist_path).read_text(errors="replace")
     extra = parameters(netlist)
@@ -402,6 +510,9 @@ def terms(folder):
     found = {"temp_c": temp_c, "ut": ut, "vddo": vddo, "r_load": conditions.LOAD_OHMS}
     found.update(cell_terms(folder / "model_cell", logs["model_cell"], ut))
     found.update(timing_terms(folder / "model_timing"))
+    # the binary cells take the weight-1 cell's dip, as they take its timing
+    depths = {weight: found[f"dip_depth_{8 if weight == 8 else 1}"] for weight in WEIGHTS}
+    found.update(source_terms(folder / "model_source", logs["model_source"], depths))
     return found
 
 

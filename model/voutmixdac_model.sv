@@ -1,6 +1,6 @@
 // Real-number model of voutmixdac: ten cells, each with its data switch pair, two quad halves with their
-// common-source nodes and bleeds, and two cascodes with their source nodes, the LO at the quad gates and the
-// loaded outputs. The terms come from the block benches at one corner.
+// common-source nodes and bleeds, and two cascodes with their source nodes, the shared source gate (vbsrc), the
+// LO at the quad gates and the loaded outputs. The terms come from the block benches at one corner.
 //
 //   +terms=FILE    name value lines (SI units)
 //   +codes=FILE    record length, then one code a line
@@ -29,6 +29,18 @@ module voutmixdac_model;
     real i_bleed [WEIGHTS];
     real c_cs [WEIGHTS];
     real c_x [WEIGHTS];
+
+    // shared source gate: its node, its coupling from each switching cell's common-source dip, and the sources'
+    // transconductance per ampere; the switch crossing's delay per retimer switching on the same ck2 edge
+    real c_bias, g_bias, src_gm, t_switch_load;
+    real c_kick [WEIGHTS];
+
+    // common-source dip of a switching cell below its level, every sixteenth of an LO period from 1.5 LO
+    // periods before its switch crossing to one after it; both ends of the table are zero
+    localparam int  DIP_STEPS_PER_LO = 16;
+    localparam int  DIP_POINTS = 41;
+    localparam real DIP_START = -1.5 * LO_PERIOD;
+    real dip_table [WEIGHTS][DIP_POINTS];
 
     // device laws, quad devices 0 to 3 and cascodes 4 to 7
     localparam int QUAD = 0;
@@ -124,6 +136,14 @@ module voutmixdac_model;
         return old_bit + (new_bit - old_bit) * share;
     endfunction
 
+    // the dip at time u from the switch crossing, linear between the table's points
+    function automatic real source_dip(int w, real u);
+        real position = (u - DIP_START) * (DIP_STEPS_PER_LO / LO_PERIOD);
+        int k = int'($floor(position));
+        if (k < 0 || k >= DIP_POINTS - 1) return 0.0;
+        return dip_table[w][k] + (position - k) * (dip_table[w][k + 1] - dip_table[w][k]);
+    endfunction
+
     // Newton steps of at most 50 mV, so that an LO edge can't throw a node past its root
     function automatic real limited(real change);
         return change > 0.05 ? 0.05 : (change < -0.05 ? -0.05 : change);
@@ -177,17 +197,30 @@ module voutmixdac_model;
             "t_switch_1": begin t_switch[1] = value; t_switch[2] = value; t_switch[3] = value; end
             "t_steer_8": t_steer[0] = value;
             "t_steer_1": begin t_steer[1] = value; t_steer[2] = value; t_steer[3] = value; end
+            "t_switch_load": t_switch_load = value;
+            "c_bias": c_bias = value;
+            "g_bias": g_bias = value;
+            "src_gm": src_gm = value;
             // The smaller cells' quad drain capacitance reads up to twice its share in a small-signal pass, but
             // with a running LO every weight's output lags the LO by the same time on transistors, so the
             // weight-8 cell's is scaled to the others.
             "c_x_8": for (int w = 0; w < WEIGHTS; w++) c_x[w] = value / (1 << w);
             default: begin
+                // the binary cells take the weight-1 cell's dip, because their pairs scale with their sources
+                for (int k = 1; k < DIP_POINTS - 1; k++) begin
+                    if (name == $sformatf("dip_8_%0d", k)) begin dip_table[0][k] = value; return 1; end
+                    if (name == $sformatf("dip_1_%0d", k)) begin
+                        for (int w = 1; w < WEIGHTS; w++) dip_table[w][k] = value;
+                        return 1;
+                    end
+                end
                 for (int w = 0; w < WEIGHTS; w++) begin
                     string suffix = {"_", weight_names[w]};
                     if (name == {"i_cell", suffix}) begin i_cell[w] = value; return 1; end
                     if (name == {"lambda", suffix}) begin lambda[w] = value; return 1; end
                     if (name == {"i_bleed", suffix}) begin i_bleed[w] = value; return 1; end
                     if (name == {"c_cs", suffix}) begin c_cs[w] = value; return 1; end
+                    if (name == {"c_kick", suffix}) begin c_kick[w] = value; return 1; end
                     if (name == {"ekv_is", suffix}) begin law_is[QUAD + w] = value; return 1; end
                     if (name == {"ekv_vt", suffix}) begin law_vt[QUAD + w] = value; return 1; end
                     if (name == {"ekv_n", suffix}) begin law_n[QUAD + w] = value; return 1; end
@@ -209,8 +242,9 @@ module voutmixdac_model;
         if (file == 0) $fatal(1, "no terms file %s", path);
         while ($fscanf(file, "%s %f", name, value) == 2) found += int'(store(name, value));
         $fclose(file);
-        // 14 single terms and 10 a weight, other lines of the file are for the record
-        if (found != 54) $fatal(1, "%s holds %0d of the 54 terms", path, found);
+        // 18 single terms, 11 a weight and two dip tables of 39 points; other lines of the file are for the record
+        if (found != 140) $fatal(1, "%s holds %0d of the 140 terms", path, found);
+        if (c_bias <= 0.0 || g_bias < 0.0) $fatal(1, "%s: the source gate node needs c_bias > 0 and g_bias >= 0", path);
     endtask
 
     task automatic read_codes(string path);
@@ -230,11 +264,13 @@ module voutmixdac_model;
     real v_x_p [CELLS];
     real v_x_n [CELLS];
     real v_outp, v_outn;
+    real v_bias;
+    real v_dip [CELLS];
 
     task automatic run();
         string terms_path, codes_path, out_path;
         int lead_in, out, samples;
-        real t, v_lop, v_lon, decay;
+        real t, v_lop, v_lon, decay, bias_decay;
 
         if (!$value$plusargs("terms=%s", terms_path)) $fatal(1, "+terms= missing");
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "+codes= missing");
@@ -256,6 +292,13 @@ module voutmixdac_model;
         v_outp = v_out_ref;
         v_outn = v_out_ref;
         decay = c_out > 0.0 ? $exp(-STEP / (r_load * c_out)) : 0.0;
+        bias_decay = $exp(-STEP * g_bias / c_bias);
+        v_bias = 0.0;
+        for (int index = 0; index < CELLS; index++) v_dip[index] = 0.0;
+        for (int w = 0; w < WEIGHTS; w++) begin
+            dip_table[w][0] = 0.0;
+            dip_table[w][DIP_POINTS - 1] = 0.0;
+        end
 
         out = $fopen(out_path, "w");
         if (out == 0) $fatal(1, "cannot write %s", out_path);
@@ -263,8 +306,12 @@ module voutmixdac_model;
         for (int n = 0; n < samples; n++) begin
             int code = codes[(n - lead_in + 2 * length) % length];
             int previous = codes[(n - lead_in - 1 + 2 * length) % length];
+            int next = codes[(n - lead_in + 1 + 2 * length) % length];
             int leader [CELLS];
             int copies [CELLS];
+            int switching = 0, switching_next = 0;
+            real t_edge [CELLS];
+            real t_edge_next [CELLS];
 
             // Thermometer cells with the same bit in this sample and the last one are run once, because
             // their states differ only by what is left of older samples, which settles within the sample.
@@ -276,23 +323,46 @@ module voutmixdac_model;
                         leader[index] = other;
                 copies[index] = 0;
                 copies[leader[index]]++;
+                switching += int'(cell_bit(previous, index) != cell_bit(code, index));
+                switching_next += int'(cell_bit(code, index) != cell_bit(next, index));
+            end
+
+            // Every retimer that switches loads ck2 and delays the crossings of all that switch with it. A dip
+            // starts before its crossing, so the next sample's crossings count too.
+            for (int index = 0; index < CELLS; index++) begin
+                t_edge[index] = t_switch[weight_index(index)] + t_switch_load * switching;
+                t_edge_next[index] = SAMPLE_PERIOD + t_switch[weight_index(index)] + t_switch_load * switching_next;
             end
 
             // t from the sample's start, where the LO rises through zero
             for (int step = 0; step < LO_PER_SAMPLE * STEPS_PER_LO; step++) begin
                 real i_p = 0.0, i_n = 0.0;
+                real kick = 0.0;
                 t = step * STEP;
                 v_lop = vlo_cm + lo_amp * lo_shape(step % STEPS_PER_LO);
                 v_lon = vlo_cm - lo_amp * lo_shape(step % STEPS_PER_LO);
 
+                // vbsrc below its settled level: c_bias dv/dt = -g_bias v + sum of c_kick d(dip)/dt
                 for (int index = 0; index < CELLS; index++) begin
                     int w = weight_index(index);
-                    real share = steering(t, t_switch[w], t_steer[w] / 0.8,
+                    real level = 0.0;
+                    if (cell_bit(previous, index) != cell_bit(code, index)) level += source_dip(w, t - t_edge[index]);
+                    if (cell_bit(code, index) != cell_bit(next, index)) level += source_dip(w, t - t_edge_next[index]);
+                    kick += c_kick[w] * (level - v_dip[index]);
+                    v_dip[index] = level;
+                end
+                v_bias = v_bias * bias_decay + kick / c_bias;
+
+                for (int index = 0; index < CELLS; index++) begin
+                    int w = weight_index(index);
+                    real share = steering(t, t_edge[index], t_steer[w] / 0.8,
                                           cell_bit(previous, index), cell_bit(code, index));
+                    // every source follows vbsrc through its transconductance
+                    real current = i_cell[w] * (1.0 + src_gm * v_bias);
                     real a_p, a_n, b_p, b_n, cascode_p, cascode_n;
                     if (copies[index] == 0) continue;
-                    v_cs_a[index] = common_source(w, v_cs_a[index], v_lop, v_lon, share * i_cell[w] + i_bleed[w], a_p, a_n);
-                    v_cs_b[index] = common_source(w, v_cs_b[index], v_lop, v_lon, (1.0 - share) * i_cell[w] + i_bleed[w], b_p, b_n);
+                    v_cs_a[index] = common_source(w, v_cs_a[index], v_lop, v_lon, share * current + i_bleed[w], a_p, a_n);
+                    v_cs_b[index] = common_source(w, v_cs_b[index], v_lop, v_lon, (1.0 - share) * current + i_bleed[w], b_p, b_n);
                     // the b quad is cross-coupled, and each side's current follows its own voltage
                     v_x_p[index] = cascode_source(w, v_x_p[index], a_p + b_n, cascode_p);
                     v_x_n[index] = cascode_source(w, v_x_n[index], a_n + b_p, cascode_n);

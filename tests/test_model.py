@@ -5,18 +5,23 @@ from measure import conditions, ideal, model, spectrum
 
 STEP = 1.0 / conditions.LO_FREQUENCY / (2 * spectrum.POINTS_PER_LO_PERIOD)
 WEIGHTS = {"8": 8, "4": 4, "2": 2, "1": 1}
+DIP_POINTS = 39
+PER_SAMPLE = conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD
 
 
 def ideal_terms(**changes):
     """A cell set with no error: exact weights, hard switching, no capacitance, no output conductance."""
     terms = {"vddo": 2.5, "r_load": 25.0, "c_out": 0.0, "v_out_ref": 2.375, "ut": 0.02569,
              "lo_amp": 3.0, "lo_edge": 0.0, "vlo_cm": 1.35, "vcas": 2.05,
-             "t_switch_8": 0.0, "t_switch_1": 0.0, "t_steer_8": 0.0, "t_steer_1": 0.0}
+             "t_switch_8": 0.0, "t_switch_1": 0.0, "t_steer_8": 0.0, "t_steer_1": 0.0,
+             "t_switch_load": 0.0, "c_bias": 20e-12, "g_bias": 3e-3, "src_gm": 0.0}
+    terms |= {f"dip_{name}_{point}": 0.0 for name in ("8", "1") for point in range(1, DIP_POINTS + 1)}
     for name, weight in WEIGHTS.items():
         terms |= {f"i_cell_{name}": weight * conditions.LSB_AMPS, f"lambda_{name}": 0.0,
                   f"i_bleed_{name}": weight * conditions.LSB_AMPS / 8, f"c_cs_{name}": 0.0,
                   f"ekv_is_{name}": weight * 1.0e-5, f"ekv_vt_{name}": 0.45, f"ekv_n_{name}": 1.3,
-                  f"c_x_{name}": 0.0, f"cas_is_{name}": weight * 4.0e-5, f"cas_vt_{name}": 0.75, f"cas_n_{name}": 1.4}
+                  f"c_x_{name}": 0.0, f"cas_is_{name}": weight * 4.0e-5, f"cas_vt_{name}": 0.75, f"cas_n_{name}": 1.4,
+                  f"c_kick_{name}": 0.0}
     terms |= changes
     return terms
 
@@ -30,17 +35,19 @@ def run(tmp_path, terms, codes, name="record"):
     return model.run(write(tmp_path / f"{name}.terms", terms), codes, tmp_path, name)
 
 
-def zero_order_hold(codes, lambda_=0.0, binary_delay=0, terms=None):
+def zero_order_hold(codes, lambda_=0.0, binary_delay=0, terms=None, delays=None):
     """The same equations in numpy: each side's current held per sample, switched by a square LO.
 
-    The binary cells switch binary_delay points late.
+    The binary cells switch binary_delay points late, and every cell delays[n] points late in sample n.
     """
     terms = terms or ideal_terms()
-    per_lo, per_sample = spectrum.POINTS_PER_LO_PERIOD, conditions.LO_PER_SAMPLE * spectrum.POINTS_PER_LO_PERIOD
+    per_lo, per_sample = spectrum.POINTS_PER_LO_PERIOD, PER_SAMPLE
     point = np.arange(len(codes) * per_sample)
     lo_high = point % per_lo < per_lo // 2
-    thermometer = np.asarray(codes)[point // per_sample % len(codes)]
-    binary = np.asarray(codes)[(point - binary_delay) // per_sample % len(codes)]
+    late = np.zeros(len(point), dtype=int) if delays is None else np.asarray(delays)[point // per_sample]
+    sample = np.where(point % per_sample < late, point // per_sample - 1, point // per_sample)
+    thermometer = np.asarray(codes)[sample % len(codes)]
+    binary = np.asarray(codes)[np.where(point % per_sample < late, sample, (point - binary_delay) // per_sample) % len(codes)]
     steered = (thermometer >> 3) * 8 + (binary & 7)
     lsb, bleed = conditions.LSB_AMPS, 63 * conditions.LSB_AMPS / 8
     side_p = np.where(lo_high, steered, 63 - steered) * lsb + bleed
@@ -173,6 +180,60 @@ def test_output_pole_lowers_the_sideband_by_its_response(tmp_path):
     frequency = conditions.LO_FREQUENCY + conditions.TONE.input_bin * conditions.SAMPLE_RATE / conditions.TONE.length
     response = -10 * np.log10(1 + (2 * np.pi * frequency * 25.0 * capacitance) ** 2)
     assert loaded["sb1_dbm"] - plain["sb1_dbm"] == pytest.approx(response, abs=0.05)
+
+
+def dip_terms(g_bias=0.0):
+    """A flat common-source dip of 0.1 V from 1.25 LO periods before each switch crossing to 0.75 after it,
+    with ramps of three table points; 10 fF of kick per LSB into 10 pF, sources at 5 per volt."""
+    terms = ideal_terms(src_gm=5.0, c_bias=10e-12, g_bias=g_bias)
+    table = np.interp(np.arange(1, DIP_POINTS + 1), [0, 4, 36, 40], [0.0, -0.1, -0.1, 0.0])
+    for name, weight in WEIGHTS.items():
+        terms[f"c_kick_{name}"] = weight * 10e-15
+    terms |= {f"dip_{name}_{point}": value for name in ("8", "1") for point, value in enumerate(table, start=1)}
+    return terms
+
+
+def test_source_gate_kick_moves_every_current_by_its_equation(tmp_path):
+    codes = [0, 0, 0, 0, 63, 63, 63, 63]
+    values = run(tmp_path, dip_terms(), codes, "kick")
+    held = run(tmp_path, ideal_terms(), codes, "held")
+    # every cell switches: vbsrc falls by 63 x 10 fF x 0.1 V / 10 pF, and each source's current by 5 / V of that
+    expected = 1 - 5.0 * 63 * 10e-15 * 0.1 / 10e-12
+    per_lo = spectrum.POINTS_PER_LO_PERIOD
+    after, before = 4 * PER_SAMPLE + per_lo // 2, 4 * PER_SAMPLE - per_lo
+    assert values[after] / held[after] == pytest.approx(expected, abs=1e-6)
+    assert values[before] / held[before] == pytest.approx(expected, abs=1e-6)
+    # with no driver the kick leaves nothing once the dip is over
+    assert values[4 * PER_SAMPLE + 2 * per_lo] / held[4 * PER_SAMPLE + 2 * per_lo] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_source_gate_recovers_through_its_driver(tmp_path):
+    codes = [0, 0, 0, 0, 63, 63, 63, 63]
+    tau = 1e-9
+    values = run(tmp_path, dip_terms(g_bias=10e-12 / tau), codes, "recover")
+    held = run(tmp_path, ideal_terms(), codes, "held")
+    # The node recovers during the dip, so that it overshoots by the part recovered once the dip is over, and the
+    # sources run high; the dip lasts 2 LO periods and its ramps' centres 3/16 more.
+    period = 1 / conditions.LO_FREQUENCY
+    kick = 63 * 10e-15 * 0.1 / 10e-12
+    point = 4 * PER_SAMPLE + 2 * spectrum.POINTS_PER_LO_PERIOD
+    overshoot = kick * (1 - np.exp(-(2 + 3 / 16) * period / tau)) * np.exp(-(2 - 0.84) * period / tau)
+    assert values[point] / held[point] - 1 == pytest.approx(5.0 * overshoot, rel=0.05)
+    # then it decays with the node's time constant, 18 LO periods later in the middle of sample 6
+    later = point + 18 * spectrum.POINTS_PER_LO_PERIOD
+    assert values[later] / held[later] - 1 == pytest.approx(5.0 * overshoot * np.exp(-18 * period / tau), rel=0.05)
+
+
+def test_switching_retimers_delay_every_crossing_by_their_count(tmp_path):
+    # 0 -> 7 switches the three binary cells, 7 -> 63 and 56 -> 0 the seven thermometer cells, 63 -> 56 three
+    codes = [0, 7, 63, 56]
+    switching = [7, 3, 7, 3]
+    # 4 steps (2 points) a switching retimer; the crossing sits half a step ahead of the point
+    terms = ideal_terms(t_switch_load=4 * STEP, t_switch_8=-0.5 * STEP, t_switch_1=-0.5 * STEP)
+    values = run(tmp_path, terms, codes, "load")
+    expected = zero_order_hold(codes, delays=[2 * count for count in switching])
+    assert np.max(np.abs(values - expected)) < 1e-6
+    assert np.max(np.abs(values - zero_order_hold(codes))) > 0.01
 
 
 # bad inputs

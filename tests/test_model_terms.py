@@ -397,3 +397,109 @@ def test_term_that_is_not_finite_is_not_written(tmp_path):
     terms["lo_edge"] = float("nan")
     with pytest.raises(model_terms.TermError, match="lo_edge"):
         model_terms.write(tmp_path / "terms.txt", terms)
+
+
+# common-source dip, ck2 load and vbsrc
+
+def dip_record(depth=0.15, ripple=0.02, crossings=(2.0e-9, 5.27e-9), stop=7.0e-9):
+    """A common source at 0.39 V with an LO ripple at twice the LO, dipping in a triangle of depth and 100 ps
+    half-width centred 40 ps after each crossing."""
+    time = np.arange(0, stop, 1e-12)
+    level = 0.39 + ripple * np.sin(4 * np.pi * time / PERIOD)
+    for crossing in crossings:
+        level -= depth * np.clip(1 - np.abs(time - crossing - 40e-12) / 100e-12, 0, None)
+    return time, level
+
+
+def test_dip_table_gives_back_the_dip_without_the_ripple():
+    time, level = dip_record()
+    crossings = np.array([2.0e-9, 5.27e-9])
+    table = model_terms.dip_table(time, level, crossings, 0.9e-9)
+    offsets = (np.arange(1, model_terms.DIP_POINTS + 1) / model_terms.DIP_STEPS_PER_LO - model_terms.DIP_BEFORE) * PERIOD
+    expected = -0.15 * np.clip(1 - np.abs(offsets - 40e-12) / 100e-12, 0, None)
+    assert np.max(np.abs(table - expected)) < 1e-3
+
+
+def test_dip_table_skips_a_crossing_without_its_reference():
+    # the second crossing's reference three LO periods later lies past the run's end
+    time, level = dip_record(crossings=(2.0e-9, 5.27e-9), stop=6.0e-9)
+    one = model_terms.dip_table(time, level, np.array([2.0e-9, 5.27e-9]), 0.9e-9)
+    assert np.allclose(one, model_terms.dip_table(time, level, np.array([2.0e-9]), 0.9e-9))
+    with pytest.raises(waveform.WaveformError, match="settled"):
+        model_terms.dip_table(time, level, np.array([5.27e-9]), 0.9e-9)
+
+
+def test_common_source_that_does_not_dip_fails():
+    time, level = dip_record(depth=0.0)
+    with pytest.raises(waveform.WaveformError, match="does not dip"):
+        model_terms.dip_table(time, level, np.array([2.0e-9]), 0.9e-9)
+
+
+def test_load_delay_is_the_change_per_added_retimer_in_either_order():
+    alone, loaded = {8: 320e-12, 1: 331e-12}, {8: 323.2e-12, 1: 334.4e-12}
+    assert model_terms.load_delay(alone, loaded) == pytest.approx(0.4e-12, rel=1e-9)
+    assert model_terms.load_delay(loaded, alone) == pytest.approx(-0.4e-12, rel=1e-9)
+
+
+def pull_record(capacitance=150e-15, knee=None):
+    """The source bench's pull: each weight's common source from 0.386 V down 0.4 V and back, one after the other,
+    coupled into the pinned vbsrc by weight/8 of capacitance; the pin's ammeter reads c dv/dt."""
+    time = np.arange(0, 4.2e-9, 5e-12)
+    record = {"time": time}
+    pin = np.zeros_like(time)
+    for index, weight in enumerate(model_terms.WEIGHTS):
+        start = model_terms.FORCE_START + index * model_terms.FORCE_SPACING
+        level = 0.386 - np.interp(time, [start, start + 0.4e-9, start + 0.6e-9, start + 0.8e-9], [0, 0.4, 0.4, 0],
+                                  left=0, right=0)
+        record[f"src{weight}"] = level
+        pin += capacitance * weight / 8 * np.gradient(level, time)
+    record["pin"] = pin
+    return record
+
+
+def source_log(**changes):
+    values = {"i_cells": 7.87e-3, "g_bias": 2.83e-3, "gm_cells": 53.9e-3, "c_bias": 21.6e-12,
+              "ccs_8": 49.4e-15, "ccs_4": 25.0e-15, "ccs_2": 13.1e-15, "ccs_1": 8.7e-15} | changes
+    return "".join(f"{name} = {value:.6e}\n" for name, value in values.items() if value is not None)
+
+
+def test_source_terms_read_the_coupled_charge_and_the_node(tmp_path):
+    write_table(tmp_path / "model_source", pull_record())
+    depths = {8: 0.15, 4: 0.14, 2: 0.14, 1: 0.14}
+    terms = model_terms.source_terms(tmp_path, source_log(), depths)
+    for weight in model_terms.WEIGHTS:
+        assert terms[f"c_kick_{weight}"] == pytest.approx(150e-15 * weight / 8, rel=0.02)
+    assert terms["src_gm"] == pytest.approx(53.9e-3 / 7.87e-3, rel=1e-6)
+    assert terms["c_bias"] == pytest.approx(21.6e-12) and terms["g_bias"] == pytest.approx(2.83e-3)
+    assert terms["c_cs_1"] == pytest.approx(8.7e-15)
+
+
+def test_coupled_charge_follows_a_capacitance_that_grows_below_its_level():
+    time = np.arange(0, 1.2e-9, 1e-12)
+    level = 0.386 - np.interp(time, [0.2e-9, 0.6e-9], [0, 0.4], left=0, right=0.4)
+    # 100 fF, and 300 fF more once the level is 0.1 V down: 0.2 V down holds 20 + 30 fC
+    capacitance = 100e-15 + 300e-15 * (0.386 - level > 0.1)
+    pin = capacitance * np.gradient(level, time)
+    assert model_terms.coupled_charge(time, pin, level, 0.2e-9, 0.2) == pytest.approx(50e-15, rel=0.02)
+    assert model_terms.coupled_charge(time, pin, level, 0.2e-9, 0.05) == pytest.approx(5e-15, rel=0.02)
+
+
+def test_dip_deeper_than_the_pull_fails(tmp_path):
+    write_table(tmp_path / "model_source", pull_record())
+    with pytest.raises(model_terms.TermError, match="outside"):
+        model_terms.source_terms(tmp_path, source_log(), {8: 0.45, 4: 0.14, 2: 0.14, 1: 0.14})
+
+
+@pytest.mark.parametrize("changes", [{"c_bias": None}, {"c_bias": 0.0}, {"ccs_4": -1e-15}])
+def test_missing_or_impossible_source_print_fails(tmp_path, changes):
+    write_table(tmp_path / "model_source", pull_record())
+    with pytest.raises(model_terms.TermError):
+        model_terms.source_terms(tmp_path, source_log(**changes), {8: 0.15, 4: 0.14, 2: 0.14, 1: 0.14})
+
+
+def test_source_record_without_a_pull_fails(tmp_path):
+    record = pull_record()
+    record["src2"] = np.full_like(record["time"], 0.386)
+    write_table(tmp_path / "model_source", record)
+    with pytest.raises(waveform.WaveformError, match="not pulled"):
+        model_terms.source_terms(tmp_path, source_log(), {8: 0.15, 4: 0.14, 2: 0.14, 1: 0.14})
