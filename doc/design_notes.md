@@ -946,3 +946,64 @@ routed netlist against the RTL (a deck of the controller alone with clock_gate a
 with a reset, a run of codes, then a pd pulse) gave the same outputs as the cosimulated RTL at every sample of the
 34, apart from the sample 0.5 ns after pd rises, where the routed controller is still clearing its outputs
 (0.92 ns from pd to run_enable at tt, through the synchroniser's set and the reset tree).
+
+## Own third-order product on both tones
+
+The tone and high_tone testbenches print the circuit's own third-order product: the run's spectrum less that of
+the ideal 6-bit mixing DAC on the same codes, switched at the LO phase where sw0 and sw9 cross in the run, the
+larger of the lines at fLO + 3 fin and fLO + fs - 3 fin. Both rows (own_sb3_tone, own_sb3_high_tone, at most
+-60 dBc) are missed at both corners run. The image line carries the larger product everywhere, so most of it is an
+error held for a whole sample.
+
+| Testbench, corner | sb3 (dBc) | own, fLO + 3 fin (dBc) | own, fLO + fs - 3 fin (dBc) |
+|---|---:|---:|---:|
+| tone, tt | -54.39 | -64.76 | -59.66 |
+| tone, ss_hot | -57.67 | -60.68 | -55.28 |
+| high_tone, tt | -55.69 | -62.01 | -53.39 |
+| high_tone, ss_hot | -53.16 | -56.53 | -50.54 |
+
+The tone figures come from `signoff sim` of tone on commit 20e181e, the high_tone figures from high_tone on commit
+b3b7843, extracted array. ss_cold and ff_hot were not run. The high tone's record is settled (LO drift 0.078 % at
+tt and 0.001 % at ss_hot, settled_high_tone met).
+
+The largest known cause is vbsrc. A transient of master_bias, the source array and ten retimers into their switch
+pairs at tt (schematic, a hand run) shows vbsrc falling by 1.4 to 1.5 mV for each weight-8 cell that switches,
+for about 100 ps around the crossing, as each switch pair's common source dips by 0.15 V. Its share of the own
+product is now in the model (next section). Holding vbsrc stiff took the image line of the held-out tone near
+0.3 fs only from -50.3 to -55.3 dBc at tt (design review of the specification built, finding D2), so a second,
+held error remains, which is not identified. The extracted array couples each switch pair's common source to the others' (up to 19 fF between two
+cells, 100 fF in all on the weight-8 cell of cell 0) and 12 fF to vbsrc, which the schematic cells do not have.
+The mend is in the circuit (vbsrc, the dip of the switch pair's common source); the rows stand in
+`signoff/pending`.
+
+## Model's own product on the high tone
+
+The model_own_product row holds the circuit's own third-order product on the high tone less the larger of the
+model's and -73 dBc, at most 3 dB. The model's ideal is switched at the mean of its switch timing terms t_switch_8
+and t_switch_1, the LO phase where its own switch pairs cross.
+
+| Corner | circuit, 3 fin / image (dBc) | model before, 3 fin / image (dBc) | model after, 3 fin / image (dBc) | gap before (dB) | gap after (dB) |
+|---|---:|---:|---:|---:|---:|
+| tt | -62.01 / -53.39 | -77.86 / -60.45 | -62.67 / -68.13 | 7.06 | 9.28 |
+| ss_hot | -56.53 / -50.54 | -80.34 / -59.22 | -52.62 / -54.01 | 8.68 | 2.08 |
+
+Before is the model of commit 20e181e (the high_tone testbench at tt, and its terms and model run by hand on the
+same header and netlist at ss_hot), after is the high_tone testbench on commit b3b7843. The model's largest own
+product before was not the transistors' mechanism. The cells' schematics carry 5 fF of estimated wiring on every
+quad common-source node, so the binary cells read more Ccs per LSB than the thermometer cells (11.8 against
+5.4 fF at tt), where the extracted array gives 8.7 against 6.2 fF. That term alone gave -59.2 dBc at the image
+line at tt, and it now comes from the array as built (model page, "Coupling between cells"). The kick through
+vbsrc and the ck2 load of the switching retimers then brought the model's line at fLO + 3 fin to within 0.7 dB of
+the circuit's at tt and 3.9 dB above it at ss_hot. The held error behind the circuit's image line is not in the
+model, so the row is met at ss_hot and missed at tt, and stands in `signoff/pending`.
+
+The same terms move the model's two-tone IMD3 to -65.6, -63.8, -63.3 and -65.3 dBc at tt, ss_cold, ss_hot and
+ff_hot (model bench on commit b3b7843), from -68.1, -68.7, -68.2 and -67.3 dBc. imd3_model keeps 0.4 dB at ss_hot,
+and the stretch row imd3_model_close is missed at ss_cold and ss_hot. The short tone's sideband agrees with the
+circuit's within 0.07 dB at tt (agreement).
+
+model_timing reads the binary cells' crossing 11.3 ps after the weight-8 cell's at tt (331.4 against 320.0 ps
+after the LO's rising crossing), where the whole circuit on the high tone gives 2.7 ps (sw9 against sw0, 314.9
+against 312.2 ps). The model takes the block bench's figure. With the circuit's timing instead, the model's own
+product at tt moves by 0.6 dB at fLO + 3 fin and 1.3 dB at the image line (hand runs of the model), so the
+difference was not traced further.
