@@ -951,20 +951,26 @@ with a reset, a run of codes, then a pd pulse) gave the same outputs as the cosi
 
 The tone and high_tone testbenches print the circuit's own third-order product: the run's spectrum less that of
 the ideal 6-bit mixing DAC on the same codes, switched at the LO phase where sw0 and sw9 cross in the run, the
-larger of the lines at fLO + 3 fin and fLO + fs - 3 fin. Both rows (own_sb3_tone, own_sb3_high_tone, at most
--60 dBc) are missed at both corners run. The image line carries the larger product everywhere, so most of it is an
-error held for a whole sample.
+larger of the lines at fLO + 3 fin and fLO + fs - 3 fin. The rows (own_sb3_tone, own_sb3_high_tone, at most
+-60 dBc) are missed at every corner but the tone at ff_hot. The image line carries the larger product everywhere,
+so most of it is an error held for a whole sample.
 
 | Testbench, corner | sb3 (dBc) | own, fLO + 3 fin (dBc) | own, fLO + fs - 3 fin (dBc) |
 |---|---:|---:|---:|
 | tone, tt | -54.39 | -64.76 | -59.66 |
+| tone, ss_cold | -58.84 | -54.70 | -51.70 |
 | tone, ss_hot | -57.67 | -60.68 | -55.28 |
+| tone, ff_hot | -53.14 | -83.68 | -65.94 |
 | high_tone, tt | -55.69 | -62.01 | -53.39 |
+| high_tone, ss_cold | -51.86 | -55.33 | -49.20 |
 | high_tone, ss_hot | -53.16 | -56.53 | -50.54 |
+| high_tone, ff_hot | -60.05 | -74.82 | -59.06 |
 
-The tone figures come from `signoff sim` of tone on commit 20e181e, the high_tone figures from high_tone on commit
-b3b7843, extracted array. ss_cold and ff_hot were not run. The high tone's record is settled (LO drift 0.078 % at
-tt and 0.001 % at ss_hot, settled_high_tone met).
+The figures come from `signoff sim` of tone and high_tone, extracted array: tone at tt and ss_hot on commit
+20e181e, high_tone at tt and ss_hot on commit b3b7843, and both at ss_cold and ff_hot on commit ba89e91 (the
+commits differ in the model and documents only). The high tone's record is settled at tt, ss_hot and ff_hot (LO
+drift 0.078, 0.001 and 0.061 %) but not at ss_cold, where the LO amplitude grows by 4.26 % over the record
+(settled_high_tone missed), so the ss_cold figures of both tones are of a settling circuit.
 
 The largest known cause is vbsrc. A transient of master_bias, the source array and ten retimers into their switch
 pairs at tt (schematic, a hand run) shows vbsrc falling by 1.4 to 1.5 mV for each weight-8 cell that switches,
@@ -985,17 +991,22 @@ and t_switch_1, the LO phase where its own switch pairs cross.
 | Corner | circuit, 3 fin / image (dBc) | model before, 3 fin / image (dBc) | model after, 3 fin / image (dBc) | gap before (dB) | gap after (dB) |
 |---|---:|---:|---:|---:|---:|
 | tt | -62.01 / -53.39 | -77.86 / -60.45 | -62.67 / -68.13 | 7.06 | 9.28 |
+| ss_cold | -55.33 / -49.20 | -77.13 / -57.52 | -52.20 / -54.22 | 8.32 | 3.00 |
 | ss_hot | -56.53 / -50.54 | -80.34 / -59.22 | -52.62 / -54.01 | 8.68 | 2.08 |
+| ff_hot | -74.82 / -59.06 | -77.49 / -64.32 | -68.18 / -71.56 | 5.26 | 9.12 |
 
 Before is the model of commit 20e181e (the high_tone testbench at tt, and its terms and model run by hand on the
-same header and netlist at ss_hot), after is the high_tone testbench on commit b3b7843. The model's largest own
+header and netlist of the other corners' runs), after is the high_tone testbench on the commits of the table
+above. The model's largest own
 product before was not the transistors' mechanism. The cells' schematics carry 5 fF of estimated wiring on every
 quad common-source node, so the binary cells read more Ccs per LSB than the thermometer cells (11.8 against
 5.4 fF at tt), where the extracted array gives 8.7 against 6.2 fF. That term alone gave -59.2 dBc at the image
 line at tt, and it now comes from the array as built (model page, "Coupling between cells"). The kick through
 vbsrc and the ck2 load of the switching retimers then brought the model's line at fLO + 3 fin to within 0.7 dB of
-the circuit's at tt and 3.9 dB above it at ss_hot. The held error behind the circuit's image line is not in the
-model, so the row is met at ss_hot and missed at tt, and stands in `signoff/pending`.
+the circuit's at tt, and 3.1 to 6.6 dB above it at the other corners, so the kick reads high there. The held error
+behind the circuit's image line is not in the model, so the row is met at ss_cold and ss_hot, where the model's
+line at fLO + 3 fin comes within 3 dB of the circuit's image line, and missed at tt and ff_hot. It stands in
+`signoff/pending`.
 
 The same terms move the model's two-tone IMD3 to -65.6, -63.8, -63.3 and -65.3 dBc at tt, ss_cold, ss_hot and
 ff_hot (model bench on commit b3b7843), from -68.1, -68.7, -68.2 and -67.3 dBc. imd3_model keeps 0.4 dB at ss_hot,

@@ -110,10 +110,12 @@ whole circuit's (extracted array) at tt, ss_cold, ss_hot and ff_hot. With the co
 -65.3 dBc at tt, ss_cold, ss_hot and ff_hot (model bench), against -68.1, -68.7, -68.2 and -67.3 dBc before. The
 largest change is at the ss corners, where the kick through vbsrc is largest.
 
-On the high tone the model's own third-order product at fLO + 3 fin reads -62.67 dBc at tt and -52.62 dBc at ss_hot
-against the circuit's -62.01 and -56.53 dBc (high_tone on commit b3b7843). At the image line fLO + fs - 3 fin it
-reads -68.13 and -54.01 dBc against -53.39 and -50.54 dBc. The circuit holds an error for a whole sample there that
-is not identified (design notes, "Own third-order product on both tones"), and the model does not have it.
+On the high tone the model's own third-order product at fLO + 3 fin reads -62.67, -52.20, -52.62 and -68.18 dBc at
+tt, ss_cold, ss_hot and ff_hot against the circuit's -62.01, -55.33, -56.53 and -74.82 dBc (high_tone on commits
+b3b7843 and ba89e91), so the kick reads high away from tt. At the image line fLO + fs - 3 fin it reads -68.13,
+-54.22, -54.01 and -71.56 dBc against -53.39, -49.20, -50.54 and -59.06 dBc. The circuit holds an error for a whole
+sample there that is not identified (design notes, "Own third-order product on both tones"), and the model does
+not have it.
 
 Also not in the model are noise, mismatch, the coupling between the switch pairs' common sources in the extracted
 array, the fall of each source's current while its own common source is low (a fixed charge at each transition
