@@ -973,14 +973,13 @@ drift 0.078, 0.001 and 0.061 %) but not at ss_cold, where the LO amplitude grows
 (settled_high_tone missed), so the ss_cold figures of both tones are of a settling circuit.
 
 The largest known cause is vbsrc. A transient of master_bias, the source array and ten retimers into their switch
-pairs at tt (schematic, a hand run) shows vbsrc falling by 1.4 to 1.5 mV for each weight-8 cell that switches,
-for about 100 ps around the crossing, as each switch pair's common source dips by 0.15 V. Its share of the own
-product is now in the model (next section). Holding vbsrc stiff took the image line of the held-out tone near
-0.3 fs only from -50.3 to -55.3 dBc at tt (design review of the specification built, finding D2), so a second,
-held error remains, which is not identified. The extracted array couples each switch pair's common source to the others' (up to 19 fF between two
-cells, 100 fF in all on the weight-8 cell of cell 0) and 12 fF to vbsrc, which the schematic cells do not have.
-The mend is in the circuit (vbsrc, the dip of the switch pair's common source); the rows stand in
-`signoff/pending`.
+pairs at tt (schematic, a hand run) shows vbsrc falling by 1.4 to 1.5 mV for each weight-8 cell that switches, for
+about 100 ps around the crossing, as each switch pair's common source dips by 0.15 V. Its share of the own product
+is now in the model (next section). Holding vbsrc stiff took the image line of the held-out tone near 0.3 fs only
+from -50.3 to -55.3 dBc at tt (design review of the specification built, finding D2), so a second, held error
+remains, which is not identified. The extracted array couples each switch pair's common source to the others' (up
+to 84 fF between two cells, 139 fF in all on cell 0) and 12 fF to vbsrc, which the schematic cells do not have. The
+mend is in the circuit (vbsrc, the dip of the switch pair's common source); the rows stand in `signoff/pending`.
 
 ## Model's own product on the high tone
 
