@@ -172,7 +172,7 @@ C {lab_pin.sym} 680 1790 0 1 {name=qMpd2d lab=bias2}
 C {lab_pin.sym} 680 1850 0 1 {name=qMpd2s lab=vss}
 C {lab_pin.sym} 640 1820 0 0 {name=qMpd2g lab=pdl}
 C {lab_pin.sym} 680 1820 0 1 {name=qMpd2b lab=vss}
-T {gate precharge: after a release the switches tie the quad gates to vlo_cm until preb has charged to it} -40 1990 0 0 0.2 0.2 {}
+T {gate precharge: after a release the switches tie the quad gates to vlo_cm until prerc reaches the inverter's threshold} -40 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Mprp l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 1 {name=qMprpd lab=gp}
 C {lab_pin.sym} 20 2110 0 1 {name=qMprps lab=vlo_cm}
@@ -184,15 +184,37 @@ C {lab_pin.sym} 240 2050 0 1 {name=qMprnd lab=gn}
 C {lab_pin.sym} 240 2110 0 1 {name=qMprns lab=vlo_cm}
 C {lab_pin.sym} 200 2080 0 0 {name=qMprng lab=preb}
 C {lab_pin.sym} 240 2080 0 1 {name=qMprnb lab=vlo_cm}
-C {sg13g2_pr/rhigh.sym} 440 2080 0 0 {name=Rpre w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 2080 0 0 {name=Rpre w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 2050 0 1 {name=qRprea lab=vlo_cm}
-C {lab_pin.sym} 440 2110 0 1 {name=qRpreb lab=preb}
-T {hold time, covers the stage 2 outputs falling as their tails start} 500 2120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 440 2110 0 1 {name=qRpreb lab=prerc}
+T {hold time, covers the stage 2 outputs falling as their tails start; rppd, because rhigh doubles it from ff_hot to ss_cold} 500 2120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 660 2080 0 0 {name=Cpre model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 660 2050 0 1 {name=qCprea lab=preb}
+C {lab_pin.sym} 660 2050 0 1 {name=qCprea lab=prerc}
 C {lab_pin.sym} 660 2110 0 1 {name=qCpreb lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 2080 0 0 {name=Mpre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 2050 0 1 {name=qMpred lab=preb}
+C {lab_pin.sym} 900 2050 0 1 {name=qMpred lab=prerc}
 C {lab_pin.sym} 900 2110 0 1 {name=qMpres lab=vss}
 C {lab_pin.sym} 860 2080 0 0 {name=qMpreg lab=pdl}
 C {lab_pin.sym} 900 2080 0 1 {name=qMpreb lab=vss}
+T {two inverters on vlo_cm end the hold in about a nanosecond; the RC alone left the switches half on for 100 ns} -40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=Mh1p l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=qMh1pd lab=vlo_cm}
+C {lab_pin.sym} 20 2370 0 1 {name=qMh1ps lab=pre}
+C {lab_pin.sym} -20 2340 0 0 {name=qMh1pg lab=prerc}
+C {lab_pin.sym} 20 2340 0 1 {name=qMh1pb lab=vlo_cm}
+T {pMOS at 0.2 um: at 0.13 um on the vlo_cm well the mixing_cell bench found no operating point at tt} 60 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2340 0 0 {name=Mh1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2310 0 1 {name=qMh1nd lab=pre}
+C {lab_pin.sym} 240 2370 0 1 {name=qMh1ns lab=vss}
+C {lab_pin.sym} 200 2340 0 0 {name=qMh1ng lab=prerc}
+C {lab_pin.sym} 240 2340 0 1 {name=qMh1nb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2340 0 0 {name=Mh2p l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2310 0 1 {name=qMh2pd lab=vlo_cm}
+C {lab_pin.sym} 460 2370 0 1 {name=qMh2ps lab=preb}
+C {lab_pin.sym} 420 2340 0 0 {name=qMh2pg lab=pre}
+C {lab_pin.sym} 460 2340 0 1 {name=qMh2pb lab=vlo_cm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2340 0 0 {name=Mh2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2310 0 1 {name=qMh2nd lab=preb}
+C {lab_pin.sym} 680 2370 0 1 {name=qMh2ns lab=vss}
+C {lab_pin.sym} 640 2340 0 0 {name=qMh2ng lab=pre}
+C {lab_pin.sym} 680 2340 0 1 {name=qMh2nb lab=vss}
