@@ -5,7 +5,7 @@ voutmixdac lo_feedthrough: LO line of the short tone, one mismatch sample
 .include $ROOT/spice/burst_controller.spice
 .include $ROOT/benches/frame.sp
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.gp) v(xdut.gn)
 .param tstop={trecord_stop+0.2n}
 .csparam tstop={tstop}
 .csparam tstep={tstep}
@@ -17,8 +17,9 @@ set xtrtol=7
 optran 1 1 1 50p 20n 0
 tran $&tstep $&tstop 0 $&tstep
 let outd = v(outp) - v(outn)
+let lod = v(xdut.gp) - v(xdut.gn)
 set wr_singlescale
 set wr_vecnames
-wrdata feedthrough.txt outd
+wrdata feedthrough.txt outd lod
 rusage time
 .endc

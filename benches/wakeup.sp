@@ -10,7 +10,7 @@ voutmixdac wakeup: a burst's end, power-down and the short tone from the release
 .include $ROOT/spice/burst_controller.spice
 .include $ROOT/benches/frame.sp
 
-.save v(outp) v(outn) v(pd) v(xdut.clk_g) v(xdut.lo8)
+.save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(pd) v(xdut.clk_g) v(xdut.lo8)
 .save v(xdut.th0) v(xdut.th1) v(xdut.th2) v(xdut.th3) v(xdut.th4) v(xdut.th5) v(xdut.th6)
 .save v(xdut.bin2) v(xdut.bin1) v(xdut.bin0)
 .save v(xdut.xarr.xc0.xp) v(xdut.xarr.xc0.xn) v(xdut.xarr.xc1.xp) v(xdut.xarr.xc1.xn)
@@ -28,6 +28,7 @@ set xtrtol=7
 optran 1 1 1 50p 20n 0
 tran $&tstep $&tstop 0 $&tstep
 let outd = v(outp) - v(outn)
+let lod = v(xdut.gp) - v(xdut.gn)
 let pd = v(pd)
 let clk_g = v(xdut.clk_g)
 let lo8 = v(xdut.lo8)
@@ -63,6 +64,6 @@ let qd18 = v(xdut.xarr.xc9.xp)
 let qd19 = v(xdut.xarr.xc9.xn)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt outd pd clk_g lo8 th0 th1 th2 th3 th4 th5 th6 bin2 bin1 bin0 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
+wrdata wake.txt outd lod pd clk_g lo8 th0 th1 th2 th3 th4 th5 th6 bin2 bin1 bin0 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19
 rusage time
 .endc

@@ -7,16 +7,17 @@ import os
 import sys
 from pathlib import Path
 
-from . import conditions, spectrum, stimulus, waveform
+from . import conditions, settled, spectrum, stimulus, waveform
 
 
 def figures(path):
-    data = waveform.read(path, ["outd"])
+    data = waveform.read(path, ["outd", "lod"])
     start, stop = stimulus.record_window(conditions.SHORT_TONE)
     if data["time"][-1] < stop * (1 - 1e-9):
         raise waveform.WaveformError(f"{path}: the run ends at {data['time'][-1] * 1e9:.2f} ns, before the record's end: truncated")
     found = spectrum.sidebands(spectrum.record(data["time"], data["outd"], start, conditions.SHORT_TONE), conditions.SHORT_TONE)
-    return {name: found[name] for name in ("loft_dbc", "sb1_dbm")}
+    found["lo_drift_pct"] = settled.lo_drift_pct(data["time"], data["lod"], start, stop)
+    return {name: found[name] for name in ("loft_dbc", "sb1_dbm", "lo_drift_pct")}
 
 
 def main(folder):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conditions, spectrum, stimulus, timing, waveform
+from . import conditions, settled, spectrum, stimulus, timing, waveform
 
 SWITCH_PAIRS = ("sw0", "sw9")
 QUAD_DRAINS = [f"qd{index}" for index in range(20)]
@@ -32,6 +32,7 @@ def figures(path, vdd, vddo, lead_in=stimulus.LEAD_IN_SAMPLES):
     inside = (time >= start) & (time <= stop)
     found["switch_margin_ps"] = min(timing.switch_margin(time[inside], data["lod"][inside], data[pair][inside]) for pair in SWITCH_PAIRS) * 1e12
     found["quad_drain_max_v"] = max(float(np.max(data[name][inside])) for name in QUAD_DRAINS)
+    found["lo_drift_pct"] = settled.lo_drift_pct(time, data["lod"], start, stop)
     # ngspice's branch currents run into the source's positive node, so a supply that delivers reads negative
     found["power_mw"] = -(average(time, data["idd"], start, stop) * vdd + average(time, data["iddo"], start, stop) * vddo) * 1e3
     return found

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conditions, decks, envelope, spectrum, stimulus, waveform
+from . import conditions, decks, envelope, settled, spectrum, stimulus, waveform
 
 DECK = Path("benches/wakeup.sp")
 # mid code 32 at the controller's outputs: therm 0001111, bin 000
@@ -59,11 +59,11 @@ def lo_level(time, value, start):
 
 def figures(folder):
     short = conditions.SHORT_TONE
-    steady = waveform.read(folder / "steady.txt", ["outd"])
+    steady = waveform.read(folder / "steady.txt", ["outd", "lod"])
     start, stop = stimulus.record_window(short)
     if steady["time"][-1] < stop * (1 - 1e-9):
         raise waveform.WaveformError("the steady run ends before its record: truncated")
-    settled = envelope.window_amplitude(steady["time"], steady["outd"], start, short)
+    settled_level = envelope.window_amplitude(steady["time"], steady["outd"], start, short)
     wake = waveform.read(folder / "release.txt", ["outd", "pd", "clk_g", *MID_CODE, *(f"qd{index}" for index in range(20))])
     time = wake["time"]
     falls = waveform.crossings(time, wake["pd"], (np.max(wake["pd"]) + np.min(wake["pd"])) / 2, rising=False)
@@ -81,13 +81,14 @@ def figures(folder):
     held = [lo_level(time, wake["outd"], release + k * conditions.SAMPLE_PERIOD) for k in range(periods)]
     after = time >= rises[0]
     return {
-        "wake_ns": envelope.wake_time(ends, amplitudes, settled, release) * 1e9,
-        "settled_dbm": spectrum.dbm(settled),
-        "last_window_db": spectrum.db(amplitudes[-1] / settled),
+        "wake_ns": envelope.wake_time(ends, amplitudes, settled_level, release) * 1e9,
+        "settled_dbm": spectrum.dbm(settled_level),
+        "last_window_db": spectrum.db(amplitudes[-1] / settled_level),
         "release_ns": release * 1e9,
         "hold_cycles": hold_cycles,
         "hold_lo_dbm": spectrum.dbm(max(held)),
         "quad_drain_max_v": max(float(np.max(wake[f"qd{index}"][after])) for index in range(20)),
+        "lo_drift_pct": settled.lo_drift_pct(steady["time"], steady["lod"], start, stop),
     }
 
 

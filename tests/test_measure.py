@@ -147,12 +147,24 @@ def test_source_dip_fails_without_a_settled_level():
 
 # the tone bench's figures
 
-def tone_file(path, drains):
+def growing_lo(time, start, stop, growth):
+    """A 1.2 V peak-to-peak LO at the quad gates whose amplitude changes by `growth` (a fraction) from start to stop."""
+    scale = 1 + growth * np.clip((time - start) / (stop - start), 0, 1)
+    return 0.6 * scale * np.sin(2 * np.pi * conditions.LO_FREQUENCY * time)
+
+
+def drift_of(growth):
+    """The drift that lo_drift_pct reads on growing_lo: its first and last sample periods sit at their midpoints."""
+    length = TONE.length
+    return 100 * abs((1 + growth * (length - 0.5) / length) / (1 + growth * 0.5 / length) - 1)
+
+
+def tone_file(path, drains, lo_growth=0.0):
     start, stop = stimulus.record_window(TONE)
     time = time_axis(stop + 1e-9, 5e-12)
     half = 0.5 / conditions.LO_FREQUENCY
     columns = {"time": time, "outd": sine(time, conditions.LO_FREQUENCY + F_IN, amplitude_of(-8.43)),
-               "lod": np.sin(2 * np.pi * conditions.LO_FREQUENCY * time),
+               "lod": growing_lo(time, start, stop, lo_growth),
                "lo8": np.where(np.mod(time, conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD / 2, 1.2, 0.0)}
     for name in tone.SWITCH_PAIRS:
         columns[name] = np.where(np.mod(time - half / 2 - 4 * half, 2 * conditions.SAMPLE_PERIOD) < conditions.SAMPLE_PERIOD, 1.0, -1.0)
@@ -172,9 +184,16 @@ def test_tone_figures(tmp_path):
     assert found["power_mw"] == pytest.approx(10 * 1.2 + 12 * 2.5, rel=1e-3)
     assert found["switch_margin_ps"] == pytest.approx(0.25 / conditions.LO_FREQUENCY * 1e12, abs=6)
     assert found["quad_drain_max_v"] == pytest.approx(1.25)
+    assert found["lo_drift_pct"] < 0.05
     drains.reverse()
     tone_file(tmp_path / "tone.txt", drains)
     assert tone.figures(tmp_path / "tone.txt", 1.2, 2.5)["quad_drain_max_v"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("growth", [0.03, -0.03])
+def test_tone_reads_the_lo_drift_over_its_record(tmp_path, growth):
+    tone_file(tmp_path / "tone.txt", [1.1] * 20, lo_growth=growth)
+    assert tone.figures(tmp_path / "tone.txt", 1.2, 2.5)["lo_drift_pct"] == pytest.approx(drift_of(growth), rel=0.02)
 
 
 def test_tone_run_cut_short_fails(tmp_path):
@@ -185,13 +204,35 @@ def test_tone_run_cut_short_fails(tmp_path):
         tone.figures(path, 1.2, 2.5)
 
 
-def test_feedthrough_reads_the_lo_line(tmp_path):
+def feedthrough_file(path, lo_growth=0.0):
     start, stop = stimulus.record_window(SHORT)
     time = time_axis(stop + 1e-9, 5e-12)
     f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
     wave = sine(time, conditions.LO_FREQUENCY + f_in, 0.12) + sine(time, conditions.LO_FREQUENCY, 0.12 * 10 ** (-37 / 20))
-    write(tmp_path / "feedthrough.txt", {"time": time, "outd": wave})
-    assert feedthrough.figures(tmp_path / "feedthrough.txt")["loft_dbc"] == pytest.approx(-37.0, abs=0.05)
+    write(path, {"time": time, "outd": wave, "lod": growing_lo(time, start, stop, lo_growth)})
+
+
+def test_feedthrough_reads_the_lo_line(tmp_path):
+    feedthrough_file(tmp_path / "feedthrough.txt")
+    found = feedthrough.figures(tmp_path / "feedthrough.txt")
+    assert found["loft_dbc"] == pytest.approx(-37.0, abs=0.05)
+    assert found["lo_drift_pct"] < 0.05
+
+
+@pytest.mark.parametrize("growth", [0.02, -0.02])
+def test_feedthrough_reads_the_lo_drift_over_its_record(tmp_path, growth):
+    feedthrough_file(tmp_path / "feedthrough.txt", lo_growth=growth)
+    # the short tone's record is 8 samples, so its end periods sit at 1/16 and 15/16 of it
+    expected = 100 * abs((1 + growth * 15 / 16) / (1 + growth / 16) - 1)
+    assert feedthrough.figures(tmp_path / "feedthrough.txt")["lo_drift_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_feedthrough_without_the_lo_column_fails(tmp_path):
+    start, stop = stimulus.record_window(SHORT)
+    time = time_axis(stop + 1e-9, 5e-12)
+    write(tmp_path / "feedthrough.txt", {"time": time, "outd": sine(time, conditions.LO_FREQUENCY, 0.1)})
+    with pytest.raises(waveform.WaveformError, match="no column lod"):
+        feedthrough.figures(tmp_path / "feedthrough.txt")
 
 
 # wake-up envelope
@@ -266,14 +307,16 @@ def first_code_time(hold_cycles):
     return edges[edges > RELEASE][2 + hold_cycles - 1] + 0.3e-9
 
 
-def wake_files(folder, tau, hold_cycles=16, lo_bursts=()):
+def wake_files(folder, tau, hold_cycles=16, lo_bursts=(), steady_lo_growth=0.0):
     """A release at RELEASE, mid code for hold_cycles, then the short tone growing with tau.
 
     lo_bursts lists (sample period after the release, dBm) of LO-frequency bursts in the hold.
     """
     f_in = 1 / (SHORT.length * conditions.SAMPLE_PERIOD)
-    steady = time_axis(stimulus.record_window(SHORT)[1] + 0.2e-9, 5e-12)
-    write(folder / "steady.txt", {"time": steady, "outd": sine(steady, conditions.LO_FREQUENCY + f_in, 0.1)})
+    start, stop = stimulus.record_window(SHORT)
+    steady = time_axis(stop + 0.2e-9, 5e-12)
+    write(folder / "steady.txt", {"time": steady, "outd": sine(steady, conditions.LO_FREQUENCY + f_in, 0.1),
+                                  "lod": growing_lo(steady, start, stop, steady_lo_growth)})
     time = time_axis(321e-9, 5e-12)
     change = first_code_time(hold_cycles)
     grow = np.where(time > change, 1 - np.exp(-(time - change) / tau), 0.0)
@@ -318,6 +361,13 @@ def test_wakeup_figures(tmp_path):
     assert found["hold_cycles"] == 16
     assert found["hold_lo_dbm"] == pytest.approx(-38.0, abs=0.1)
     assert found["quad_drain_max_v"] == pytest.approx(1.35)
+    assert found["lo_drift_pct"] < 0.05
+
+
+def test_wakeup_reads_the_lo_drift_of_its_steady_run(tmp_path):
+    wake_files(tmp_path, 20e-9, steady_lo_growth=-0.02)
+    expected = 100 * abs((1 - 0.02 * 15 / 16) / (1 - 0.02 / 16) - 1)
+    assert wakeup_module().figures(tmp_path)["lo_drift_pct"] == pytest.approx(expected, rel=0.02)
 
 
 def test_hold_length_counts_edges_after_the_synchroniser(tmp_path):
