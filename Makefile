@@ -55,9 +55,14 @@ LONG := signoff/long/voutmixdac_long.toml
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 BLOCK_BENCHES := mixing_cell lo_buffer master_bias lo_divider clock_gate
 
-# the first cut's tone (18-sample lead-in, 5 ps step), the reference for every shorter run
+# the tone against the first cut's tone (18-sample lead-in, 5 ps step), the reference for every shorter run
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+REFERENCE_JOBS ?= 4
+
 reference: all
-	signoff sim $(LONG) tone_reference --corner tt -j 1 --out build/reference
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . ':(exclude)doc'; } >build/reference_tree.txt
+	-signoff sim $(LONG) tone_reference tone --corner $(CORNERS) -j $(REFERENCE_JOBS) --out build/reference
+	python3 -m measure.reference build/reference build/reference_tree.txt doc/reference.md
 
 crossed: all
 	-signoff sim $(LONG) $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossed
