@@ -16,6 +16,7 @@ SOURCES = {
     "wakeup": "extracted array",
     "power_down": "extracted array",
     "agreement": "model against extracted array",
+    "high_tone": "extracted array, and model",
     "model": "model",
     "controller": "RTL",
     "flow": "routed netlist",
