@@ -946,3 +946,105 @@ routed netlist against the RTL (a deck of the controller alone with clock_gate a
 with a reset, a run of codes, then a pd pulse) gave the same outputs as the cosimulated RTL at every sample of the
 34, apart from the sample 0.5 ns after pd rises, where the routed controller is still clearing its outputs
 (0.92 ns from pd to run_enable at tt, through the synchroniser's set and the reset tree).
+
+## Quad gate precharge left half on after its hold
+
+The whole-circuit records at ss_cold were taken while the LO amplitude at the quad gates was still rising. A copy
+of the tone deck with the bias and LO buffer nodes saved, run by `signoff sim` at ss_cold and tt on commit 43cc48e
+(extracted array), read 1214.8 mV peak to peak between the quad gates at sample 5, 1256.1 mV at sample 15 and
+1265.5 mV at sample 36 at ss_cold, a change of 4.17 % over the record, while tt held within 0.003 %. The slow node
+was preb, the gate of the precharge switches described under "Bias settling after a release". It charged from
+vlo_cm through the 18 um rhigh into 0.6 pF, and rhigh's sheet resistance rises by 25 % with wcs resistors and by
+2300 ppm/K towards the cold, so preb approached vlo_cm with a time constant of about 57 ns at ss_cold. A pMOS
+switch whose gate is 0.1 to 0.3 V under vlo_cm still conducts at the peaks of the LO swing, so the switches loaded
+the gates until preb had all but reached vlo_cm, and the LO amplitude rose with a time constant of about 25 ns. The
+same tail followed every release: in a copy of the master_bias bench with preb saved (same commit, schematic), preb
+was still 0.12 V (tt), 0.26 V (ss_cold) and 0.18 V (ss_hot) under vlo_cm 98 ns after the release.
+
+Only ss_cold showed it in the whole-circuit benches, because only there the operating point failed (gmin and source
+stepping) and ngspice fell back on its 20 ns transient operating point. The tone then started with preb at 0.17 V,
+vlo_cm at 1.07 V and vcas at 1.40 V, much as 24 ns after a release. At tt, ss_hot and ff_hot the operating point
+converged with preb at vlo_cm.
+
+The hold now has a node of its own, prerc, charged from vlo_cm through a 70 um rppd into the same 0.6 pF and
+cleared by Mpre in power-down. Two inverters on vlo_cm drive preb from it, so the switches stay fully on (preb at
+ground) until prerc crosses the first inverter's threshold, at about 0.6 V, and preb then rises to vlo_cm in 0.9 to
+1.3 ns (10 to 90 %). rppd spreads by a fifth over the four corners, where rhigh spread by a factor of two. The
+inverters' pMOS are 0.2 um long, because at 0.13 um on the vlo_cm well the mixing_cell bench found no operating
+point at tt. In operation preb sits at vlo_cm as before, now driven by the second inverter.
+
+| Corner | Hold starts (ns after release) | Hold (ns) | preb within 50 mV of vlo_cm (ns after release) | Quad gates within 6 %, before (ns) | After (ns) |
+|---|---:|---:|---:|---:|---:|
+| tt | 10.2 | 18.3 | 28.8 | 26.4 | 24.6 |
+| ss_cold | 14.7 | 23.0 | 38.1 | 33.7 | 31.0 |
+| ss_hot | 17.3 | 24.0 | 41.8 | 40.4 | 36.0 |
+| ff_hot | 9.0 | 14.6 | 23.9 | 23.2 | 21.4 |
+
+The hold starts when vlo_cm passes the threshold of the inverter that releases the pair gates (pdl). The hold and
+preb columns come from the master_bias bench copy with preb saved (commit 466831b, schematic), the last two from
+the master_bias bench itself (quad_gate_ns, commit 43cc48e before and 434cfb8 after, schematic, ff_hot before from
+the table above). At ff_hot vbsrc now binds bias_settling (25.5 ns). A shorter hold opens the switches while the
+stage 2 outputs are still falling, and the follower that drives vlo_cm is loaded by the gates' charging current
+until then, so the gates are left below vlo_cm and recover through the 2.4 kohm gate resistors.
+
+| Attempt | Change in lo_buffer | Result |
+|---|---|---|
+| 1 | Rpre 90 um rppd on prerc, two inverters with 0.13 um pMOS, an nMOS on preb from pdl | hold 23.3, 28.0 and 29.3 ns at tt, ss_cold and ss_hot, quad gates 24.6, 31.0 and 36.0 ns |
+| 2 | as 1 with Rpre 56 um | hold 14.8, 18.1 and 19.1 ns, but the gates were left 70 to 85 mV below vlo_cm, quad gates 29.8, 38.6 and 42.3 ns |
+| 3 | as 1 with Rpre 70 um | hold 18.4, 22.1 and 23.4 ns, quad gates 24.7, 31.0 and 36.0 ns; the mixing_cell bench found no operating point for its Ccs pass at ss_hot |
+| 4 | as 3 without the nMOS on preb | mixing_cell found no operating point at tt |
+| 5 | Rpre 70 um on preb, one inverter and a pMOS from vlo_cm to preb that snaps it up | the switches opened gradually as preb rose, quad gates 31.2, 46.3 and 52.7 ns; mixing_cell found no operating point at tt |
+| 6 | as 4 with the inverters' pMOS at 0.2 um | built |
+
+The attempts ran the master_bias and mixing_cell benches on the schematic, each on its own netlist. The block
+benches at the four corners on commit 434cfb8 (`signoff sim signoff/voutmixdac.toml lo_buffer master_bias
+mixing_cell lo_divider`, schematic) give every row as before, apart from bias_settling (24.6, 31.0, 36.0 and 25.5
+ns) and vcas_margin at ff_hot, 0.0274 V against 0.0280 V on the old netlist (the cell's need is 0.5 mV higher, for
+a reason not traced). lo_amplitude stays at 0.3028 V at ff_hot and lo_tail_headroom at 0.1464 V at ss_hot.
+
+With the new netlist the operating point converges at all four corners (gmin stepping, source stepping at ss_hot),
+and every whole-circuit record starts from it. The tone, run by `make reference` on commit d1fc49e (extracted
+array), and its reference:
+
+| Corner | lo_drift_pct (%) | sb1 (dBm) | sb3 (dBc) | LO line (dBc) | Against the reference, sb1 / sb3 / LO line (dB) |
+|---|---:|---:|---:|---:|---|
+| tt | 0.003 | -8.921 | -54.39 | -47.18 | +0.06 / -0.11 / +0.06 |
+| ss_cold | 0.085 | -9.966 | -58.97 | -46.78 | +0.07 / +1.69 / +0.03 |
+| ss_hot | 0.054 | -10.278 | -57.81 | -46.60 | +0.03 / +0.35 / +0.14 |
+| ff_hot | 0.010 | -8.273 | -53.12 | -48.12 | +0.05 / +0.00 / +0.09 |
+
+The agreement and wakeup benches on commit 466831b (same circuit) give lo_drift_pct of 0.001, 0.093, 0.056 and
+0.008 % at tt, ss_cold, ss_hot and ff_hot, model_agreement -0.08, -0.18, -0.11 and -0.12 dB (ss_cold was -0.26 dB
+on the unsettled record), and wake-up, hold and quad drain figures as before. In the wakeup bench, whose power-down
+lasts 6.6 ns, the LO amplitude at the quad gates is within 0.5 % of its steady level 23 to 36 ns after the release.
+The new devices change the order of the mismatch draws, so lo_feedthrough's eight samples at tt are new draws:
+-45.8 to -51.2 dBc, with lo_drift_pct at most 0.008 % (same commit). power_down reads 14.33 uA at ff_hot, as
+before.
+
+### sb3 at ss_cold against the reference
+
+At ss_cold the tone's sb3 is 1.69 dB above the reference, outside the 1 dB that the Reference tone page allows. The step
+limit is not the cause. The tone (15 ps) and the reference (5 ps) give the same sb3 on the same record window,
+-61.24 and -61.25 dBc from sample 4, -58.97 and -59.08 dBc from sample 5, and the reference deck at the 15 ps step
+with its 18-sample lead-in gives -60.48 dBc against -60.66 dBc. The record starts a sample too early. Over the
+reference run at ss_cold, sb3 reads -59.08 dBc from sample 5, -60.28 dBc from sample 6 and -60.3 to -61.1 dBc from
+samples 7 to 18. Taken sample by sample, samples 4 and 5 differ from the steady state by about -60 and -63 dBc at
+fLO + 3 fin, where tt's sample 4 differs by -86 dBc. The line is small at ss_cold because the circuit's own product
+cancels most of the quantizer's -53.3 dBc, so an error that moves sb3 at tt by 0.1 dB moves it at ss_cold by 1.7
+dB. The codes at the switches are right from sample 4 on.
+
+The first samples carry vbsrc's memory of the start. With vbsrc held by a source at its operating point (a
+diagnostic copy of the tone deck at ss_cold, not a design) the error of sample 4 fell from -60 to -81 dBc, while
+sb3 itself went to -51.7 dBc, because the held bus also removes the own product that cancels the quantizer's.
+vbsrc, the sources' gate bus, recovers from a kick with a time constant of several nanoseconds (about 26 pF of gate
+on a diode of about 3 mS by hand), and the switches' common sources kick it through the sources' gate-drain
+capacitance at every code transition, the coupling behind the circuit's own third-order product, and at the start.
+At ss_cold the operating point leaves ck2 at zero differential, every retiming latch at 1 and the common sources at
+0.13 V, and when the divider starts they rise to 0.22 V within 2 ns and lift vbsrc by 17 mV. Starting the
+divide-by-2 resolved (.ic on its master latch, a diagnostic copy) gave -59.66 dBc, so the start kick is only part
+of it, and the missing history of code transitions in the mid-code samples before the record is the rest. The LO
+amplitude is settled at every corner, and sb1 and the LO line hold the reference. The reference's own windows hold
+sb3 within 0.4 dB of its final value from sample 6 on, so a 6-sample lead-in would likely meet the 1 dB, and a
+stiffer vbsrc would shorten the memory and the kicks together, which belongs to the work on the own third-order
+product. Neither is built here, so ss_cold stands as failed on the Reference tone page. The diagnostic runs were on
+commits d1fc49e and 466831b, which differ only in doc/, with the extracted array.
