@@ -310,3 +310,67 @@ Findings with the routed controller
      - minor
      - None yet; hold binds at every corner, and setup at ss_cold would keep about 0.3 ns.
      - ``signoff/pending`` (controller_timing_in_benches).
+
+Review of the specification built
+---------------------------------
+
+The tree of the model, flow and datasheet was run again on a clean clone and read as netlists and waveforms, with
+records that the project does not hold. The table holds the findings that this tree answers. The others, D3
+(crossings), D4 and Q3 (the array's LO line and its row at -50 dBc), D5 (a planted fault that the model sees), D6
+and Q1 (IMD3 over phases) and D7 (wired schematics), are taken up by later work and have no check of their own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The whole-circuit records at ss_cold were taken while the LO amplitude at the quad gates still rose by
+       4 % through the record (a time constant of about 26 ns), and the 5-sample lead-in had been compared with
+       the long reference at tt only.
+     - serious
+     - The slow node was the gate of the quad-gate precharge switches, charged through an rhigh resistor whose
+       time constant reached 57 ns at ss_cold. The hold now ends on an inverter threshold, from an rppd into
+       the same capacitor, and the switches turn off within about a nanosecond. The operating point now
+       converges at every corner. Open: at ss_cold the tone's sb3 is 1.69 dB from the reference, because the
+       source gate bus still remembers the start over the first record sample.
+     - Rows settled_tone, settled_high_tone, settled_feedthrough, settled_agreement and settled_wakeup (LO
+       amplitude drift at most 0.5 %); ``make reference`` at the four corners (``doc/reference.md``);
+       ``signoff/pending`` (reference_ss_cold).
+   * - D2
+     - Large code steps distort and the model did not see it. On a full-scale tone near 0.3 fs the circuit's
+       own third-order product was -52 to -64 dBc, where the model gave -80 to -91 dBc, and vbsrc fell by 1.6
+       to 3.4 mV per weight-8 cell that switched.
+     - serious
+     - ``measure/own.py`` subtracts the ideal 6-bit mixing DAC on the same codes, switched at the run's own
+       data phase, after a fitted gain and delay. The tone prints its own product, and the high_tone bench runs
+       the circuit and the model on the high tone. The model has the source-gate kick through vbsrc, the ck2
+       load of switching retimers, and Ccs from the extracted array. OPEN_D2
+     - Rows own_sb3_tone, own_sb3_high_tone, model_own_product; tests ``tests/test_own.py`` and
+       ``tests/test_high_tone.py``.
+   * - Q2
+     - The CPU table priced a lead-in sample at 4.3 CPU-s where a whole-circuit run costs about 11 CPU-s a
+       sample, and 30 minutes on 8 cores hold about 9,700 CPU-s, not 10,000.
+     - serious
+     - The slow node at ss_cold was mended in the circuit, so no lead-in grew. The high tone adds four
+       whole-circuit runs.
+     - The 'all' row of the CI run's runtimes table (``doc/runtimes.md``) and its wall time.
+   * - Q4
+     - On the high tone the third-order product's strong copy sits at fLO + fs - 3 fin, and an error held for
+       a whole sample reads 14.6 dB lower at fLO + 3 fin.
+     - serious
+     - The own third-order product is the larger of the two lines, on both tones.
+     - ``tests/test_own.py`` (a term held for a whole sample is found at the image line); rows own_sb3_tone
+       and own_sb3_high_tone.
+   * - Q5
+     - An ideal whose codes change a quarter LO period from the circuit's reads -74 dBc on the tone and -77 dBc
+       on the high tone with a perfect DAC, so near that floor the model's own-product row would test the
+       reference.
+     - serious
+     - The ideal's data phase is the switch transition that the bench measures (the model's from its switch
+       timing terms), and the row holds the circuit's own product less the larger of the model's and -73 dBc.
+     - Row model_own_product; ``tests/test_own.py`` (the stated floor of an ideal a quarter period away).

@@ -104,7 +104,7 @@ signoff sim signoff/voutmixdac.toml model --corner tt
 Runs too long for CI are make targets whose results are recorded in `doc/`, failures too:
 
 ```
-make reference   # the tone with the first cut's 18-sample lead-in and 5 ps step, the reference for shorter runs
+make reference   # the tone beside its reference (18-sample lead-in, 5 ps step) at the four corners, doc/reference.md
 make crossed     # every block bench at the crossings of the supply, temperature and passive ranges
 make mismatch    # lo_feedthrough's eight fixed-seed samples at ss_hot and ff_hot
 make phase_sweep # the tone at tt with the switch transition moved over one LO period in eighths
