@@ -1,7 +1,8 @@
 mixing cell, weight 8, on a source array output, biased by master_bias and driven by lo_buffer
 .include sg13g2_stdcell.spice
-* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias
-.option rshunt=1e12
+* a 1 Tohm node shunt lets gmin stepping through the cross-coupled level shifters of master_bias. With the
+* vbsrc decoupling and wake-up boost the default sparse solver lost the operating point at tt, and KLU finds it.
+.option rshunt=1e12 klu
 .param pd=0 lo_hold=0 hold=0 data_hold=0 cbig=1e-18
 .param tlo=409.8p tedge=40p
 .param irest_mid=3.81m irest_delta=3.05m

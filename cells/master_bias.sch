@@ -430,3 +430,86 @@ T {sets the level at tt} 1160 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1100 3120 0 0 {name=R3 w=1u l=9u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1100 3090 0 1 {name=qR3a lab=lo0}
 C {lab_pin.sym} 1100 3150 0 1 {name=qR3b lab=vss}
+T {vbsrc decoupling: holds the bus against the source drains' kicks when switch pairs change state} -40 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3920 0 0 {name=M86 l=1u w=40u ng=8 m=220 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3890 0 1 {name=w1 lab=vss}
+C {lab_pin.sym} 20 3950 0 1 {name=w2 lab=vss}
+C {lab_pin.sym} -20 3920 0 0 {name=w3 lab=vbsrc}
+C {lab_pin.sym} 20 3920 0 1 {name=w4 lab=vss}
+T {about 97 pF, short l so that the channel follows the kick} 60 3960 0 0 0.15 0.15 {}
+T {vbsrc wake-up boost: twelve times the bus current into twelve times its diode, on the bus through M85 until the timer ends} -40 4090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4180 0 0 {name=M79 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4150 0 1 {name=w5 lab=bm}
+C {lab_pin.sym} 20 4210 0 1 {name=w6 lab=vss}
+C {lab_pin.sym} -20 4180 0 0 {name=w7 lab=iref}
+C {lab_pin.sym} 20 4180 0 1 {name=w8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 4180 0 0 {name=M80 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 4150 0 1 {name=w9 lab=pb2}
+C {lab_pin.sym} 240 4210 0 1 {name=w10 lab=bm}
+C {lab_pin.sym} 200 4180 0 0 {name=w11 lab=boost}
+C {lab_pin.sym} 240 4180 0 1 {name=w12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 4180 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 4150 0 1 {name=w13 lab=vdd}
+C {lab_pin.sym} 460 4210 0 1 {name=w14 lab=pb2}
+C {lab_pin.sym} 420 4180 0 0 {name=w15 lab=boost}
+C {lab_pin.sym} 460 4180 0 1 {name=w16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 4180 0 0 {name=M82 l=0.13u w=0.52u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 4150 0 1 {name=w17 lab=vdd}
+C {lab_pin.sym} 680 4210 0 1 {name=w18 lab=pb2}
+C {lab_pin.sym} 640 4180 0 0 {name=w19 lab=pb2}
+C {lab_pin.sym} 680 4180 0 1 {name=w20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 4180 0 0 {name=M83 l=0.13u w=0.52u ng=1 m=360 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 4150 0 1 {name=w21 lab=vdd}
+C {lab_pin.sym} 900 4210 0 1 {name=w22 lab=bx}
+C {lab_pin.sym} 860 4180 0 0 {name=w23 lab=pb2}
+C {lab_pin.sym} 900 4180 0 1 {name=w24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 4180 0 0 {name=M84 l=2u w=20u ng=2 m=36 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4150 0 1 {name=w25 lab=bx}
+C {lab_pin.sym} 1120 4210 0 1 {name=w26 lab=vss}
+C {lab_pin.sym} 1080 4180 0 0 {name=w27 lab=bx}
+C {lab_pin.sym} 1120 4180 0 1 {name=w28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 4180 0 0 {name=M85 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 4150 0 1 {name=w29 lab=vbsrc}
+C {lab_pin.sym} 1340 4210 0 1 {name=w30 lab=bx}
+C {lab_pin.sym} 1300 4180 0 0 {name=w31 lab=boost}
+C {lab_pin.sym} 1340 4180 0 1 {name=w32 lab=vss}
+T {a copy of the pbias leg, so that cutting it hardly kicks iref; short pmos keep pb2 fast} 60 4220 0 0 0.15 0.15 {}
+T {36 source units at their own current density, so the bus level does not move when M85 opens} 940 4220 0 0 0.15 0.15 {}
+T {boost timer: boost = nor(pdi, tmr), high for 30 to 40 ns after a release (rhigh into 0.6 pF)} -40 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4440 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4410 0 1 {name=w33 lab=vdd}
+C {lab_pin.sym} 20 4470 0 1 {name=w34 lab=tmrs}
+C {lab_pin.sym} -20 4440 0 0 {name=w35 lab=pdi}
+C {lab_pin.sym} 20 4440 0 1 {name=w36 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 220 4440 0 0 {name=R4 w=0.5u l=14u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 4410 0 1 {name=w37 lab=tmrs}
+C {lab_pin.sym} 220 4470 0 1 {name=w38 lab=tmr}
+C {sg13g2_pr/cap_cmim.sym} 440 4440 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 4410 0 1 {name=w39 lab=tmr}
+C {lab_pin.sym} 440 4470 0 1 {name=w40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 4440 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 4410 0 1 {name=w41 lab=tmr}
+C {lab_pin.sym} 680 4470 0 1 {name=w42 lab=vss}
+C {lab_pin.sym} 640 4440 0 0 {name=w43 lab=pdi}
+C {lab_pin.sym} 680 4440 0 1 {name=w44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 4440 0 0 {name=M87 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 4410 0 1 {name=w45 lab=vdd}
+C {lab_pin.sym} 900 4470 0 1 {name=w46 lab=nx}
+C {lab_pin.sym} 860 4440 0 0 {name=w47 lab=pdi}
+C {lab_pin.sym} 900 4440 0 1 {name=w48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 4440 0 0 {name=M88 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 4410 0 1 {name=w49 lab=nx}
+C {lab_pin.sym} 1120 4470 0 1 {name=w50 lab=boost}
+C {lab_pin.sym} 1080 4440 0 0 {name=w51 lab=tmr}
+C {lab_pin.sym} 1120 4440 0 1 {name=w52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 4440 0 0 {name=M89 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 4410 0 1 {name=w53 lab=boost}
+C {lab_pin.sym} 1340 4470 0 1 {name=w54 lab=vss}
+C {lab_pin.sym} 1300 4440 0 0 {name=w55 lab=pdi}
+C {lab_pin.sym} 1340 4440 0 1 {name=w56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 4440 0 0 {name=M90 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 4410 0 1 {name=w57 lab=boost}
+C {lab_pin.sym} 1560 4470 0 1 {name=w58 lab=vss}
+C {lab_pin.sym} 1520 4440 0 0 {name=w59 lab=tmr}
+C {lab_pin.sym} 1560 4440 0 1 {name=w60 lab=vss}
+T {no current in power-down} 60 4480 0 0 0.15 0.15 {}
