@@ -52,25 +52,26 @@ C {lab_pin.sym} 400 170 0 1 {name=l37 lab=t6}
 C {lab_pin.sym} 400 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 400 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 360 200 0 0 {name=l40 lab=vbsrc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=Mb2 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=Mb2 l=2u w=81.12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 170 0 1 {name=l41 lab=b2}
 C {lab_pin.sym} 780 230 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 780 200 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 740 200 0 0 {name=l44 lab=vbsrc}
-T {4 lsb, one long device} 850 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=Mb1 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 lsb, units 1.4 % wider} 850 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=Mb1 l=2u w=40.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 170 0 1 {name=l45 lab=b1}
 C {lab_pin.sym} 1160 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1160 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 200 0 0 {name=l48 lab=vbsrc}
-T {2 lsb, one long device} 1230 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 200 0 0 {name=Mb0 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 lsb, units 2.4 % wider} 1230 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 200 0 0 {name=Mb0 l=2u w=21.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 170 0 1 {name=l49 lab=b0}
 C {lab_pin.sym} 1540 230 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1540 200 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1500 200 0 0 {name=l52 lab=vbsrc}
-T {1 lsb, one long device} 1610 180 0 0 0.2 0.2 {}
+T {1 lsb, 6.3 % wider} 1610 180 0 0 0.2 0.2 {}
 T {unit 20u/2u ng=2, 127 ua at about 0.47 v (tt)} -420 -80 0 0 0.2 0.2 {}
+T {binary units wider: their cells lose more in the commutation, from wiring that does not scale with weight} -420 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=Mdummy l=2u w=20u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l54 lab=vss}

@@ -2,6 +2,9 @@
 # a cell's row holds the weight's switch, bleed, quad and cascode, and on the binary
 # cells the gate dummies on the switch gates
 set unit {20 2 2}
+# the binary cells' units are wider: those cells lose more of their current in the commutation, from the
+# wiring capacitance that does not scale with weight (design notes, section Binary cells short at the LO)
+set binary_unit {7 {20.28 2 2} 8 {20.48 2 2} 9 {21.26 2 2}}
 set sizes {
     8 {switch {16 0.13 8}   bleed {14 1.4 8}    quad {11.2 0.13 8}  cascode {120 0.45 12}  dummy {}}
     4 {switch {8 0.13 4}    bleed {7 1.4 4}     quad {5.6 0.13 4}   cascode {60 0.45 6}    dummy {8 0.13 4}}
@@ -215,7 +218,13 @@ set ncols [llength [lindex $centroid_map 0]]
 lassign $unit unit_w unit_l unit_nf
 set unit_width [width_of sg13_lv_nmos $unit]
 set unit_pitch_x [expr {$unit_width + 0.7}]
-set unit_pitch_y [expr {1.1 + double($unit_w) / $unit_nf + 0.9}]
+# units of every width share their top edge, so that one gate bar meets every gate contact of a row
+set finger_max [expr {double($unit_w) / $unit_nf}]
+dict for {owner size} $binary_unit {
+    lassign $size w l nf
+    set finger_max [expr {max($finger_max, double($w) / $nf)}]
+}
+set unit_pitch_y [expr {1.1 + $finger_max + 0.9}]
 set track_pitch 0.6
 if {$nrows * $track_pitch + 0.6 > $unit_width} { error "too many column tracks for the unit width" }
 
@@ -258,15 +267,17 @@ for {set r 0} {$r < $nrows + 2} {incr r} {
             rect metal1 $x1 [expr {$yb + 0.3}] [dict get $dev x2] [expr {[dict get $dev sy1] + 0.1}]
             continue
         }
-        set dev [place sg13_lv_nmos $unit $x1 $y1]
-        set last_active $dev
         set i [expr {$r - 1}]
         set owner [lindex $centroid_map [expr {$nrows - 1 - $i}] [expr {$c - 1}]]
+        set size [expr {[dict exists $binary_unit $owner] ? [dict get $binary_unit $owner] : $unit}]
+        lassign $size w l nf
+        set dev [place sg13_lv_nmos $size $x1 [expr {$y1 + $finger_max - double($w) / $nf}]]
+        set last_active $dev
         tiedown $dev 1 [expr {$yb + 0.3}]
         set ys [strap $dev 0 lower]
         set tx [expr {$x1 + 0.6 + $i * $track_pitch}]
         via 2 $tx $ys
-        lappend column_tracks [list $owner $tx $ys [expr {$x1 + $unit_width / 2}] [expr {$y1 + $unit_w / $unit_nf / 2.0}]]
+        lappend column_tracks [list $owner $tx $ys [expr {$x1 + $unit_width / 2}] [expr {$y1 + $finger_max - double($w) / $nf / 2.0}]]
     }
     if {$r > 0 && $r <= $nrows} {
         set bar [gatebar $last_active [list $vbsrc_left $vbsrc_right]]
