@@ -22,6 +22,8 @@ SOURCES = {
     "flow": "routed netlist",
     "array_ccs": "extracted array",
 }
+# rows printed right under another: the circuit's own products under the third sideband
+BENEATH = {"own_sb3_tone": "third_sideband", "own_sb3_high_tone": "own_sb3_tone"}
 
 
 def limits(configuration):
@@ -53,7 +55,12 @@ def table(values, configuration):
             rows.setdefault(entry["row"], {}).setdefault(column, []).append(float(entry["value"]))
             kinds.setdefault(entry["row"], set()).add(entry["netlist"])
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |", "|---|---|" + "---:|" * len(CORNERS) + "---|"]
-    for name, cell in rows.items():
+    order = [name for name in rows if name not in BENEATH]
+    for name, above in BENEATH.items():
+        if name in rows:
+            order.insert(order.index(above) + 1 if above in order else len(order), name)
+    for name in order:
+        cell = rows[name]
         about, limit, worst, source = bounds.get(name, ("", "", max, "schematic"))
         if "extracted" in kinds[name]:
             source = "extracted array"

@@ -490,3 +490,13 @@ def test_results_name_each_row_by_what_its_bench_simulates(tmp_path):
     assert "| imd3 | at most -62.9 | -68 |  |  |  | model |" in text
     assert "| sideband | at least -10.5 | -8.9 |  |  |  | extracted array |" in text
     assert "| edge | at most 40 | 35 |  |  |  | schematic |" in text
+
+
+def test_results_put_the_own_products_under_the_third_sideband(tmp_path):
+    from measure import results
+    (tmp_path / "project.toml").write_text('[[spec]]\nname = "third_sideband"\nfigure = "tone.sb3_dbc"\nmax = -42\n')
+    rows = ["row,where,value,unit,netlist", "own_sb3_high_tone,tt,-55,dBc,schematic", "third_sideband,tt,-54,dBc,schematic",
+            "switch_margin,tt,90,ps,schematic", "own_sb3_tone,tt,-60,dBc,schematic"]
+    (tmp_path / "values.csv").write_text("\n".join(rows) + "\n")
+    names = [line.split("|")[1].strip() for line in results.table(tmp_path / "values.csv", tmp_path / "project.toml").split("\n")[2:]]
+    assert names == ["third_sideband", "own_sb3_tone", "own_sb3_high_tone", "switch_margin"]
