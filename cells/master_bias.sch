@@ -453,12 +453,12 @@ C {lab_pin.sym} 460 4150 0 1 {name=w13 lab=vdd}
 C {lab_pin.sym} 460 4210 0 1 {name=w14 lab=pb2}
 C {lab_pin.sym} 420 4180 0 0 {name=w15 lab=boost}
 C {lab_pin.sym} 460 4180 0 1 {name=w16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 4180 0 0 {name=M82 l=0.13u w=0.52u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 4180 0 0 {name=M82 l=0.26u w=1.04u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 4150 0 1 {name=w17 lab=vdd}
 C {lab_pin.sym} 680 4210 0 1 {name=w18 lab=pb2}
 C {lab_pin.sym} 640 4180 0 0 {name=w19 lab=pb2}
 C {lab_pin.sym} 680 4180 0 1 {name=w20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 4180 0 0 {name=M83 l=0.13u w=0.52u ng=1 m=360 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 4180 0 0 {name=M83 l=0.26u w=1.04u ng=1 m=360 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 4150 0 1 {name=w21 lab=vdd}
 C {lab_pin.sym} 900 4210 0 1 {name=w22 lab=bx}
 C {lab_pin.sym} 860 4180 0 0 {name=w23 lab=pb2}
@@ -473,7 +473,7 @@ C {lab_pin.sym} 1340 4150 0 1 {name=w29 lab=vbsrc}
 C {lab_pin.sym} 1340 4210 0 1 {name=w30 lab=bx}
 C {lab_pin.sym} 1300 4180 0 0 {name=w31 lab=boost}
 C {lab_pin.sym} 1340 4180 0 1 {name=w32 lab=vss}
-T {a copy of the pbias leg, so that cutting it hardly kicks iref; short pmos keep pb2 fast} 60 4220 0 0 0.15 0.15 {}
+T {a copy of the pbias leg, so that cutting it hardly kicks iref; l=0.26u keeps pb2 fast and M83's leakage in power-down at 0.2 uA} 60 4220 0 0 0.15 0.15 {}
 T {36 source units at their own current density, so the bus level does not move when M85 opens} 940 4220 0 0 0.15 0.15 {}
 T {boost timer: boost = nor(pdi, tmr), high for 30 to 40 ns after a release (rhigh into 0.6 pF)} -40 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4440 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
