@@ -349,7 +349,12 @@ and Q1 (IMD3 over phases) and D7 (wired schematics), are taken up by later work 
      - ``measure/own.py`` subtracts the ideal 6-bit mixing DAC on the same codes, switched at the run's own
        data phase, after a fitted gain and delay. The tone prints its own product, and the high_tone bench runs
        the circuit and the model on the high tone. The model has the source-gate kick through vbsrc, the ck2
-       load of switching retimers, and Ccs from the extracted array. OPEN_D2
+       load of switching retimers, and Ccs from the extracted array. In the circuit, vbsrc has about 97 pF of MOS decoupling in master_bias with a
+       wake-up boost that keeps its settling inside 45 ns, and the binary source units are widened against their
+       cells' larger commutation loss, which had left an error held for a whole sample on the image line. The
+       own product is now -65.0 to -69.2 dBc on the tone and -65.2 to -70.2 dBc on the high tone. Open: the
+       model reads the high tone's image line 3 to 16 dB above the circuit (``signoff/pending``,
+       model_held_error).
      - Rows own_sb3_tone, own_sb3_high_tone, model_own_product; tests ``tests/test_own.py`` and
        ``tests/test_high_tone.py``.
    * - Q2

@@ -472,6 +472,152 @@ switching edge alone, which the near-sine ck2 does not give. The candidates are 
 from a ck2 buffer with about twice its current, or a separate hold clock from lo_divider. A smaller swing also
 needs the early step at ss_hot_bcs removed first (crossed_retimer_slack in `signoff/pending`).
 
+The dip also kicked vbsrc through the sources' gate-drain capacitance, and that kick made most of the circuit's
+own third-order product on large code steps. Decoupling on vbsrc now absorbs it (section Large code steps), and the
+retimer is unchanged, so the dip is too: 0.176, 0.134, 0.116 and 0.161 V at tt, ss_cold, ss_hot and ff_hot
+(`signoff sim` of lo_divider on commit df9a032, schematic). On two trees between, whose master_bias differed only
+in the wake-up boost, which is idle in this testbench, it read 0.189 V at tt and 0.183 V at ff_hot, with the gates
+crossing 25 and 33 mV lower and retimer_slack at tt 3.5 ps lower. The testbench's figures therefore also depend on
+the operating point that its solver finds, by up to about 20 mV here.
+
+## Large code steps
+
+Large code steps raised the circuit's own third-order product (the run's spectrum less that of the ideal 6-bit
+mixing DAC on the same codes, `measure/own.py`) to -50.5 dBc on the high tone. The figures below come from copies
+of the tone testbench with more probes and the tone or the high tone's code record, on commit 8b1ba16 with the
+extracted array. Each is the product at fLO + 3 fin and at its image fLO + fs - 3 fin, in dBc.
+
+| Corner | tone, fLO + 3 fin | tone, image | high tone, fLO + 3 fin | high tone, image |
+|---|---:|---:|---:|---:|
+| tt | -64.8 | -59.7 | -62.0 | -53.4 |
+| ss_cold | -58.3 | -54.4 | -54.5 | -50.5 |
+| ss_hot | -60.7 | -55.3 | -56.5 | -50.5 |
+| ff_hot | -83.7 | -65.9 | -74.8 | -59.1 |
+
+Two mechanisms make most of it. They were told apart by the run's error against the fitted ideal, demodulated
+with the LO at the quad gates and averaged over each LO period, and by holding one node at a time with an ideal
+capacitor in the copies. The first sits in the LO periods around each transition and grows with the number of
+cells that switch, the second sits in every LO period and follows the binary bits.
+
+### Source gate kicked by the switch pairs
+
+While a switch pair changes state its common source falls (switch_source_dip, 0.12 to 0.18 V), and with it the
+drain of its source. The source units sit near the edge of saturation (0.38 V at tt, 0.25 V at ss_hot), where the
+gate-drain capacitance of a 20/2 um unit rises steeply: 11 fF at 0.45 V, 35 fF at 0.25 V and 81 fF at 0.2 V at
+tt, and 72 fF at 0.25 V and 148 fF at 0.15 V at ss_hot. The falling drains pull charge from the shared gate bus,
+so vbsrc falls in a pulse that follows the dip and the current of every cell falls with it. The error is then the
+number of switching cells times each cell's own current and data, a third-order product. The pulse per switching
+weight-8 cell, from vbsrc regressed on that number point by point over the record:
+
+| Corner | peak | width at half the peak | peak after the crossing |
+|---|---:|---:|---:|
+| tt | -1.6 to -1.7 mV | 160 ps | 45 ps |
+| ss_cold | -2.8 mV | 200 ps | 60 ps |
+| ss_hot | -3.1 to -3.4 mV | 240 ps | 55 ps |
+| ff_hot | -0.8 mV | 150 ps | 30 ps |
+
+After the pulse vbsrc rises 0.02 to 0.05 mV above its level per switching cell, and the diode takes that back
+with a time constant of about 9 ns. An ideal 2 nF on vbsrc took the pulse to 0.015 mV and moved the high tone's
+own product at tt from -62.0 and -53.4 dBc to -67.0 and -59.3 dBc, and at ss_hot from -56.5 and -50.5 dBc to
+-68.1 and -57.4 dBc. The same on vbbleed changed nothing (-67.1 and -59.3 dBc at tt), nor did outputs held by
+1 uF to vddo (-59.5 dBc at the image).
+
+vbsrc now carries 97 pF of lv nMOS gate in master_bias (40u/1u, 8 fingers, m = 220, 8,800 um²). The short length
+lets the channel follow a 200 ps pulse. When master_bias is drawn it belongs beside the array's vbsrc trunks,
+because the extraction has no wire resistance and a distant capacitor would do less than it does here. The pulse
+is now 0.29 mV per switching weight-8 cell at tt and 0.60 mV at ss_hot (high tone, copy of the extracted array
+with the widened units applied, and the new master_bias).
+
+With 130 pF on the bus the mirror's 381 uA would have taken about 150 ns to wake vbsrc. A boost leg therefore
+charges it after each pd release. A copy of the pbias leg drives twelve times the bus current into 36 source
+units, whose gate and drain join vbsrc through a 160 um switch while boost = nor(pdi, tmr) is high, tmr charging
+through rhigh into 0.6 pF. Its diode runs at the density of the bus's own diode, so the bus hardly moves when the
+switch opens: 0.5 % at tt, ss_cold and ss_hot and 4 % at ff_hot, where the boost is shortest. The boost stays on
+for 29, 48, 37 and 18 ns after the release at tt, ss_cold, ss_hot and ff_hot and draws about 4.6 mA from vdd
+meanwhile. When the leg is cut it kicks vblo by at most 2.8 % (ff_hot). The first leg ran at four times the
+pbias current and kicked iref, and vblo with it, by 5 to 7 %. With the boost's pmos at l = 0.13 um the power_down
+testbench read 15.30 uA at ff_hot, from their leakage, and at l = 0.26 um it reads 14.62 uA (14.33 uA before).
+
+| Bias settling (master_bias, commit df9a032) | tt | ss_cold | ss_hot | ff_hot |
+|---|---:|---:|---:|---:|
+| vbsrc, before | 20.9 ns | 19.9 ns | 26.2 ns | 25.3 ns |
+| vbsrc, now | 14.3 ns | 18.9 ns | 22.0 ns | 14.2 ns |
+| settle_ns, the slowest bias | 26.2 ns | 33.6 ns | 40.2 ns | 23.8 ns |
+
+At the crossings of `make crossed` the slowest bias settles in 26.1 to 39.9 ns (ss_hot_bcs), and vbsrc in 12.9 to
+27.1 ns (`signoff sim` of master_bias in signoff/long/voutmixdac_long.toml, commit df9a032).
+
+With the new master_bias the mixing_cell testbench lost its operating point at tt with the sparse solver, whichever
+of the decoupling or the boost was left out, while the other corners converged. It now runs KLU, as lo_buffer
+does, and gives vcas_margin 0.0740 V and ccs_ff 43.40 fF at tt, as before.
+
+### Binary cells short at the LO
+
+The error in the middle of each sample, LO periods 2 to 5 after the transition, regressed on the thermometer
+count and the three binary bits, shows each binary cell short by 0.03 to 0.045 LSB at every corner (0.040, 0.036
+and 0.045 LSB for weights 1, 2 and 4 at tt with vbsrc held, 0.039, 0.035 and 0.037 LSB at ss_hot, 0.043, 0.032
+and 0.038 LSB at ff_hot). It is lost in the conversion and not in the current. With ammeters on the cascodes of
+cells 0 and 9 in a copy of the extracted array, both cells carry the same DC current per LSB within 0.1 %, but the
+fundamental at fLO per LSB is 151.5 uA in the weight-8 cell and 147.1 uA in the weight-1 cell (tt). An ideal DAC
+with these weights reads -61.6 dBc at the high tone's image line, because an error held for the whole sample puts
+14 dB more there than at fLO + 3 fin. The schematic array shows the loss too, smaller (0.034, 0.015 and
+0.024 LSB), and a static test of each cell with ideal switch drive gives 0.015, 0.011 and 0.015 LSB on the extracted
+array. Each capacitance of a cell that does not scale with its weight (the template's wiring, the src track
+across the array, single-finger devices) costs a small cell more of its charge at every LO edge. Extra capacitance
+on src raises a cell's conversion instead: 300, 120 and 18 fF on the src nodes of the weight-8, 4 and 2 cells
+widened the binary deficit (0.068 LSB at weight 1).
+
+The binary units are now wider: 20.28 um for weight 4, 20.48 um for weight 2 and 21.26 um for weight 1, against
+20 um. A binary cell's fundamental grows by only about 55 % of the current added to it, so the widths come from two
+runs at tt and ff_hot, without and with 1, 2 and 4 % more width, and from the slope between them. With them the
+deficits for weights 1, 2 and 4 are -0.002, 0.002 and 0.003 LSB at tt and 0.006, 0.007 and 0.006 LSB at ss_hot
+(copy of the extracted array with the widths applied, and the new master_bias). The array is 246.0 x 163.5 um, DRC and LVS clean, and its Ccs
+is unchanged (`signoff run signoff/mixing_array.toml` on commit 14c28ab).
+
+The model takes each weight's current from its block testbench and has no such loss, so it now sees the binary
+cells 1.4, 2.4 and 6.3 % heavy. imd3_model reads -65.8, -66.1, -66.1 and -65.4 dBc at tt, ss_cold, ss_hot and
+ff_hot (`signoff sim` of model on commit df9a032), against -68.1, -68.7, -68.2 and -67.3 dBc before, and
+model_agreement -0.11, -0.15, -0.13 and -0.15 dB (`signoff sim` of agreement, same commit). The model needs the
+loss as a term of its own: before the widening the binary cells converted 0.96 (weight 1), 0.98 (weight 2) and
+0.99 (weight 4) of the weight-8 cell's fundamental per LSB.
+
+### Crossing skew
+
+ck2 crosses 0.2 to 0.4 ps later per switching weight-8 cell, so every cell's transition moves with the code step,
+and the binary cells cross 1.6 to 2.1 ps after the thermometer cells. A model of the shift alone (a delay of
+0.33 ps per switching cell on each code step) gives -78 dBc on the tone and -70 dBc on the high tone. It is left
+as it is.
+
+### Attempts
+
+High tone, own product at fLO + 3 fin and at the image, dBc. The first three rows are copies of the extracted array
+with the change in the netlist and ideal elements, on commit 8b1ba16; the last is the design as committed.
+
+| Change | tt | ss_hot | Kept |
+|---|---|---|---|
+| none | -62.0 / -53.4 | -56.5 / -50.5 | |
+| an ideal resistor from the bus to each cell's source gates, 2 kohm times 8 over the weight (about 5 ns) | -66.0 / -55.4 | not run | no |
+| the same with 20 pF on the bus | -64.9 / -56.3 | not run | no |
+| 97 pF and the boost on vbsrc, binary units wider | -70.2 / -74.8 | -69.1 / -64.3 | yes |
+
+The resistors keep each cell's kick on its own gates, but there it is eight times the bus pulse, and the part that
+leaks through the resistor returns over 5 ns, cell by cell and not in proportion to weight, because the binary
+cells' dips are 10 to 20 mV shallower.
+
+With the design as committed, own product at fLO + 3 fin and at the image in dBc, and the tone's rows (tone
+testbench and a copy of it with the high tone's code record, commit df9a032, extracted array):
+
+| Corner | tone | high tone | sb1 | sb3 | LO line | switch margin |
+|---|---|---|---:|---:|---:|---:|
+| tt | -72.6 / -65.0 | -70.2 / -74.8 | -8.90 dBm | -53.81 dBc | -47.09 dBc | 94.5 ps |
+| ss_cold | -72.4 / -67.0 | -68.9 / -70.3 | -9.95 dBm | -54.32 dBc | -46.73 dBc | 66.6 ps |
+| ss_hot | -69.5 / -69.0 | -69.1 / -64.3 | -10.26 dBm | -54.11 dBc | -46.67 dBc | 61.8 ps |
+| ff_hot | -76.6 / -67.5 | -73.7 / -66.6 | -8.24 dBm | -53.88 dBc | -47.96 dBc | 81.9 ps |
+
+The largest left is the high tone's image at ss_hot, where the pulse on vbsrc is still 0.6 mV per switching cell.
+The tone's sb3 at ss_cold now reads -54.3 dBc, near the ideal quantizer's, where the own product had cancelled
+part of it (-60.4 dBc before on the same tree). active_power at tt is 55.39 mW (55.33 mW before).
+
 ## Latch output dip while lo8 is high
 
 At ff_hot one latch output dips by about 0.5 V while lo8 is high and the master follows new data. The slave's

@@ -10,11 +10,11 @@ The picture is drawn by `make doc/mixing_array.png` from the GDS of commit b30c9
 
 ## Floorplan
 
-The block is 246.0 um wide and 157.9 um high. From the bottom up it holds:
+The block is 246.0 um wide and 163.5 um high. From the bottom up it holds:
 
 | Part | Contents |
 |---|---|
-| source array | 7 x 9 unit sources (20/2 um, two fingers) in a ring of 36 dummy units, 11 x 9 places at 5.76 x 12.0 um |
+| source array | 7 x 9 unit sources (20/2 um, two fingers; 20.28, 20.48 and 21.26 um wide in the weight-4, 2 and 1 cells) in a ring of 36 dummy units, 11 x 9 places at 5.76 x 12.63 um |
 | channel | ten horizontal metal2 tracks, one for each cell's source node |
 | cell row | ten cells at a 24 um pitch, each a column of six device rows |
 | combs | metal4 buses for lop, lon, vbbleed, vcas, outp and outn across the cell row |
@@ -46,7 +46,8 @@ The source map at the top of the script places every unit. Each unit pairs with 
 place, and the weight-1 unit holds the centre, so the centroid of every cell falls on the array's centre and a
 linear gradient in either direction cancels in every cell. The pattern repeats every eight places along the rows,
 which spreads each weight-8 cell over all seven rows. The script prints each cell's unit count and centroid
-(build/layout/magic.log); every cell reads 31.330, 54.100 um.
+(build/layout/magic.log). The weight-8 cells read 31.330, 57.250 um. The binary cells' units are wider (see below) and
+share their top edge with the others, which puts the weight-4, 2 and 1 centroids 0.07, 0.12 and 0.32 um lower.
 
 A unit drives its own metal3 column track from its drain strap up to its cell's channel track, one track place
 for each array row, so that no two units share a wire before the channel. The gates of each active row share one
@@ -86,6 +87,11 @@ The ports are labelled in the top cell, in the order of `spice/mixing_array.spic
 | vss | metal2 | left vss trunk |
 
 ## Device sizes
+
+The binary cells' units are wider than the 20 um unit (`binary_unit` at the top of the script), because those cells
+lose more of their current at each LO edge than a weight-8 cell (design notes, section Binary cells short at the
+LO). Their fingers are longer, so the array's row pitch follows the widest finger and every unit is placed with
+its top edge on the row's, where one gate bar meets all the gate contacts.
 
 Every device size is in the table `sizes` (and `unit` for the source unit) at the top of the script, as total
 width, length and finger count from the schematics. When a mixing cell changes, the same numbers are entered
@@ -135,6 +141,9 @@ From `signoff run -j 2 signoff/mixing_array.toml` on commit b30c96e, extracted l
 | area | 38,853 um² (246.0 x 157.9 um) |
 | wiring capacitance, whole block | 2192 fF |
 | planted fault (layout_unit_swap) | caught by lvs: XMt1 160 um in the schematic, 140 um in the layout |
+
+With the binary units widened (`signoff run signoff/mixing_array.toml` on commit 14c28ab) DRC and LVS stay clean,
+the area is 40,248 um² (246.0 x 163.5 um), the wiring capacitance 2207 fF and Ccs the same as below.
 | run time | 165 CPU-s (161 s user, 4 s system, 95 s wall on 2 cores) |
 
 Ccs of the weight-8 cells (array_ccs.ccs_ff, the larger half of the worst cell), against the 45 fF budget:
