@@ -20,10 +20,9 @@ divided from the LO (lo8), so every data transition falls between two LO crossin
 
 ## Results
 
-Figures from the sign-off run of commit 308c098 (`bash .ci/run` on a clean clone, 27 minutes and 8778 CPU-s on
-8 cores, against the budget of 10,000 CPU-s). The run of commit 3a38b74, which differs from it in documents, the
-plot code and a rewrite of the model's step limit with the same output, gave the same figures in 22 minutes and
-6969 CPU-s (`doc/runtimes.md`). The whole circuit runs in ngspice with every
+Figures from the sign-off run of commit 45c481c (`bash .ci/run` on a clean clone, 45 minutes and 12,388 CPU-s on
+8 cores, over the budget of 10,000 CPU-s; other simulations shared the machine during that run, and
+`doc/runtimes.md` says what that cost). The whole circuit runs in ngspice with every
 analog block at transistor level, mixing_array taken from its extracted layout (capacitance only, with the
 fingers of each device merged) and the other blocks from their schematics. The burst controller's RTL is
 cosimulated in Icarus, except in power_down, which runs its routed netlist at transistor level. The model rows
@@ -35,50 +34,61 @@ project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---:|---:|---:|---:|---|
-| sideband_typical | -9.5 to -7.5 dBm | -8.921 |  |  |  | extracted array |
-| sideband | -10.5 to -7 dBm | -8.921 | -9.934 | -10.28 | -8.273 | extracted array |
-| third_sideband | at most -42 dBc | -54.39 | -58.84 | -57.67 | -53.14 | extracted array |
-| lo_feedthrough | at most -35 dBc | -45.47 |  |  |  | extracted array |
+| sideband_typical | -9.5 to -7.5 dBm | -8.895 |  |  |  | extracted array |
+| sideband | -10.5 to -7 dBm | -8.895 | -9.951 | -10.26 | -8.244 | extracted array |
+| third_sideband | at most -42 dBc | -53.81 | -54.36 | -54.25 | -53.89 | extracted array |
+| own_sb3_tone | at most -60 dBc | -65 | -66.88 | -69.15 | -67.66 | extracted array |
+| own_sb3_high_tone | at most -60 dBc | -70.21 | -69.03 | -65.16 | -66.87 | extracted array, and model |
+| lo_feedthrough | at most -35 dBc | -44.69 |  |  |  | extracted array |
 | wakeup | at most 250 ns | 85.25 | 85.25 | 85.25 | 85.25 | extracted array |
 | wakeup_fast | at most 100 ns (stretch) | 85.25 | 85.25 | 85.25 | 85.25 | extracted array |
-| power_down_current | at most 20 uA |  |  |  | 14.33 | extracted array |
-| active_power | at most 60 mW | 55.33 |  |  |  | extracted array |
-| imd3_model | at most -62.9 dBc | -68.08 | -68.7 | -68.24 | -67.34 | model |
-| imd3_model_close | at most -64.9 dBc (stretch) | -68.08 | -68.7 | -68.24 | -67.34 | model |
-| model_agreement | -0.5 to 0.5 dB | -0.07899 | -0.2625 | -0.1125 | -0.1183 | model against extracted array |
+| power_down_current | at most 20 uA |  |  |  | 14.62 | extracted array |
+| active_power | at most 60 mW | 55.39 |  |  |  | extracted array |
+| imd3_model | at most -62.9 dBc | -64.44 | -64.05 | -64.18 | -64.19 | model |
+| imd3_model_close | at most -64.9 dBc (stretch) | -64.44 | -64.05 | -64.18 | -64.19 | model |
+| model_agreement | -0.5 to 0.5 dB | -0.09894 | -0.1459 | -0.1166 | -0.1465 | model against extracted array |
 | controller_bench | at most 0 | 0 |  |  |  | RTL |
 | flow_violations | at most 0 | 0 |  |  |  | routed netlist |
 | setup_slack_slow | at least 0 ns | 0.1544 |  |  |  | routed netlist |
 | hold_slack_slow | at least 0 ns | 0.2947 |  |  |  | routed netlist |
 | setup_slack_fast | at least 0 ns | 0.5493 |  |  |  | routed netlist |
 | hold_slack_fast | at least 0 ns | 0.1245 |  |  |  | routed netlist |
-| switch_margin | at least 30 ps | 94.59 | 65.91 | 61.84 | 81.86 | extracted array |
-| tone_lo_line | at most -45 dBc | -47.18 | -45.56 | -46.51 | -48.13 | extracted array |
-| hold_lo_level | at most -35 dBm | -37.3 | -38.27 | -38.6 | -37.06 | extracted array |
+| switch_margin | at least 30 ps | 94.52 | 66.64 | 61.78 | 81.85 | extracted array |
+| tone_lo_line | at most -45 dBc | -47.09 | -46.77 | -46.68 | -48.03 | extracted array |
+| hold_lo_level | at most -35 dBm | -39 | -40.08 | -40.15 | -38.78 | extracted array |
 | hold_length | at least 16 | 16 | 16 | 16 | 16 | extracted array |
-| quad_drain | at most 1.32 V | 1.258 | 1.177 | 1.122 | 1.259 | extracted array |
-| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.186 | 1.116 | 1.258 | extracted array |
-| lo_edge | at most 40 ps | 35.3 | 37.92 | 37.91 | 33.58 | schematic |
-| lo_amplitude | at least 0.3 V | 0.3266 | 0.322 | 0.3085 | 0.3028 | schematic |
-| lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1667 | 0.1464 | 0.3096 | schematic |
-| bias_settling | at most 45 ns | 26.4 | 33.74 | 40.37 | 25.32 | schematic |
-| vcas_margin | at least 0 V | 0.07403 | 0.1553 | 0.09574 | 0.02796 | schematic |
-| ccs_budget | at most 45 fF | 43.41 | 44.01 | 44.69 | 44.24 | schematic |
-| capture_slack | at least 150 ps | 747.5 | 678 | 608.4 | 770.9 | schematic |
-| retimer_slack | at least 100 ps | 246.6 | 162 | 113.4 | 104.2 | schematic |
-| switch_delay_window | at least 30 ps | 83.13 | 57.47 | 52.69 | 83.53 | schematic |
-| retimed_switch_margin | at least 30 ps | 83.1 | 57.44 | 52.66 | 82.9 | schematic |
-| switch_source_dip | at most 0.05 V | 0.1758 | 0.1344 | 0.1163 | 0.1612 | schematic |
+| quad_drain | at most 1.32 V | 1.259 | 1.178 | 1.126 | 1.258 | extracted array |
+| quad_drain_wakeup | at most 1.32 V | 1.258 | 1.178 | 1.118 | 1.258 | extracted array |
+| lo_edge | at most 40 ps | 35.34 | 37.95 | 37.9 | 33.63 | schematic |
+| lo_amplitude | at least 0.3 V | 0.3268 | 0.3221 | 0.3086 | 0.3028 | schematic |
+| lo_tail_headroom | at least 0.15 V | 0.2368 | 0.1668 | 0.1464 | 0.3096 | schematic |
+| bias_settling | at most 45 ns | 24.43 | 30.82 | 35.84 | 21.91 | schematic |
+| vcas_margin | at least 0 V | 0.07384 | 0.1554 | 0.09641 | 0.02733 | schematic |
+| ccs_budget | at most 45 fF | 43.4 | 44.01 | 44.69 | 44.24 | schematic |
+| capture_slack | at least 150 ps | 747.5 | 678 | 608.4 | 770.2 | schematic |
+| retimer_slack | at least 100 ps | 246.6 | 162 | 113.3 | 104.2 | schematic |
+| switch_delay_window | at least 30 ps | 83.11 | 57.44 | 52.66 | 83.53 | schematic |
+| retimed_switch_margin | at least 30 ps | 83.08 | 57.42 | 52.63 | 82.9 | schematic |
+| switch_source_dip | at most 0.05 V | 0.1757 | 0.1341 | 0.1157 | 0.1614 | schematic |
 | lo8_start | at least 1 | 1 | 1 | 1 | 1 | schematic |
 | latch_preset | at least 1 | 1 | 1 | 1 | 1 | schematic |
+| model_own_product | at most 3 dB | -11.9 | -8.542 | -2.917 | -8.268 | extracted array, and model |
+| settled_high_tone | at most 0.5 % | 0.07953 | 0.05019 | 0.0007755 | 0.06921 | extracted array, and model |
+| settled_tone | at most 0.5 % | 0.003152 | 0.08272 | 0.05046 | 0.01258 | extracted array |
+| settled_feedthrough | at most 0.5 % | 0.006333 |  |  |  | extracted array |
+| settled_agreement | at most 0.5 % | 0.001128 | 0.09134 | 0.05411 | 0.008437 | model against extracted array |
+| settled_wakeup | at most 0.5 % | 0.001128 | 0.09134 | 0.05411 | 0.008437 | extracted array |
 | ccs_extracted (mixing_array) | at most 45 fF | 55.17 | 55.24 | 54.59 | 55.02 | extracted array |
 
 The ideal 6-bit mixing DAC gives -8.43 dBm and -53.9 dBc on the tone and -65.9 dBc of IMD3 on the two-tone
 record. Every row that is not met, and every planted fault that is not caught, stands in `signoff/pending` with
-its figure and reason. The rows still missed are the dip of the switch pair's common source during a transition
-(every corner), the LO buffer's tail headroom at ss_hot (4 mV short) and Ccs of the extracted array, each after
-three recorded attempts. The planted fault with the bleed sinks at a tenth of their current is not caught by
-imd3_model, on the model or on transistors (design notes, "Bleed sinks at a tenth of their current"). The datasheet
+its figure and reason. The rows still missed are the dip of the switch pair's common source during a transition (every corner), the LO
+buffer's tail headroom at ss_hot (4 mV short) and Ccs of the extracted array, each after three recorded attempts.
+The circuit's own third-order product (own_sb3_tone and own_sb3_high_tone, the run less the ideal DAC on the same
+codes, the larger of fLO + 3 fin and fLO + fs - 3 fin) stands right under the third sideband. The planted fault
+with the bleed sinks at a tenth of their current is not caught by imd3_model (design notes, "Bleed sinks at a
+tenth of their current"), and the tone at ss_cold was last compared with its reference before the source gate
+bias got its decoupling (`doc/reference.md`, `signoff/pending`). The datasheet
 (`doc/datasheet.md`) gives further figures and the plots.
 
 The spectrum of the tone at tt, extracted array, from the same run:
