@@ -379,3 +379,9 @@ and Q1 (IMD3 over phases) and D7 (wired schematics), are taken up by later work 
      - The ideal's data phase is the switch transition that the bench measures (the model's from its switch
        timing terms), and the row holds the circuit's own product less the larger of the model's and -73 dBc.
      - Row model_own_product; ``tests/test_own.py`` (the stated floor of an ideal a quarter period away).
+   * - W1
+     - Full scale was stated as 80 x iref at every corner, but the source mirror ratio follows its drain
+       voltage and falls at slow corners.
+     - minor
+     - Both statements now say tt, and lower at the slow corners.
+     - Sideband rows.

@@ -2,7 +2,8 @@
 
 voutmixdac is a 6-bit current-steering mixing DAC on IHP SG13G2 for the burst transmitter of a body-area-network
 radio. It takes 6-bit codes at 305 MS/s and converts and up-converts them in one step to a differential sideband
-around a 2.44 GHz LO, which runs at exactly eight times the sample clock. Full scale is 8 mA into 25 ohm per side.
+around a 2.44 GHz LO, which runs at exactly eight times the sample clock. Full scale is 8 mA into 25 ohm per side
+at tt, and lower at the slow corners.
 
 Mixing is local. Every unit cell has its own nMOS quad behind its data switch pair, a bleed sink on each of the
 quad's two common-source nodes, and its own sg13_hv output cascodes. The quad never carries data-dependent

@@ -21,7 +21,7 @@ simulated from its extracted netlist.
 | rst_n | input | CMOS, vdd | asynchronous reset, active low; with pd low and at least one clk rise inside it, the controller leaves it in run |
 | pd | input | CMOS, vdd | power-down, active high, asynchronous |
 | lo_p, lo_n | input | 0.3 V amplitude per side, any DC level | 2.44 GHz LO from 50 ohm per side, terminated and AC-coupled on chip |
-| iref | input | 100 uA into the pin | reference current; full scale is 80 x iref |
+| iref | input | 100 uA into the pin | reference current; full scale is 80 x iref at tt, and lower at the slow corners (sideband row) |
 | outp, outn | output | near vddo | current outputs, 25 ohm to vddo on each side |
 
 ## Operating modes
